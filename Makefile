@@ -1,0 +1,57 @@
+# pelosc build and test
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCH ?= top
+CORNER ?= tt
+
+.PHONY: all test unit signoff main sim gmid decks rtl-figures clean
+
+all: decks cosim
+
+include mk/rtl.mk
+include mk/flow.mk
+
+# Generated decks
+decks: benches/trim.sp
+
+benches/trim.sp: benches/make_trim.py
+	$(PYTHON) benches/make_trim.py $@
+
+# Device tables
+gmid:
+	$(PYTHON) benches/gmid/sweep.py --jobs 2
+
+# Whole-circuit bench at one corner
+main: all
+	signoff sim signoff/pelosc.toml top --corner $(CORNER)
+
+# Any bench at one corner
+sim: all
+	signoff sim signoff/pelosc.toml $(BENCH) --corner $(CORNER)
+
+# Figures of the logic benches, for the signoff command bench
+# The benches' progress goes to their logs, so only the two figures are printed.
+rtl-figures:
+	@mkdir -p $(RTL_BUILD)
+	@echo "running the logic bench and the reset test"
+	@$(MAKE) -s rtl-bench rtl-reset > $(RTL_BUILD)/figures.log 2>&1 || \
+	  { tail -20 $(RTL_BUILD)/figures.log; exit 1; }
+	@grep -E '^failures = [0-9]+$$' $(RTL_BUILD)/freq_meter_tb.log
+	@grep -E '^unknown_outputs = [0-9]+$$' $(RTL_BUILD)/freq_meter_reset_tb.log
+
+# Own tests, then signoff on every configuration
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: all unit rtl-lint cosim-check signoff
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+pelosc agc bench
+.include circuits/pelosc.spice
+.include benches/fixture.spice
+
+* enable edge after 1 ns
+VEN ens 0 pulse(0 {vdd} 1n 100p 100p 1 2)
+REN ens en 50
+
+* untrimmed code 16, Vctrl at mid range
+VT0 t0 0 0
+VT1 t1 0 0
+VT2 t2 0 0
+VT3 t3 0 0
+VT4 t4 0 {vdd}
+RT0 t0 trim0 1k
+RT1 t1 trim1 1k
+RT2 t2 trim2 1k
+RT3 t3 trim3 1k
+RT4 t4 trim4 1k
+VCT vcs 0 0.9
+RCT vcs vctrl 1k
+
+* VREF steps of 5% up and back down, each held for five loop time constants
+VRF vrs 0 pwl(0 0.3 300n 0.3 301n 0.315 500n 0.315 501n 0.3 700n 0.3)
+RRF vrs vref 1k
+
+* kick the tank by 1 mV, as a mismatch would
+.ic v(xdut.tankp)=1m v(xdut.tankn)=0
+
+.tran 10p 700n 0 10p
+.control
+save v(xdut.tankp) v(xdut.tankn) v(vref)
+run
+let tankp = v(xdut.tankp)
+let tankn = v(xdut.tankn)
+let vref = v(vref)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt tankp tankn vref
+.endc
+.end

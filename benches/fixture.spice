@@ -1,0 +1,15 @@
+* pelosc bench fixture
+
+* supply through its package and grid resistance
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 0.2
+
+* bias current into the pin, from a source of finite impedance
+IBIAS 0 ibias 20u
+RBIAS ibias 0 10meg
+
+* device under test
+XDUT vdd 0 en trim0 trim1 trim2 trim3 trim4 vctrl vref ibias clk div8 pelosc
+
+* test-logic input on the divided clock
+CDIV div8 0 3f

@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+"""Figures of the pelosc benches from their waveform records"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+# window of a steady-state figure, in seconds
+WINDOW = 60e-9
+# shortest plateau of the tune and trim staircases, and the least settling
+# time before its last 50 cycles
+PLATEAU_WINDOW = 55e-9
+PLATEAU_SETTLE = 5e-9
+INPUT_SMOOTHING = 4e-9
+# The staircases read frequency, so the frequency itself must be steady to well
+# under a coarse step. The amplitude loop still rings after a trim step, which
+# moves the frequency by far less than this.
+FREQUENCY_TOLERANCE = 0.001
+GATE_CYCLES = 16
+MIN_WINDOW_CYCLES = 50
+TCK_DIVIDE = 8
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def differential(wave):
+    return wave["tankp"] - wave["tankn"]
+
+
+def osc(folder):
+    wave = measure.load(folder / "wave.txt", ["time", "tankp", "tankn", "clk", "vref", "vdd"])
+    time, stop = wave["time"], wave["time"][-1]
+
+    # amplitude against twice VREF
+    centres, amplitudes = measure.cycle_amplitudes(time, differential(wave))
+    amplitude = measure.settled_mean(centres, amplitudes, stop, WINDOW)
+    inside = measure.window(time, stop - WINDOW, stop)
+    reference = 2.0 * float(wave["vref"][inside].mean())
+    emit("amplitude_v", amplitude)
+    emit("amp_error_pct", measure.percent(amplitude, reference))
+
+    # duty cycle at the clock-tree input
+    vdd = float(wave["vdd"][inside].mean())
+    earlier = measure.duty_cycle(time, wave["clk"], vdd / 2, stop - 2 * WINDOW, stop - WINDOW)
+    duty = measure.duty_cycle(time, wave["clk"], vdd / 2, stop - WINDOW, stop)
+    measure.settled(earlier, duty)
+    emit("duty_pct", duty)
+
+    # common-mode dip and frequency
+    dip = measure.common_mode_dip(time, wave["tankp"], wave["tankn"], stop - WINDOW, stop)
+    emit("cm_dip_mv", 1e3 * dip)
+    emit("f_ghz", 1e-9 * measure.frequency(time, differential(wave), stop - WINDOW, stop))
+
+
+def staircase(folder, key_columns, key):
+    """Frequency and settled amplitude of each plateau of a stepped input."""
+    wave = measure.load(folder / "wave.txt", ["time", "tankp", "tankn", "vdd"] + key_columns)
+    time = wave["time"]
+    vdd = float(wave["vdd"].mean())
+    # average the tank's ripple on the stepped input before finding its plateaus
+    values = measure.smooth(time, key(wave, vdd), INPUT_SMOOTHING)
+    spans = measure.plateaus(time, values, 0.05, PLATEAU_WINDOW + 5e-9)
+    if not spans:
+        raise MeasureError("no plateau found")
+    centres, amplitudes = measure.cycle_amplitudes(time, differential(wave))
+    results = []
+    for start, stop, value in spans:
+        stop = min(stop, time[-1])
+
+        # the last 50 cycles of the plateau, each half against the other
+        freq, first = measure.last_cycles(time, differential(wave), start + PLATEAU_SETTLE, stop)
+        half = measure.MIN_CYCLES // 2
+        freq_first, _ = measure.last_cycles(time, differential(wave), first, stop - half / freq,
+                                            half)
+        freq_last, _ = measure.last_cycles(time, differential(wave), first, stop, half)
+        measure.settled(freq_first, freq_last, FREQUENCY_TOLERANCE)
+        amplitude_last = measure.mean_in(centres, amplitudes, first, stop, 3)
+        print(f"plateau {value:g}: {start * 1e9:.0f} to {stop * 1e9:.0f} ns, "
+              f"{freq * 1e-9:.5f} GHz, amplitude {amplitude_last:.4f} V", flush=True)
+        results.append((value, freq))
+    return results
+
+
+def tune(folder):
+    results = staircase(folder, ["vctrl"], lambda wave, vdd: wave["vctrl"])
+    expected = [0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 0.9]
+    values = [round(value, 2) for value, _ in results]
+    if values != expected:
+        raise MeasureError(f"Vctrl plateaus {values}, expected {expected}")
+    sweep = [freq for _, freq in results[:7]]
+    nominal = sweep[3]
+
+    # span and monotonicity in the sense of the span
+    span = sweep[0] - sweep[-1]
+    sense = 1.0 if span >= 0 else -1.0
+    steps = [sense * (low - high) for low, high in zip(sweep[:-1], sweep[1:])]
+    emit("f0_ghz", nominal * 1e-9)
+    emit("span_pct", 100.0 * abs(span) / nominal)
+    emit("monotonic_pct", 100.0 * min(steps) / nominal)
+    emit("resolution_pct", 100.0 * abs(results[7][1] - nominal) / nominal)
+
+
+def trim(folder):
+    bits = [f"trim{k}" for k in range(5)]
+
+    def key(wave, vdd):
+        # one plateau per code and Vctrl pair
+        code = sum((wave[bit] > vdd / 2).astype(int) << k for k, bit in enumerate(bits))
+        return code * 10.0 + np.round(wave["vctrl"], 1)
+
+    results = staircase(folder, bits + ["vctrl"], key)
+    table = {}
+    for value, freq in results:
+        code, vctrl = int(value // 10), round(value - 10 * (value // 10), 1)
+        table.setdefault((code, vctrl), freq)
+    missing = [code for code in range(32) if (code, 0.9) not in table]
+    if missing or (0, 0.3) not in table or (31, 1.5) not in table:
+        raise MeasureError(f"trim plateaus missing: codes {missing} at 0.9 V, or the reach points")
+
+    # largest step between adjacent codes at Vctrl 0.9 V
+    steps = [abs(table[(code + 1, 0.9)] - table[(code, 0.9)]) / table[(code, 0.9)]
+             for code in range(31)]
+    emit("step_pct", 100.0 * max(steps))
+    emit("f_code16_ghz", table[(16, 0.9)] * 1e-9)
+    emit("f_lowest_ghz", table[(31, 1.5)] * 1e-9)
+    emit("f_highest_ghz", table[(0, 0.3)] * 1e-9)
+
+
+def envelope(folder, extra):
+    wave = measure.load(folder / "wave.txt", ["time", "tankp", "tankn"] + extra)
+    centres, amplitudes = measure.cycle_amplitudes(wave["time"], differential(wave))
+    return wave, centres, amplitudes
+
+
+def startup(folder):
+    wave, centres, amplitudes = envelope(folder, ["en", "vdd", "preset"])
+    time = wave["time"]
+    vdd = float(wave["vdd"][-1])
+    edges = measure.crossings(time, wave["en"], vdd / 2)
+    if len(edges) != 1:
+        raise MeasureError(f"{len(edges)} enable edges, expected one")
+
+    # preset level just before the edge, then the start-up time
+    emit("preset_v", float(wave["preset"][0]))
+    final = measure.settled_mean(centres, amplitudes, time[-1], WINDOW)
+    emit("final_v", final)
+    emit("time_ns", 1e9 * measure.start_time(centres, amplitudes, final, edges[0]))
+
+
+def agc(folder):
+    wave, centres, amplitudes = envelope(folder, ["vref"])
+    time = wave["time"]
+    spans = measure.plateaus(time, wave["vref"], 0.001, 2 * WINDOW)
+    if len(spans) != 3:
+        raise MeasureError(f"{len(spans)} VREF plateaus, expected three")
+
+    # settled levels on each plateau, then each step's overshoot
+    levels = [measure.settled_mean(centres, amplitudes, stop, WINDOW / 2)
+              for _, stop, _ in spans]
+    worst = 0.0
+    for k in (1, 2):
+        expected = 2.0 * (spans[k][2] - spans[k - 1][2])
+        inside = (centres > spans[k][0]) & (centres <= spans[k][1])
+        value = measure.step_overshoot(centres[inside], amplitudes[inside], spans[k][0],
+                                       levels[k - 1], levels[k], expected)
+        print(f"step {k}: {levels[k - 1]:.4f} to {levels[k]:.4f} V, overshoot {value:.2f}%",
+              flush=True)
+        worst = max(worst, value)
+    emit("overshoot_pct", worst)
+
+
+def top(folder):
+    wave = measure.load(folder / "wave.txt",
+                        ["time", "clk", "tck", "ready", "so", "start", "vdd", "idd",
+                         "tankp", "tankn", "vref"])
+    time = wave["time"]
+    vdd = float(wave["vdd"].mean())
+
+    # window from START to READY, which holds the whole gate
+    starts = measure.crossings(time, wave["start"], vdd / 2, rising=True)
+    readies = measure.crossings(time, wave["ready"], vdd / 2, rising=True)
+    if len(starts) != 1 or len(readies) != 1:
+        raise MeasureError(f"{len(starts)} START and {len(readies)} READY edges, expected one each")
+    begin, end = starts[0], readies[0]
+
+    # count implied by the clock period over the same window
+    tck = measure.frequency(time, wave["tck"] - vdd / 2, time[0], time[-1], min_cycles=10)
+    clock = measure.frequency(time, wave["clk"] - vdd / 2, begin, end)
+    implied = clock * (GATE_CYCLES / tck) / TCK_DIVIDE
+    count = measure.serial_word(time, wave["tck"], wave["ready"], wave["so"], vdd)
+    emit("freq_ghz", clock * 1e-9)
+    emit("count", count)
+    emit("count_implied", implied)
+    emit("count_error", count - implied)
+
+    # amplitude and duty cycle over the same window
+    centres, amplitudes = measure.cycle_amplitudes(time, differential(wave))
+    amplitude = measure.mean_in(centres, amplitudes, begin, end, MIN_WINDOW_CYCLES)
+    inside = measure.window(time, begin, end)
+    emit("amp_error_pct", measure.percent(amplitude, 2.0 * float(wave["vref"][inside].mean())))
+    emit("duty_pct", measure.duty_cycle(time, wave["clk"], vdd / 2, begin, end))
+
+    # supply power over the same window, the oscillator regulated
+    inside = measure.window(time, begin, end)
+    power = np.trapezoid(wave["vdd"][inside] * wave["idd"][inside], time[inside])
+    emit("power_mw", 1e3 * power / (time[inside][-1] - time[inside][0]))
+
+
+BENCHES = {"osc": osc, "tune": tune, "trim": trim, "startup": startup, "agc": agc, "top": top}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: post.py {{{','.join(BENCHES)}}}")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("post: SIGNOFF_DIR is not set")
+    try:
+        BENCHES[argv[1]](Path(folder))
+    except MeasureError as error:
+        sys.exit(f"post {argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,41 @@
+pelosc startup bench
+.include circuits/pelosc.spice
+.include benches/fixture.spice
+
+* enable edge at t = 0
+VEN ens 0 pulse(0 {vdd} 0 100p 100p 1 2)
+REN ens en 50
+
+* untrimmed code 16, Vctrl at mid range
+VT0 t0 0 0
+VT1 t1 0 0
+VT2 t2 0 0
+VT3 t3 0 0
+VT4 t4 0 {vdd}
+RT0 t0 trim0 1k
+RT1 t1 trim1 1k
+RT2 t2 trim2 1k
+RT3 t3 trim3 1k
+RT4 t4 trim4 1k
+VCT vcs 0 0.9
+RCT vcs vctrl 1k
+VRF vrs 0 0.3
+RRF vrs vref 1k
+
+* tank lines 1 mV apart when the enable starts to rise
+.ic v(xdut.tankp)=1m v(xdut.tankn)=0
+
+.tran 10p 700n 0 10p
+.control
+save v(xdut.tankp) v(xdut.tankn) v(en) v(vdd) v(xdut.xagc.vg)
+run
+let tankp = v(xdut.tankp)
+let tankn = v(xdut.tankn)
+let en = v(en)
+let vdd = v(vdd)
+let preset = v(xdut.xagc.vg)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt tankp tankn en vdd preset
+.endc
+.end

@@ -1,0 +1,34 @@
+* pelosc top level
+
+.subckt pelosc VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VCTRL VREF IBIAS CLK DIV8
+
+* Tank, outside and inside the drawn core
+XCOIL TANKP TANKN CT pelosc_coil
+XCORE TANKP TANKN CT VCTRL TAILG VDD VSS pelosc_core
+XCAPS TANKP TANKN CT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS pelosc_tank_caps
+
+* Amplitude loop and bias
+XDET TANKP TANKN VREF IDET DET REP VDD VSS pelosc_amp_det
+XAGC DET REP EN IOTA IPRESET TAILG VDD VSS pelosc_agc
+XBIAS IBIAS IBN IPRESET IOTA IDET VDD VSS pelosc_bias
+
+* Clock path
+XCONV TANKP TANKN EN IBN CLK VDD VSS pelosc_cml2cmos
+XDIV CLK DIV8 VDD VSS pelosc_div8
+
+* Clock-tree input and the first branch it drives
+XTREE CLK VSS VSS VDD VDD CLKTREE sky130_fd_sc_hd__clkbuf_16
+CTREE CLKTREE VSS 50f
+
+* Estimated wire loads
+* The tank lines run from the core to the coil, the converter and the detector taps.
+CWIRETP TANKP VSS 15f
+CWIRETN TANKN VSS 15f
+CWIRECT CT VSS 10f
+CWIRETAIL TAILG VSS 10f
+CWIRECLK CLK VSS 10f
+CWIREDIV DIV8 VSS 3f
+CWIREDET DET VSS 2f
+CWIREREP REP VSS 2f
+
+.ends pelosc

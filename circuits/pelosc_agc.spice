@@ -1,0 +1,56 @@
+* pelosc amplitude loop
+
+.subckt pelosc_agc DET REP EN IOTA IPRESET TAILG VDD VSS
+
+* Enable inverter
+XENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* OTA tail, 5 uA from two units of 2.5 uA
+XOTADIODE1 IOTA IOTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOTADIODE2 IOTA IOTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOTATAIL1 OTATAIL IOTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOTATAIL2 OTATAIL IOTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOTAEN OTASOURCE EN OTATAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Input pair, detector on the diode side
+* 1.25 uA a device at 0.42 uA/um, gm/ID 16, L=4 for gm/gds near 260
+XINDET1 MIRROR DET OTASOURCE VSS sky130_fd_pr__nfet_01v8 w=3 l=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XINDET2 MIRROR DET OTASOURCE VSS sky130_fd_pr__nfet_01v8 w=3 l=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XINREP1 VG REP OTASOURCE VSS sky130_fd_pr__nfet_01v8 w=3 l=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XINREP2 VG REP OTASOURCE VSS sky130_fd_pr__nfet_01v8 w=3 l=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* Mirror load
+* The low-threshold pfet puts the mirror at 0.59 V at ss, where a pfet_01v8
+* load (Vsg 1.18 V) would leave the input pair in triode. L=4 here and in the
+* pair gives up 1.5 dB of gain against L=8 for 20 degrees less lag at 7 MHz.
+XLOADD1 MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLOADD2 MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLOADO1 VG MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLOADO2 VG MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Dominant pole, crossover near 6 MHz
+XCOMP VG VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* Degenerated V-to-I, two units
+* 50 uA a unit at 3.1 uA/um, gm/ID 15 on the L=0.5 table. 3.35 kohm gives
+* gm*R near 2.5 and drops 0.21 V at ss, leaving 0.2 V of Vds under TAILG.
+XVTOI1 VTOID VG VTOIS1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XDEGEN1 VTOIS1 VSS VSS sky130_fd_pr__res_high_po_0p69 l=6
+XVTOI2 VTOID VG VTOIS2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XDEGEN2 VTOIS2 VSS VSS sky130_fd_pr__res_high_po_0p69 l=6
+XVTOIEN TAILG EN VTOID VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* Tail mirror diode, one tail unit
+XTAILDIODE TAILG TAILG VDD VDD sky130_fd_pr__pfet_01v8 w=55 l=0.35 nf=10 ad=7.975 as=9.57 pd=57.9 ps=69.48
+XTAILOFF TAILG EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Start-up preset
+* One V-to-I unit at 2.5 times IBIAS sets the gate that two units need for
+* 100 uA, the regulated current at tt.
+XPRESET IPRESET IPRESET PRESETS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XPRESETR PRESETS VSS VSS sky130_fd_pr__res_high_po_0p69 l=6
+XPRESETN VG ENB IPRESET VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPRESETP VG EN IPRESET VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends pelosc_agc

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan of pelosc was reviewed by reading before any design work, and again by a second
+reading of the plan and the specification. Each finding below was worked as a concrete case,
+and the design carries its fix. The last column names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The tank common mode dips by 35 to 100 mV at each differential peak, which is when the
+       AC-coupled detector samples its minimum. The replica sees no dip, so the amplitude
+       settles 12% to 23% low at tt, code 16.
+     - serious
+     - About 5 pF of MIM from the centre tap to VSS holds the common mode. The residual has a
+       budget of 6 mV (±2% of amplitude).
+     - The osc bench prints cm_dip_mv at every corner. The first core transient's dip at codes
+       0, 16 and 31 is recorded in the design failures.
+   * - R2
+     - A run of a few tens of ns reads only part of a mismatch-induced amplitude error while
+       the loop is still settling, so a +12% sample can read +5% and pass.
+     - serious
+     - The loop crosses over at 4 to 10 MHz (time constant at most 40 ns), runs last at least
+       five time constants after the last disturbance, and a steady-state figure is voided
+       unless two consecutive windows agree within 0.3%.
+     - The settledness check in the osc, tune, trim, startup and agc figures, and the unit test
+       that feeds it an unsettled record (tests/test_post.py).
+   * - R3
+     - A fixed start-up preset that gives 2.5 times the regulated current at ss lies 0.55 V
+       above regulation at ff, 1.98 V, 85 °C, and the OTA slews back in 0.7 to 1.4 µs.
+     - serious
+     - The OTA output is preset from a replica of the degenerated V-to-I device carrying 2.5
+       times its reference current, so the preset tracks the corner.
+     - The startup row at every corner, and the preset level (preset_v) that the startup bench
+       prints at tt, ss and ff.
+   * - R4
+     - With the divided clock stopped, the gate never closes in the clock's own domain, READY
+       never rises and the tester reads nothing. A count mixing two runs could be delivered.
+     - serious
+     - START clears the counter asynchronously while the gate is closed, READY is timed from
+       TCK alone, and the Gray count is sampled through two flip-flops.
+     - The logic bench's cases with a clock stopped from reset, stopped after an earlier run,
+       and stopped mid-gate, each of which must read its true count.
+   * - R5
+     - A signed overshoot of a well-damped loop is noise around zero, and a start-up time taken
+       at the first entry into the band passes a loop that never settles.
+     - serious
+     - overshoot_pct is 100·max(0, excursion past the final level)/step, voided unless the step
+       is within ±20% of the expected one. The start-up time is the last exit from the ±10%
+       band around a settled final amplitude.
+     - Unit tests of both measures with overdamped, ringing and wrongly sized steps in both
+       directions (tests/test_measure.py).
+   * - R6
+     - The bench table summed to nearly the whole CI budget before the planted faults, the
+       drawn core's configuration and model loading were counted.
+     - serious
+     - The budget is restated with real run lengths, the mismatch rows take 10 samples at each
+       corner, and faults aim at short benches.
+     - The CPU time of each bench in the results table of the README.
+   * - R7
+     - At ss, code 31, Vctrl 0.3 to 0.7 V lies on the varactor's flat plateau, where true steps
+       are smaller than the frequency error of the integrator, so a change of time step can
+       print a false reversal.
+     - serious
+     - One transient with a Vctrl staircase at a fixed time step, plateaus averaged over at
+       least 50 cycles, and a repeated point.
+     - The tune bench prints resolution_pct beside monotonic_pct.
+   * - R8
+     - A five-transistor OTA balances 0.5 to 0.65 V away from the V-to-I gate, which costs
+       2.4%/A0 of amplitude, and at ff its output had 50 mV of headroom.
+     - minor
+     - A degenerated V-to-I device lifts its gate into the OTA's range, and the OTA keeps
+       48 dB at every corner.
+     - The amplitude row at every corner.
+   * - R9
+     - With 1 mV of hold ripple the detector puts a pole near 9.5 MHz, which takes the phase
+       margin under 60° at a 4 MHz crossover.
+     - minor
+     - About 3 mV of ripple moves the pole to 29 MHz or more.
+     - The agc_stability row at every corner.
+   * - R10
+     - The duty-cycle budget left out the converter mirror's current mismatch and the
+       inverter's threshold mismatch, and had no margin left.
+     - minor
+     - The inverter is AC coupled and biased at its own threshold, and random terms add in
+       quadrature (2.3% against ±3%).
+     - The duty and duty_mismatch rows at every corner.
+   * - R11
+     - The tank table's varactor figures disagreed with the kit's C-V curve.
+     - minor
+     - The table is restated and the array is sized for the span at ss.
+     - The fine_span row at every corner.
+   * - S1
+     - A driven inverter with a feedback resistor is biased at the average of its own output,
+       not at its threshold. At ss, 1.62 V, -40 °C the duty cycle would settle near 45%, and
+       a coupling time constant of hundreds of ns would hide it in a 250 ns run.
+     - serious
+     - The driven inverter's bias resistor is fed from a matched inverter whose output is tied
+       to its input, and the coupling time constant is short against the osc run.
+     - The duty and duty_mismatch rows at every corner, with the settledness check on the
+       duty cycle.
+   * - S2
+     - A START held high until READY, or repeated during readout, could clear the unread count
+       and start a second measurement.
+     - serious
+     - Only a rising edge of START begins a measurement, and START is ignored from then until
+       READY falls.
+     - The logic bench's cases with START held high across a whole measurement and a START
+       edge in the gate, the wait and the readout. The whole-circuit bench holds START high.

@@ -1,0 +1,74 @@
+"""Synthetic waveform records with known figures"""
+import numpy as np
+
+VDD = 1.8
+
+
+def write(path, columns):
+    """Write columns in the layout of ngspice's wrdata with wr_singlescale and wr_vecnames."""
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    header = " ".join(names)
+    np.savetxt(path, data, header=header, comments="", fmt="%.10e")
+
+
+def uneven_time(stop, step, seed=1):
+    """Time points with a jittered step, as a variable-step simulator gives."""
+    generator = np.random.default_rng(seed)
+    steps = step * generator.uniform(0.6, 1.4, int(stop / step * 1.2))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return np.append(time[time < stop - 0.2 * step], stop)
+
+
+def oscillator(stop=300e-9, freq=1.0e9, amplitude=0.6, growth_tau=None, duty=0.5,
+               dip=0.004, vref=0.3, common=0.8, step=10e-12):
+    """Tank lines, clock, VREF and VDD of a regulated oscillator.
+
+    The differential peak amplitude is amplitude, or settles towards it with growth_tau.
+    The common mode dips by dip at each differential peak.
+    """
+    time = uneven_time(stop, step)
+    phase = 2 * np.pi * freq * time
+    envelope = amplitude * np.ones_like(time)
+    if growth_tau is not None:
+        envelope = amplitude * (1 - 0.5 * np.exp(-time / growth_tau))
+    differential = envelope * np.sin(phase)
+    mode = common + dip * np.cos(2 * phase)
+    cycle = (phase / (2 * np.pi)) % 1.0
+    clock = np.where(cycle < duty, VDD, 0.0)
+    return {"time": time, "tankp": mode + differential / 2, "tankn": mode - differential / 2,
+            "clk": clock, "vref": vref * np.ones_like(time), "vdd": VDD * np.ones_like(time)}
+
+
+def serial(value, bits=12, tck_period=20e-9, step=0.5e-9, lead=5):
+    """TCK, READY and SO of a word shifted MSB first on rising TCK edges."""
+    stop = (lead + bits + 5) * tck_period
+    time = np.arange(0, stop, step)
+    cycle = np.floor(time / tck_period).astype(int)
+    tck = np.where((time / tck_period) % 1.0 < 0.5, VDD, 0.0)
+    index = cycle - lead
+    ready = np.where((index >= 0) & (index < bits), VDD, 0.0)
+    so = np.zeros_like(time)
+    for k in range(bits):
+        bit = (value >> (bits - 1 - k)) & 1
+        so[index == k] = VDD * bit
+    return time, tck, ready, so
+
+
+def staircase(levels, length, freq_of, stop=None, step=10e-12, amplitude=0.6, first=None):
+    """Tank lines of an oscillator whose frequency follows a stepped input.
+
+    levels are the plateau values, each held for length (the first for first when given);
+    freq_of maps a level to a frequency. Returns the record and the step times.
+    """
+    lengths = [first or length] + [length] * (len(levels) - 1)
+    edges = np.concatenate([[0.0], np.cumsum(lengths)])
+    stop = stop or edges[-1]
+    time = uneven_time(stop, step)
+    index = np.clip(np.searchsorted(edges, time, side="right") - 1, 0, len(levels) - 1)
+    level = np.array(levels)[index]
+    freq = np.array([freq_of(value) for value in levels])[index]
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(freq[1:] * np.diff(time))])
+    differential = amplitude * np.sin(phase)
+    return {"time": time, "tankp": 0.8 + differential / 2, "tankn": 0.8 - differential / 2,
+            "level": level, "vdd": VDD * np.ones_like(time)}

@@ -1,0 +1,206 @@
+"""Tests of the waveform measures"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import measure  # noqa: E402
+import records  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def sine(freq=1e9, amplitude=0.3, stop=100e-9, step=10e-12):
+    time = records.uneven_time(stop, step)
+    return time, amplitude * np.sin(2 * np.pi * freq * time)
+
+
+# frequency and amplitude
+
+def test_frequency_of_known_sine():
+    time, signal = sine(freq=1.037e9)
+    assert measure.frequency(time, signal, 10e-9, 90e-9) == pytest.approx(1.037e9, rel=1e-4)
+
+
+def test_frequency_needs_enough_cycles():
+    time, signal = sine(freq=0.5e9)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, signal, 10e-9, 90e-9)
+
+
+def test_last_cycles_before_stop():
+    time, signal = sine(freq=0.9e9)
+    freq, first = measure.last_cycles(time, signal, 10e-9, 90e-9)
+    assert freq == pytest.approx(0.9e9, rel=1e-4)
+    assert first == pytest.approx(90e-9 - 50 / 0.9e9, abs=1.2e-9)
+    with pytest.raises(MeasureError):
+        measure.last_cycles(time, signal, 40e-9, 90e-9)
+
+
+def test_cycle_amplitude_is_the_peak_not_peak_to_peak():
+    time, signal = sine(amplitude=0.3)
+    _, amplitudes = measure.cycle_amplitudes(time, signal)
+    assert np.median(amplitudes) == pytest.approx(0.3, rel=2e-3)
+
+
+def test_crossings_direction():
+    time = np.linspace(0, 1, 1001)
+    signal = np.where(time < 0.25, 0.0, np.where(time < 0.75, 1.0, 0.0))
+    assert measure.crossings(time, signal, 0.5, rising=True)[0] == pytest.approx(0.2495, abs=1e-3)
+    assert measure.crossings(time, signal, 0.5, rising=False)[0] == pytest.approx(0.7495, abs=1e-3)
+
+
+# duty cycle and common-mode dip
+
+@pytest.mark.parametrize("duty", [0.40, 0.53])
+def test_duty_cycle_of_known_clock(duty):
+    wave = records.oscillator(duty=duty)
+    value = measure.duty_cycle(wave["time"], wave["clk"], 0.9, 200e-9, 300e-9)
+    assert value == pytest.approx(100 * duty, abs=0.3)
+
+
+@pytest.mark.parametrize("dip", [0.004, -0.004])
+def test_common_mode_dip_sign_and_size(dip):
+    wave = records.oscillator(dip=dip)
+    value = measure.common_mode_dip(wave["time"], wave["tankp"], wave["tankn"], 200e-9, 300e-9)
+    assert value == pytest.approx(dip, rel=0.05)
+
+
+# settledness
+
+@pytest.mark.parametrize("first,second", [(1.000, 1.002), (1.002, 1.000)])
+def test_settled_within_tolerance(first, second):
+    assert measure.settled(first, second) < 0.003
+
+
+@pytest.mark.parametrize("first,second", [(1.000, 1.005), (1.005, 1.000)])
+def test_unsettled_windows_are_refused(first, second):
+    with pytest.raises(MeasureError):
+        measure.settled(first, second)
+
+
+def test_settled_mean_refuses_a_growing_record():
+    times = np.linspace(0, 300e-9, 301)
+    values = 0.6 * (1 - 0.5 * np.exp(-times / 60e-9))
+    with pytest.raises(MeasureError):
+        measure.settled_mean(times, values, 300e-9, 60e-9)
+
+
+# step overshoot, both directions
+
+def step_record(direction, damping):
+    times = np.linspace(0, 400e-9, 4001)
+    before, after = 0.60, 0.60 + direction * 0.03
+    tau, ring = 20e-9, 2 * np.pi / 60e-9
+    rise = times - 100e-9
+    shape = np.where(rise < 0, 0.0, 1 - np.exp(-rise / tau) * (np.cos(ring * rise) if damping else 1))
+    return times, before + (after - before) * shape, before, after
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_overdamped_step_has_no_overshoot(direction):
+    times, envelope, before, after = step_record(direction, damping=False)
+    value = measure.step_overshoot(times, envelope, 100e-9, before, after, after - before)
+    assert value == 0.0
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_ringing_step_overshoot(direction):
+    times, envelope, before, after = step_record(direction, damping=True)
+    rise = times - 100e-9
+    shape = 1 - np.exp(-rise / 20e-9) * np.cos(2 * np.pi / 60e-9 * rise)
+    expected = 100 * (shape[times > 100e-9].max() - 1)
+    value = measure.step_overshoot(times, envelope, 100e-9, before, after, after - before)
+    assert value == pytest.approx(expected, rel=1e-3)
+    assert value > 20
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0, -1.0])
+def test_step_of_wrong_size_voids_the_run(scale):
+    times, envelope, before, after = step_record(1, damping=False)
+    with pytest.raises(MeasureError):
+        measure.step_overshoot(times, envelope, 100e-9, before, after, scale * (after - before))
+
+
+# start-up time
+
+def test_start_time_is_the_last_exit():
+    times = np.linspace(0, 500e-9, 5001)
+    envelope = np.where(times < 100e-9, 0.0, 0.6 * (1 + 0.3 * np.exp(-(times - 100e-9) / 50e-9)))
+    value = measure.start_time(times, envelope, 0.6, 10e-9)
+    # 0.3*exp(-x/50) = 0.1 at x = 50 ln 3
+    assert value == pytest.approx(100e-9 + 50e-9 * np.log(3) - 10e-9, abs=0.2e-9)
+
+
+def test_start_time_counts_a_later_exit():
+    times = np.linspace(0, 500e-9, 5001)
+    envelope = 0.6 * np.ones_like(times)
+    envelope[times < 50e-9] = 0.0
+    envelope[(times > 200e-9) & (times < 250e-9)] = 0.5
+    value = measure.start_time(times, envelope, 0.6, 0.0)
+    assert value == pytest.approx(250e-9, abs=0.2e-9)
+
+
+def test_start_time_never_in_band():
+    times = np.linspace(0, 500e-9, 501)
+    with pytest.raises(MeasureError):
+        measure.start_time(times, 0.3 * np.ones_like(times), 0.6, 0.0)
+
+
+# staircases and serial readout
+
+def test_smooth_removes_ripple_and_keeps_steps():
+    time = np.linspace(0, 300e-9, 30001)
+    level = np.where(time < 150e-9, 0.3, 0.5) + 0.05 * np.sin(2 * np.pi * 2e9 * time)
+    smoothed = measure.smooth(time, level, 4e-9)
+    assert np.abs(smoothed[(time > 10e-9) & (time < 140e-9)] - 0.3).max() < 0.005
+    assert np.abs(smoothed[(time > 160e-9) & (time < 290e-9)] - 0.5).max() < 0.005
+
+
+def test_plateaus_of_a_staircase():
+    time = np.linspace(0, 300e-9, 3001)
+    level = np.where(time < 100e-9, 0.3, np.where(time < 200e-9, 0.5, 0.3))
+    spans = measure.plateaus(time, level, 0.01, 50e-9)
+    assert [round(value, 2) for _, _, value in spans] == [0.3, 0.5, 0.3]
+
+
+@pytest.mark.parametrize("value", [2872, 41, 0, 4095])
+def test_serial_word_msb_first(value):
+    time, tck, ready, so = records.serial(value)
+    assert measure.serial_word(time, tck, ready, so, records.VDD) == value
+
+
+def test_serial_word_with_missing_bits():
+    time, tck, ready, so = records.serial(41, bits=11)
+    with pytest.raises(MeasureError):
+        measure.serial_word(time, tck, ready, so, records.VDD)
+
+
+def test_trim_code_bit_order():
+    assert measure.trim_code([1.8, 0, 0, 0, 0], 1.8) == 1
+    assert measure.trim_code([0, 0, 0, 0, 1.8], 1.8) == 16
+
+
+# record files
+
+def test_load_refuses_missing_and_garbled(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.load(tmp_path / "absent.txt", ["time"])
+    wave = records.oscillator(stop=5e-9)
+    path = tmp_path / "wave.txt"
+    records.write(path, wave)
+    assert len(measure.load(path, ["time", "tankp"])["time"]) == len(wave["time"])
+    with pytest.raises(MeasureError):
+        measure.load(path, ["time", "missing"])
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasureError):
+        measure.load(path, ["time", "tankp"])
+    path.write_text("\n".join(lines[:3]))
+    with pytest.raises(MeasureError):
+        measure.load(path, ["time", "tankp"])

@@ -1,0 +1,202 @@
+"""Tests of the bench figures on synthetic records"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import post  # noqa: E402
+import records  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return values
+
+
+def test_osc_figures_of_a_settled_record(tmp_path, capsys):
+    records.write(tmp_path / "wave.txt",
+                  records.oscillator(amplitude=0.66, duty=0.48, dip=0.005, freq=1.02e9))
+    post.osc(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["amp_error_pct"] == pytest.approx(10.0, abs=0.2)
+    assert values["duty_pct"] == pytest.approx(48.0, abs=0.2)
+    assert values["cm_dip_mv"] == pytest.approx(5.0, rel=0.05)
+    assert values["f_ghz"] == pytest.approx(1.02, rel=1e-4)
+
+
+def test_osc_voids_an_unsettled_record(tmp_path, capsys):
+    # the amplitude still moves by about 1% between the last two windows
+    records.write(tmp_path / "wave.txt", records.oscillator(growth_tau=60e-9))
+    with pytest.raises(MeasureError, match="not settled"):
+        post.osc(tmp_path)
+    assert "amp_error_pct" not in capsys.readouterr().out
+
+
+def test_osc_without_a_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.osc(tmp_path)
+
+
+def top_record(path, count, freq=1.0e9):
+    tck_period, step = 20e-9, 50e-12
+    time = np.arange(0, 700e-9, step)
+    tck = np.where((time / tck_period) % 1.0 < 0.5, records.VDD, 0.0)
+    clock = np.where((time * freq) % 1.0 < 0.5, records.VDD, 0.0)
+    start = np.where(time >= 40e-9, records.VDD, 0.0)
+    serial_time, serial_tck, ready, so = records.serial(count, lead=22)
+    ready = np.interp(time, serial_time, ready)
+    so = np.interp(time, serial_time, so)
+    vdd = records.VDD * np.ones_like(time)
+    idd = 2e-3 * np.ones_like(time)
+    differential = 0.63 * np.sin(2 * np.pi * freq * time)
+    records.write(path, {"time": time, "clk": clock, "tck": tck, "ready": ready, "so": so,
+                         "start": start, "vdd": vdd, "idd": idd, "tankp": 0.8 + differential / 2,
+                         "tankn": 0.8 - differential / 2, "vref": 0.3 * np.ones_like(time)})
+
+
+def test_top_count_error_and_power(tmp_path, capsys):
+    top_record(tmp_path / "wave.txt", 41)
+    post.top(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["freq_ghz"] == pytest.approx(1.0, rel=1e-3)
+    assert values["count"] == 41
+    assert values["count_implied"] == pytest.approx(40.0, rel=1e-3)
+    assert values["count_error"] == pytest.approx(1.0, abs=0.05)
+    assert values["power_mw"] == pytest.approx(3.6, rel=1e-3)
+    assert values["amp_error_pct"] == pytest.approx(5.0, abs=0.2)
+    assert values["duty_pct"] == pytest.approx(50.0, abs=0.5)
+
+
+def test_top_with_a_halved_count(tmp_path, capsys):
+    top_record(tmp_path / "wave.txt", 20)
+    post.top(tmp_path)
+    assert figures(capsys.readouterr().out)["count_error"] == pytest.approx(-20.0, abs=0.05)
+
+
+def tune_record(path, freq_of):
+    levels = [0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 0.9]
+    wave = records.staircase(levels, 130e-9, freq_of, first=300e-9)
+    wave["vctrl"] = wave.pop("level")
+    records.write(path, wave)
+
+
+def test_tune_span_and_monotonicity(tmp_path, capsys):
+    # 1 GHz at 0.9 V falling by 1% of f0 for every 0.2 V
+    tune_record(tmp_path / "wave.txt", lambda vctrl: 1e9 * (1 - 0.05 * (vctrl - 0.9)))
+    post.tune(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["f0_ghz"] == pytest.approx(1.0, rel=1e-4)
+    assert values["span_pct"] == pytest.approx(6.0, abs=0.02)
+    assert values["monotonic_pct"] == pytest.approx(1.0, abs=0.02)
+    assert values["resolution_pct"] < 0.01
+
+
+def test_tune_reversal_is_negative(tmp_path, capsys):
+    table = {0.3: 1.03, 0.5: 1.02, 0.7: 1.025, 0.9: 1.0, 1.1: 0.99, 1.3: 0.98, 1.5: 0.97}
+    tune_record(tmp_path / "wave.txt", lambda vctrl: 1e9 * table[round(vctrl, 1)])
+    post.tune(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["monotonic_pct"] == pytest.approx(-0.5, abs=0.02)
+    assert values["span_pct"] == pytest.approx(6.0, abs=0.02)
+
+
+def test_tune_rising_span_keeps_its_sense(tmp_path, capsys):
+    tune_record(tmp_path / "wave.txt", lambda vctrl: 1e9 * (1 + 0.05 * (vctrl - 0.9)))
+    post.tune(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["span_pct"] == pytest.approx(6.0, abs=0.02)
+    assert values["monotonic_pct"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_tune_with_a_missing_plateau(tmp_path):
+    levels = [0.3, 0.5, 0.7, 0.9, 1.1, 1.5, 0.9]
+    wave = records.staircase(levels, 130e-9, lambda vctrl: 1e9, first=300e-9)
+    wave["vctrl"] = wave.pop("level")
+    records.write(tmp_path / "wave.txt", wave)
+    with pytest.raises(MeasureError):
+        post.tune(tmp_path)
+
+
+def agc_record(path, levels, ring):
+    """Envelope steps that follow VREF, with a chosen ringing."""
+    wave = records.staircase(levels, 200e-9, lambda value: 1e9, first=300e-9)
+    time, vref = wave["time"], wave["level"]
+    edges = [300e-9, 500e-9]
+    amplitude = 2 * levels[0] * np.ones_like(time)
+    for edge, before, after in zip(edges, levels[:-1], levels[1:]):
+        later = time >= edge
+        shape = 1 - np.exp(-(time[later] - edge) / 20e-9) * (
+            np.cos(2 * np.pi * (time[later] - edge) / 80e-9) if ring else 1)
+        amplitude[later] += 2 * (after - before) * shape
+    phase = 2 * np.pi * 1e9 * time
+    differential = amplitude * np.sin(phase)
+    records.write(path, {"time": time, "tankp": 0.8 + differential / 2,
+                         "tankn": 0.8 - differential / 2, "vref": vref})
+
+
+@pytest.mark.parametrize("levels", [[0.3, 0.315, 0.3], [0.3, 0.285, 0.3]])
+def test_agc_overdamped_steps(tmp_path, capsys, levels):
+    agc_record(tmp_path / "wave.txt", levels, ring=False)
+    post.agc(tmp_path)
+    assert figures(capsys.readouterr().out)["overshoot_pct"] < 1.0
+
+
+@pytest.mark.parametrize("levels", [[0.3, 0.315, 0.3], [0.3, 0.285, 0.3]])
+def test_agc_ringing_steps(tmp_path, capsys, levels):
+    agc_record(tmp_path / "wave.txt", levels, ring=True)
+    post.agc(tmp_path)
+    # 1 - exp(-t/20) cos(2 pi t/80) peaks 16.5% past the final level, near t = 33 ns
+    assert figures(capsys.readouterr().out)["overshoot_pct"] == pytest.approx(16.5, abs=0.5)
+
+
+def test_startup_time_and_preset(tmp_path, capsys):
+    time = records.uneven_time(700e-9, 10e-12)
+    envelope = np.where(time < 50e-9, 1e-3, 0.6 * (1 - np.exp(-(time - 50e-9) / 40e-9)))
+    envelope = np.maximum(envelope, 1e-3)
+    differential = envelope * np.sin(2 * np.pi * 1e9 * time)
+    en = np.clip(time / 100e-12, 0, 1) * records.VDD
+    records.write(tmp_path / "wave.txt", {
+        "time": time, "tankp": 0.8 + differential / 2, "tankn": 0.8 - differential / 2,
+        "en": en, "vdd": records.VDD * np.ones_like(time), "preset": 0.9 * np.ones_like(time)})
+    post.startup(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["preset_v"] == pytest.approx(0.9)
+    # 1 - exp(-t/40) reaches 0.9 at t = 40 ln 10 after 50 ns, the edge being at 50 ps
+    assert values["time_ns"] == pytest.approx(50 + 40 * np.log(10) - 0.05, abs=1.0)
+
+
+def trim_record(path, freq_of):
+    plan = [(0, 0.3)] + [(code, 0.9) for code in range(32)] + [(31, 1.5)]
+    levels = list(range(len(plan)))
+    wave = records.staircase(levels, 65e-9, lambda k: freq_of(*plan[k]), first=300e-9)
+    index = wave.pop("level").astype(int)
+    codes = np.array([plan[k][0] for k in index])
+    for bit in range(5):
+        wave[f"trim{bit}"] = records.VDD * ((codes >> bit) & 1)
+    wave["vctrl"] = np.array([plan[k][1] for k in index])
+    records.write(path, wave)
+
+
+def test_trim_step_and_reach(tmp_path, capsys):
+    # 0.5% of f per code, with a 0.8% step between codes 15 and 16
+    def freq_of(code, vctrl):
+        base = 1.1e9 * 0.995 ** code * (0.997 if code >= 16 else 1.0)
+        return base * (1 + 0.02 * (0.9 - vctrl))
+
+    trim_record(tmp_path / "wave.txt", freq_of)
+    post.trim(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["step_pct"] == pytest.approx(100 * (1 - 0.995 * 0.997), abs=0.01)
+    assert values["f_highest_ghz"] == pytest.approx(1.1 * 1.012, rel=1e-4)
+    assert values["f_lowest_ghz"] == pytest.approx(1.1 * 0.995 ** 31 * 0.997 * 0.988, rel=1e-4)
+    assert values["f_code16_ghz"] == pytest.approx(1.1 * 0.995 ** 16 * 0.997, rel=1e-4)
