@@ -4,6 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= top
+JOBS ?= $(shell nproc)
 CORNER ?= tt
 
 .PHONY: all test unit signoff main sim gmid decks rtl-figures clean
@@ -50,7 +51,7 @@ test: all unit rtl-lint cosim-check signoff
 signoff:
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
 clean:

@@ -1,0 +1,84 @@
+Design failures
+===============
+
+Each entry is a design or bench failure met while pelosc was built, with its cause and its fix.
+Figures name the run that made them. Runs named "scratch" were single ngspice decks that joined
+the blocks outside the benches, and every figure here comes from the schematic.
+
+Centre-tap dip with 5 pF
+------------------------
+
+The first core transient with the planned 5 pF from the centre tap to VSS left a common-mode
+dip of 14 mV at code 16, tt, against the budget of 6 mV. The 0.83 nH common-mode inductance
+and 5 pF resonate well below 2f0, so the capacitor does not hold the centre tap at 2f0. The MIM
+was raised to 7.6 pF, which puts the series resonance near 2f0, and the fixed tank MIM was split
+into 3.53 pF from each line to VSS instead of 1.76 pF across the lines, so that it also holds
+the common mode. The dip then read 6.1 mV at code 0, 4.2 mV at code 16 and 4.6 mV at code 31
+(scratch, tt, Vctrl 0.9 V). Code 0 still misses the budget by 0.1 mV at tt and reads 7.6 to 8.6
+mV at ss, because 2f0 at code 0 (2.2 GHz) lies off the resonance.
+
+Tail mirror ratio at L = 0.15
+-----------------------------
+
+A pfet_01v8 tail at L = 0.15 has gm/gds of 8.7 in the gm/ID tables, so its current against its
+1:10 diode moved by a factor of two with the tail's drain voltage. The tail and its diode now use
+L = 0.35.
+
+Tail current below the plan
+---------------------------
+
+With the centre tap held, the pair conducts in short pulses at each peak, so 0.6 V of amplitude
+needs about 1.0 mA of tail current (scratch, tt) rather than the 1.45 mA of the plan, and the
+tank common mode sits at 0.59 V at tt and 0.63 V at ss, below the Vgs that the gm/ID tables give
+for the pair's mean current.
+
+OTA gain below 48 dB
+--------------------
+
+The five-transistor OTA reaches 45.6 dB at tt, 43.5 dB at ss and 46.2 dB at ff (scratch, open
+loop at the regulated V-to-I gate), against the 48 dB of the plan. nfet_01v8 keeps gm/gds near
+300 even at L = 8, and a longer input pair added 20° of phase lag at the 7 MHz crossover, which
+slowed the settling. The balance offset that the lower gain leaves is at most 2.7 mV (0.9% of
+amplitude at ss). This stays open for the corner work.
+
+Amplitude step against VREF at the corners
+------------------------------------------
+
+The agc bench voids a run whose amplitude step lies more than 20% from 2·ΔVREF. At ss and ff the
+loop's slope from VREF to amplitude is 1.6 to 2.6 V/V instead of 2 (scratch, static runs at VREF
+0.315 V), because the rectification of the peak followers and the coupling divider are
+compensated at 27 °C and nominal process only. The agc row therefore gives no figure at ss and
+ff until the detector's compensation tracks the corner.
+
+Trim-bank pull-downs
+--------------------
+
+With weak pull-downs on the switch nodes, a trim code change had not settled after 60 ns. The
+pull-downs are now scaled with each bit, at L = 1, while the pull-ups stay weak to keep the
+bank's Q above 170 at 1 GHz.
+
+Trim plateaus read while the loop rings
+---------------------------------------
+
+Each trim code step kicks the tank, and the amplitude rings by ±5% for about 40 ns (trim bench,
+tt). The first trim bench held the amplitude to the 0.3% settledness check and found no settled
+plateau in 65 ns. The frequency, which is the figure of the trim and tune benches, settles within
+0.04% in 10 ns. Both staircases now check that the two halves of the last 50 cycles agree in
+frequency within 0.1%, well under a coarse step, and the plateau after the major carry (code 15
+to 16) is held for 100 ns.
+
+Ripple on Vctrl
+---------------
+
+The varactors' gates sit on the symmetry plane, which is a virtual ground only for the
+differential signal. Through the bench's 1 kΩ source the Vctrl node carries about ±50 mV at 2f0
+(tune bench, tt), so plateaus found from the pin's own voltage broke into pieces. The staircases
+now find their plateaus from the source side.
+
+Integration step
+----------------
+
+The benches first ran at a fixed 5 ps step, which made the osc bench take 3.7 minutes of CPU and
+the whole signoff run several CPU hours. A 10 ps step moves the frequency by 0.025% and the
+amplitude by 0.02% against 5 ps (osc deck, tt, 150 ns), and halves the time. The trim bench runs
+at 15 ps, where the offset of about 0.06% is common to every code and cancels in the steps.
