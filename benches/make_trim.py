@@ -5,7 +5,7 @@ from pathlib import Path
 
 START = 300e-9
 FIRST = 120e-9
-PLATEAU = 65e-9
+PLATEAU = 72e-9
 REACH = 120e-9
 # Every bit flips between codes 15 and 16, which kicks the tank hardest.
 CARRY = 100e-9

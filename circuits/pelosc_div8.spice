@@ -3,7 +3,7 @@
 .subckt pelosc_div8 CLK DIV8 VDD VSS
 
 * divide CLK by two
-* The first stage is twice the minimum width, so it toggles to 4.5 GHz at ss against the 1.6 GHz it needs.
+* The first stage is twice the minimum width and toggles to 4 GHz at ss with 80 ps clock edges, against the 1.6 GHz it needs.
 Xlatch_top1 LATCH_TOP1 HALF VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.5 x the n side
 Xlatch_clock1 LATCH1 CLK LATCH_TOP1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.5 x the n side
 Xlatch_bottom1 LATCH1 HALF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 x minimum
@@ -37,7 +37,7 @@ Xoutput_clock3 EIGHTH QUARTER OUTPUT_FOOT3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=
 Xoutput_bottom3 OUTPUT_FOOT3 DYNAMIC3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * buffer the dynamic output
-Xbuffer_p DIV8 EIGHTH VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 60 ps edges into 5 fF
-Xbuffer_n DIV8 EIGHTH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 60 ps edges into 5 fF
+Xbuffer_p DIV8 EIGHTH VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 60 ps rise into 5 fF at tt
+Xbuffer_n DIV8 EIGHTH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 60 ps rise into 5 fF at tt
 
 .ends pelosc_div8

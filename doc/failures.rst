@@ -82,3 +82,51 @@ The benches first ran at a fixed 5 ps step, which made the osc bench take 3.7 mi
 the whole signoff run several CPU hours. A 10 ps step moves the frequency by 0.025% and the
 amplitude by 0.02% against 5 ps (osc deck, tt, 150 ns), and halves the time. The trim bench runs
 at 15 ps, where the offset of about 0.06% is common to every code and cancels in the steps.
+
+Converter mirror's output conductance
+-------------------------------------
+
+The converter's PMOS mirror at L = 0.15 has gm/gds of about 8, so the voltage difference between
+its two drains skewed the duty cycle by up to 1.5% (scratch, sine inputs through 300 Ω). A kit
+poly resistor of 6.9 kΩ from the output to the mirror node now holds both drains near one
+voltage.
+
+Inverter bias at its own threshold
+----------------------------------
+
+A driven inverter with a resistor from its output to its input settles with its gate at the
+average of its output, which is duty × VDD, and not at its threshold. At ss, 1.62 V, -40 °C this
+would hold the duty cycle near 45%. The gate resistor of the driven inverter is fed from two
+matched, undriven inverters whose inputs are tied to their outputs, and the coupling time
+constant is 9 ns, so the duty cycle settles within 70 ns at ss. The duty then reads 50.2% to
+50.9% at ss and 49.1% to 50.0% at tt and ff over 10 mismatch seeds at 1.19 GHz (scratch).
+
+Converter input capacitance
+---------------------------
+
+At full swing the INN input carries 2 to 4.7 fF more than INP (10 to 13 fF against 8 fF, worst at
+ss), from the Miller charge of the pair device on the output side. A wider pair, a neutralising
+MIM and a longer pair each made the asymmetry or the duty cycle worse, so the difference stays
+and is small against the 3.5 pF on each tank line.
+
+Divider while disabled
+----------------------
+
+With EN low the converter holds CLK low, and the TSPC stages' internal nodes float. An operating
+point after a long idle draws about 12 µA at tt and 38 µA at ff of crossover current. A leaker and
+a keeper did not fix it. An enable on the divider is left for a later revision.
+
+Trim plateaus at ss
+-------------------
+
+At ss the codes near 31 run at 0.87 to 0.91 GHz, so 50 cycles take up to 58 ns, and the 65 ns
+plateaus of the first trim bench left too little for them after the source settled (trim bench,
+ss). The plateaus are now 72 ns.
+
+Amplitude loop step at ff
+-------------------------
+
+At ff the agc bench's level after a VREF step of 5% still drifts by 0.47% between its last two
+windows (agc bench, ff), and the step itself is about 33% larger than 2·ΔVREF, so the run is
+voided and agc_stability has no figure at ff. The same step reads 0.96% of overshoot at ss and
+1.07% at tt.

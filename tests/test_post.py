@@ -178,7 +178,7 @@ def test_startup_time_and_preset(tmp_path, capsys):
 def trim_record(path, freq_of):
     plan = [(0, 0.3)] + [(code, 0.9) for code in range(32)] + [(31, 1.5)]
     levels = list(range(len(plan)))
-    wave = records.staircase(levels, 65e-9, lambda k: freq_of(*plan[k]), first=300e-9)
+    wave = records.staircase(levels, 72e-9, lambda k: freq_of(*plan[k]), first=300e-9)
     index = wave.pop("level").astype(int)
     codes = np.array([plan[k][0] for k in index])
     for bit in range(5):
