@@ -30,7 +30,7 @@ RRF vrs vref 1k
 
 * The plateaus are found from the source side, which the tank's ripple does not reach.
 * a fixed step, since the integrator moves the frequency by (w h)^2/12
-.tran 15p {stop:.0f}n 0 15p
+.tran 20p {stop:.0f}n 0 20p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(vcs) v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4)
 run

@@ -80,17 +80,19 @@ def frequency(time, signal, start, stop, level=0.0, min_cycles=MIN_CYCLES):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def last_cycles(time, signal, start, stop, cycles=MIN_CYCLES, level=0.0):
-    """Mean frequency over the last whole cycles before stop, and where they begin.
-
-    The cycles must all lie after start.
-    """
+def last_edges(time, signal, start, stop, cycles=MIN_CYCLES, level=0.0):
+    """Rising crossings that bound the last whole cycles before stop, all after start."""
     edges = crossings(time, signal, level)
     edges = edges[edges <= stop]
     if len(edges) < cycles + 1 or edges[-cycles - 1] < start:
         raise MeasureError(f"fewer than {cycles} cycles between {start:g} and {stop:g}")
-    first = edges[-cycles - 1]
-    return cycles / (edges[-1] - first), float(first)
+    return edges[-cycles - 1:]
+
+
+def last_cycles(time, signal, start, stop, cycles=MIN_CYCLES, level=0.0):
+    """Mean frequency over the last whole cycles before stop, and where they begin."""
+    edges = last_edges(time, signal, start, stop, cycles, level)
+    return cycles / (edges[-1] - edges[0]), float(edges[0])
 
 
 def cycle_amplitudes(time, differential):

@@ -75,12 +75,13 @@ def staircase(folder, key_columns, key):
         stop = min(stop, time[-1])
 
         # the last 50 cycles of the plateau, each half against the other
-        freq, first = measure.last_cycles(time, differential(wave), start + PLATEAU_SETTLE, stop)
+        edges = measure.last_edges(time, differential(wave), start + PLATEAU_SETTLE, stop)
         half = measure.MIN_CYCLES // 2
-        freq_first, _ = measure.last_cycles(time, differential(wave), first, stop - half / freq,
-                                            half)
-        freq_last, _ = measure.last_cycles(time, differential(wave), first, stop, half)
+        freq = measure.MIN_CYCLES / (edges[-1] - edges[0])
+        freq_first = half / (edges[half] - edges[0])
+        freq_last = half / (edges[-1] - edges[half])
         measure.settled(freq_first, freq_last, FREQUENCY_TOLERANCE)
+        first = edges[0]
         amplitude_last = measure.mean_in(centres, amplitudes, first, stop, 3)
         print(f"plateau {value:g}: {start * 1e9:.0f} to {stop * 1e9:.0f} ns, "
               f"{freq * 1e-9:.5f} GHz, amplitude {amplitude_last:.4f} V", flush=True)

@@ -81,7 +81,8 @@ Integration step
 The benches first ran at a fixed 5 ps step, which made the osc bench take 3.7 minutes of CPU and
 the whole signoff run several CPU hours. A 10 ps step moves the frequency by 0.025% and the
 amplitude by 0.02% against 5 ps (osc deck, tt, 150 ns), and halves the time. The trim bench runs
-at 15 ps, where the offset of about 0.06% is common to every code and cancels in the steps.
+at 20 ps to stay under 10 minutes, and its offset of about 0.13% is nearly common to every code,
+so it cancels in the steps and leaves the reach figures 3% or more inside their limits.
 
 Converter mirror's output conductance
 -------------------------------------
