@@ -17,8 +17,10 @@ module freq_meter (
 
   // Cycles from gate close to the shift register load. The Gray count is
   // sampled 4 cycles after the close and then crosses two flip-flops. The
-  // count has settled by then only if two CLK_DIV periods fit in those
-  // 80 ns, so CLK_DIV must stay above 25 MHz.
+  // count has settled by then only if the gate's fall, which a metastable
+  // synchroniser can hold for one more CLK_DIV period, and the last count fit
+  // in those 80 ns, so CLK_DIV must stay above 37.5 MHz. A slower clock can
+  // be read one count short.
   localparam int WaitCycles = 6;
 
   typedef enum logic [2:0] {
