@@ -4,7 +4,8 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= top
-JOBS ?= $(shell nproc)
+# nproc would follow OMP_NUM_THREADS, which CI sets to 1 for ngspice
+JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 CORNER ?= tt
 
 .PHONY: all test unit signoff main sim gmid decks rtl-figures clean
