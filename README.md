@@ -24,37 +24,37 @@ reports the frequency to the tester over a serial pin.
 
 ## Results
 
-All figures below come from one `signoff run signoff/pelosc.toml` of this revision on the
-schematic, except the trim figures, which come from `signoff sim signoff/pelosc.toml trim` after its
-plateaus were lengthened for ss. CPU is the time of one run of the bench, measured with six runs
-sharing eight cores. The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and
+All figures below come from one `signoff run signoff/pelosc.toml` of this revision (`make test`
+in a fresh clone) on the schematic. CPU is the time of one run of the bench, measured with eight
+runs sharing eight cores. The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and
 capacitors high) and ff (1.98 V, 85 °C, low). The specification asks for the tune and trim rows on
 the extracted core, which is not drawn yet, so these figures are from the schematic.
 
 | Row | Limit | tt | ss | ff | Bench | CPU a run |
 |---|---|---|---|---|---|---|
-| fine_span (%) | ≥ 2 | 2.83 | 2.18 | 3.55 | tune | 8.7 min |
+| fine_span (%) | ≥ 2 | 2.83 | 2.18 | 3.55 | tune | 7.8 min |
 | fine_monotonic (%) | ≥ 0 | 0.083 | 0.014 | 0.038 | tune | |
 | resolution of the repeated point (%) | | 0.0001 | 0.0002 | 0.0001 | tune | |
-| coarse_step (%) | ≤ 1 | 0.67 | 0.71 | 0.65 | trim | 9 min |
+| coarse_step (%) | ≤ 1 | 0.67 | 0.71 | 0.65 | trim | 8.8 min |
 | reach_low, code 31 at 1.5 V (GHz) | ≤ 1 | 0.916 | 0.869 | 0.968 | trim | |
 | reach_high, code 0 at 0.3 V (GHz) | ≥ 1 | 1.118 | 1.062 | 1.180 | trim | |
-| amplitude (%) | ±10 | +0.86 | +2.51 | +0.01 | osc | 2.6 min |
+| amplitude (%) | ±10 | +0.86 | +2.51 | +0.01 | osc | 2.0 min |
 | amplitude_mismatch, 10 seeds (%) | ±10 | -2.1 to +4.5 | -0.2 to +5.8 | -3.1 to +3.9 | osc | |
 | duty (%) | 47 to 53 | 49.39 | 49.95 | 49.43 | osc | |
 | duty_mismatch, 10 seeds (%) | 47 to 53 | 48.97 to 49.76 | 49.20 to 50.38 | 48.97 to 49.88 | osc | |
 | cm_dip_mv, common-mode dip at the line minima (mV) | | 1.55 | 1.83 | 1.33 | osc | |
-| startup (ns) | ≤ 500 | 92 | 105 | 141 | startup | 4.2 min |
+| startup (ns) | ≤ 500 | 92 | 105 | 141 | startup | 3.7 min |
 | preset level of the OTA output (V) | | 0.916 | 0.977 | 0.858 | startup | |
-| agc_stability (%) | ≤ 20 | 1.07 | 0.96 | voided, pending | agc | 4.3 min |
-| main_typical, main (GHz) | 0.9 to 1.1 | 0.9999 | 0.9546 | 1.0459 | top | 6.1 min |
+| agc_stability (%) | ≤ 20 | 1.07 | 0.96 | voided, pending | agc | 3.8 min |
+| main_typical, main (GHz) | 0.9 to 1.1 | 0.9999 | 0.9546 | 1.0459 | top | 5.9 min |
 | count (counts) | ±1 | +0.005 | -0.183 | +0.164 | top | |
 | power (mW) | ≤ 8 at tt | 3.40 | 2.91 | 4.55 | top | |
 | logic_bench, logic_reset | 0 | 0, 0 | | | rtl | 1 s |
-| flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 2.268 ns, 0.195 ns | | | flow | 2.1 min |
+| flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 2.268 ns, 0.195 ns | | | flow | 1.9 min |
 | model_agreement, phase_noise | ≤ 1%, ≤ -112 dBc/Hz | not built, pending | | | model | |
 
-The whole run, with the two planted faults, took 40 minutes on eight cores.
+The whole run, with the two planted faults, took about 165 CPU minutes and 27 minutes on eight
+cores, and ended SIGNOFF OPEN with every failing row on the pending list.
 
 Every figure above comes from the schematic (transistors with the kit's models, estimated wire
 loads) unless its row says otherwise. No figure comes from the model or an extracted layout yet.
