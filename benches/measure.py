@@ -89,12 +89,6 @@ def last_edges(time, signal, start, stop, cycles=MIN_CYCLES, level=0.0):
     return edges[-cycles - 1:]
 
 
-def last_cycles(time, signal, start, stop, cycles=MIN_CYCLES, level=0.0):
-    """Mean frequency over the last whole cycles before stop, and where they begin."""
-    edges = last_edges(time, signal, start, stop, cycles, level)
-    return cycles / (edges[-1] - edges[0]), float(edges[0])
-
-
 def cycle_amplitudes(time, differential):
     """Half the peak-to-peak of each whole cycle, at the cycle's centre time."""
     edges = crossings(time, differential)
@@ -235,14 +229,6 @@ def plateaus(time, level, resolution, min_length):
         if time[last] - time[first] >= min_length:
             spans.append((float(time[first]), float(time[last]), float(rounded[first])))
     return spans
-
-
-def trim_code(bits, vdd):
-    """Trim code from the five bit voltages, bit 0 first."""
-    code = 0
-    for weight, bit in enumerate(bits):
-        code |= int(bit > vdd / 2) << weight
-    return code
 
 
 def serial_word(time, clock, ready, data, vdd, bits=12):

@@ -22,7 +22,6 @@ INPUT_SMOOTHING = 4e-9
 # moves the frequency by far less than this.
 FREQUENCY_TOLERANCE = 0.001
 GATE_CYCLES = 16
-MIN_WINDOW_CYCLES = 50
 TCK_DIVIDE = 8
 
 
@@ -60,7 +59,7 @@ def osc(folder):
 
 
 def staircase(folder, key_columns, key):
-    """Frequency and settled amplitude of each plateau of a stepped input."""
+    """Settled frequency of each plateau of a stepped input."""
     wave = measure.load(folder / "wave.txt", ["time", "tankp", "tankn", "vdd"] + key_columns)
     time = wave["time"]
     vdd = float(wave["vdd"].mean())
@@ -203,7 +202,7 @@ def top(folder):
 
     # amplitude and duty cycle over the same window
     centres, amplitudes = measure.cycle_amplitudes(time, differential(wave))
-    amplitude = measure.mean_in(centres, amplitudes, begin, end, MIN_WINDOW_CYCLES)
+    amplitude = measure.mean_in(centres, amplitudes, begin, end, measure.MIN_CYCLES)
     inside = measure.window(time, begin, end)
     emit("amp_error_pct", measure.percent(amplitude, 2.0 * float(wave["vref"][inside].mean())))
     emit("duty_pct", measure.duty_cycle(time, wave["clk"], vdd / 2, begin, end))

@@ -32,13 +32,14 @@ def test_frequency_needs_enough_cycles():
         measure.frequency(time, signal, 10e-9, 90e-9)
 
 
-def test_last_cycles_before_stop():
+def test_last_edges_before_stop():
     time, signal = sine(freq=0.9e9)
-    freq, first = measure.last_cycles(time, signal, 10e-9, 90e-9)
-    assert freq == pytest.approx(0.9e9, rel=1e-4)
-    assert first == pytest.approx(90e-9 - 50 / 0.9e9, abs=1.2e-9)
+    edges = measure.last_edges(time, signal, 10e-9, 90e-9)
+    assert len(edges) == 51
+    assert 50 / (edges[-1] - edges[0]) == pytest.approx(0.9e9, rel=1e-4)
+    assert edges[0] == pytest.approx(90e-9 - 50 / 0.9e9, abs=1.2e-9)
     with pytest.raises(MeasureError):
-        measure.last_cycles(time, signal, 40e-9, 90e-9)
+        measure.last_edges(time, signal, 40e-9, 90e-9)
 
 
 def test_cycle_amplitude_is_the_peak_not_peak_to_peak():
@@ -178,11 +179,6 @@ def test_serial_word_with_missing_bits():
     time, tck, ready, so = records.serial(41, bits=11)
     with pytest.raises(MeasureError):
         measure.serial_word(time, tck, ready, so, records.VDD)
-
-
-def test_trim_code_bit_order():
-    assert measure.trim_code([1.8, 0, 0, 0, 0], 1.8) == 1
-    assert measure.trim_code([0, 0, 0, 0, 1.8], 1.8) == 16
 
 
 # record files
