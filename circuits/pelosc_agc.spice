@@ -41,8 +41,8 @@ XVTOI2 VTOID VG VTOIS2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.
 XDEGEN2 VTOIS2 VSS VSS sky130_fd_pr__res_high_po_0p69 l=6
 XVTOIEN TAILG EN VTOID VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* Tail mirror diode, one tail unit
-XTAILDIODE TAILG TAILG VDD VDD sky130_fd_pr__pfet_01v8 w=55 l=0.35 nf=10 ad=7.975 as=9.57 pd=57.9 ps=69.48
+* Tail release
+* The tail mirror's diode unit sits in the core's tail row.
 XTAILOFF TAILG EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Start-up preset

@@ -17,7 +17,10 @@ XPAIRN2 TANKN TANKP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4 ad=2.9 as=4
 XPAIRN3 TANKN TANKP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XPAIRN4 TANKN TANKP VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* Tail, ten units of the diode in the amplitude loop
+* Tail mirror, 1:10
+* The diode unit is drawn in the middle of the tail row, so the ratio matches
+* in one well. The amplitude loop's V-to-I device pulls its current.
+XTAILDIODE TAILG TAILG VDD VDD sky130_fd_pr__pfet_01v8 w=55 l=0.35 nf=10 ad=7.975 as=9.57 pd=57.9 ps=69.48
 * 1.0 mA at 1.8 uA/um, gm/ID 12 on the L=0.35 table, Vsg 1.05 V (tt), 1.20 V (ss)
 * L=0.15 is avoided because its gm/gds of 8.7 doubles the 1:10 ratio at the
 * tail's 1.2 V of Vsd.
