@@ -21,6 +21,8 @@ INPUT_SMOOTHING = 4e-9
 # under a coarse step. The amplitude loop still rings after a trim step, which
 # moves the frequency by far less than this.
 FREQUENCY_TOLERANCE = 0.001
+# supply current with EN low is averaged over this window before EN rises
+OFF_WINDOW = 30e-9
 GATE_CYCLES = 16
 TCK_DIVIDE = 8
 
@@ -58,8 +60,8 @@ def osc(folder):
     emit("f_ghz", 1e-9 * measure.frequency(time, differential(wave), stop - WINDOW, stop))
 
 
-def staircase(folder, key_columns, key):
-    """Settled frequency of each plateau of a stepped input."""
+def staircase(folder, key_columns, key, cycles=measure.MIN_CYCLES, amplitude_settled=False):
+    """Settled frequency of each plateau of a stepped input, from its last cycles."""
     wave = measure.load(folder / "wave.txt", ["time", "tankp", "tankn", "vdd"] + key_columns)
     time = wave["time"]
     vdd = float(wave["vdd"].mean())
@@ -73,15 +75,19 @@ def staircase(folder, key_columns, key):
     for start, stop, value in spans:
         stop = min(stop, time[-1])
 
-        # the last 50 cycles of the plateau, each half against the other
-        edges = measure.last_edges(time, differential(wave), start + PLATEAU_SETTLE, stop)
-        half = measure.MIN_CYCLES // 2
-        freq = measure.MIN_CYCLES / (edges[-1] - edges[0])
+        # the last cycles of the plateau, each half against the other
+        edges = measure.last_edges(time, differential(wave), start + PLATEAU_SETTLE, stop,
+                                   cycles=cycles)
+        half = cycles // 2
+        freq = cycles / (edges[-1] - edges[0])
         freq_first = half / (edges[half] - edges[0])
         freq_last = half / (edges[-1] - edges[half])
         measure.settled(freq_first, freq_last, FREQUENCY_TOLERANCE)
         first = edges[0]
-        amplitude_last = measure.mean_in(centres, amplitudes, first, stop, 3)
+        amplitude_last = measure.mean_in(centres, amplitudes, edges[half], stop, 3)
+        if amplitude_settled:
+            measure.settled(measure.mean_in(centres, amplitudes, first, edges[half], 3),
+                            amplitude_last)
         print(f"plateau {value:g}: {start * 1e9:.0f} to {stop * 1e9:.0f} ns, "
               f"{freq * 1e-9:.5f} GHz, amplitude {amplitude_last:.4f} V", flush=True)
         results.append((value, freq))
@@ -105,6 +111,22 @@ def tune(folder):
     emit("span_pct", 100.0 * abs(span) / nominal)
     emit("monotonic_pct", 100.0 * min(steps) / nominal)
     emit("resolution_pct", 100.0 * abs(results[7][1] - nominal) / nominal)
+
+
+def span(folder):
+    # two plateaus, each read over two settled 50-cycle windows
+    results = staircase(folder, ["vctrl"], lambda wave, vdd: wave["vctrl"],
+                        cycles=2 * measure.MIN_CYCLES, amplitude_settled=True)
+    values = [round(value, 2) for value, _ in results]
+    if values != [0.3, 1.5]:
+        raise MeasureError(f"Vctrl plateaus {values}, expected [0.3, 1.5]")
+    high, low = results[0][1], results[1][1]
+
+    # span against the centre of the two ends
+    centre = 0.5 * (high + low)
+    emit("f_high_ghz", high * 1e-9)
+    emit("f_low_ghz", low * 1e-9)
+    emit("span_pct", 100.0 * abs(high - low) / centre)
 
 
 def trim(folder):
@@ -140,18 +162,40 @@ def envelope(folder, extra):
 
 
 def startup(folder):
-    wave, centres, amplitudes = envelope(folder, ["en", "vdd", "preset"])
+    wave, centres, amplitudes = envelope(folder, ["en", "vdd", "preset", "presetting", "idd"])
     time = wave["time"]
     vdd = float(wave["vdd"][-1])
-    edges = measure.crossings(time, wave["en"], vdd / 2)
-    if len(edges) != 1:
-        raise MeasureError(f"{len(edges)} enable edges, expected one")
+    rises = measure.crossings(time, wave["en"], vdd / 2, rising=True)
+    falls = measure.crossings(time, wave["en"], vdd / 2, rising=False)
+    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
+        raise MeasureError(f"{len(rises)} rising and {len(falls)} falling enable edges, "
+                           "expected on, off and on again")
 
-    # preset level just before the edge, then the start-up time
-    emit("preset_v", float(wave["preset"][0]))
-    final = measure.settled_mean(centres, amplitudes, time[-1], WINDOW)
+    # preset level when the OTA takes over
+    releases = measure.crossings(time, wave["presetting"], vdd / 2, rising=False)
+    released = releases[(releases > rises[0]) & (releases < falls[0])]
+    if len(released) != 1:
+        raise MeasureError(f"{len(released)} preset releases after the first enable, expected one")
+    emit("preset_v", float(np.interp(released[0], time, wave["preset"])))
+    emit("release_ns", 1e9 * (released[0] - rises[0]))
+
+    # first start, settled before EN falls
+    first = centres < falls[0]
+    final = measure.settled_mean(centres[first], amplitudes[first], falls[0], WINDOW)
+    first_ns = 1e9 * measure.start_time(centres[first], amplitudes[first], final, rises[0])
+    emit("first_ns", first_ns)
+
+    # supply current with EN low, over the last 30 ns before EN rises again
+    emit("idd_off_ua", 1e6 * measure.mean_in(time, wave["idd"], rises[1] - OFF_WINDOW,
+                                             rises[1] - 1e-9, min_count=10))
+
+    # restart, settled at the end of the record
+    again = centres > rises[1]
+    final = measure.settled_mean(centres[again], amplitudes[again], time[-1], WINDOW)
     emit("final_v", final)
-    emit("time_ns", 1e9 * measure.start_time(centres, amplitudes, final, edges[0]))
+    restart_ns = 1e9 * measure.start_time(centres[again], amplitudes[again], final, rises[1])
+    emit("restart_ns", restart_ns)
+    emit("time_ns", max(first_ns, restart_ns))
 
 
 def agc(folder):
@@ -213,7 +257,8 @@ def top(folder):
     emit("power_mw", 1e3 * power / (time[inside][-1] - time[inside][0]))
 
 
-BENCHES = {"osc": osc, "tune": tune, "trim": trim, "startup": startup, "agc": agc, "top": top}
+BENCHES = {"osc": osc, "tune": tune, "span": span, "trim": trim, "startup": startup,
+           "agc": agc, "top": top}
 
 
 def main(argv):

@@ -2,8 +2,8 @@ pelosc startup bench
 .include circuits/pelosc.spice
 .include benches/fixture.spice
 
-* enable edge at t = 0
-VEN ens 0 pulse(0 {vdd} 0 100p 100p 1 2)
+* enable at t = 0, off at 400 ns and on again at 500 ns
+VEN ens 0 pwl(0 0 100p {vdd} 400n {vdd} 400.1n 0 500n 0 500.1n {vdd})
 REN ens en 50
 
 * untrimmed code 16, Vctrl at mid range
@@ -22,20 +22,22 @@ RCT vcs vctrl 1k
 VRF vrs 0 0.3
 RRF vrs vref 1k
 
-* tank lines 1 mV apart when the enable starts to rise
-.ic v(xdut.tankp)=1m v(xdut.tankn)=0
+* thermal noise of the tank's parallel resistance, 4kT/754 ohm, held for 200 ps
+INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 200p 0 0.235u 0)
 
-.tran 10p 700n 0 10p
+.tran 10p 900n 0 10p
 .control
-save v(xdut.tankp) v(xdut.tankn) v(en) v(vdd) v(xdut.xagc.vg)
+save v(xdut.tankp) v(xdut.tankn) v(en) v(vdd) v(xdut.xagc.vg) v(xdut.xagc.presetting) vsup#branch
 run
 let tankp = v(xdut.tankp)
 let tankn = v(xdut.tankn)
 let en = v(en)
 let vdd = v(vdd)
 let preset = v(xdut.xagc.vg)
+let presetting = v(xdut.xagc.presetting)
+let idd = -vsup#branch
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt tankp tankn en vdd preset
+wrdata wave.txt tankp tankn en vdd preset presetting idd
 .endc
 .end

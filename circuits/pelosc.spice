@@ -10,11 +10,11 @@ XCAPS TANKP TANKN CT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS pelosc_tank_caps
 * Amplitude loop and bias
 XDET TANKP TANKN VREF IDET DET REP VDD VSS pelosc_amp_det
 XAGC DET REP EN IOTA IPRESET TAILG VDD VSS pelosc_agc
-XBIAS IBIAS IBN IPRESET IOTA IDET VDD VSS pelosc_bias
+XBIAS IBIAS IBN IPRESET IOTA IDET EN VDD VSS pelosc_bias
 
 * Clock path
 XCONV TANKP TANKN EN IBN CLK VDD VSS pelosc_cml2cmos
-XDIV CLK DIV8 VDD VSS pelosc_div8
+XDIV CLK EN DIV8 VDD VSS pelosc_div8
 
 * Clock-tree input and the first branch it drives
 XTREE CLK VSS VSS VDD VDD CLKTREE sky130_fd_sc_hd__clkbuf_16

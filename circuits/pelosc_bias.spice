@@ -1,22 +1,30 @@
 * pelosc bias mirrors
 
-.subckt pelosc_bias IBIAS IBN IPRESET IOTA IDET VDD VSS
+.subckt pelosc_bias IBIAS IBN IPRESET IOTA IDET EN VDD VSS
 
 * Input diode, four units of 5 uA
 * 2.5 uA/um at L=2 for matching, Vgs 0.76 V (tt), 0.81 V (ss)
-XNDIODE1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNDIODE2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNDIODE3 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNDIODE4 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNDIODE1 IBIAS IBIAS DIODES VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNDIODE2 IBIAS IBIAS DIODES VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNDIODE3 IBIAS IBIAS DIODES VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNDIODE4 IBIAS IBIAS DIODES VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Source switches, equal drops on each side
+* The pin current still flows while EN is low, but from the bench's source and
+* not from VDD. The diode's switch is held on so that its 3 mV drop matches the
+* gated sides.
+XDIODESW DIODES VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XREFSW REFS EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDETSW DETS EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Reference for the sourcing mirror
-XNREF1 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNREF2 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNREF3 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNREF4 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNREF1 PBIAS IBIAS REFS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNREF2 PBIAS IBIAS REFS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNREF3 PBIAS IBIAS REFS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNREF4 PBIAS IBIAS REFS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Sink for the detector mirror, 5 uA
-XNDET1 IDET IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNDET1 IDET IBIAS DETS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Sourcing diode, four units of 5 uA
 * 0.63 uA/um at L=1 for gm/ID 12, so that PBIAS stays at 0.38 V at ss
@@ -24,6 +32,12 @@ XPDIODE1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.3
 XPDIODE2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPDIODE3 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPDIODE4 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Mirror gates to VDD while EN is low
+* Left floating, a diode node creeps towards VDD through its own subthreshold
+* current, which its mirror copies for microseconds.
+XPBIASOFF PBIAS EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIDETOFF IDET EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Converter bias, 20 uA
 XPCONV1 IBN PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -40,6 +40,11 @@ Xpair_n PAIR_OUT GATE_N TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1
 Xmirror MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 4.6 uA/um, gm/ID 10.5, ft 8.5 GHz
 Xmirror_out PAIR_OUT MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 4.6 uA/um, gm/ID 10.5, ft 8.5 GHz
 
+* Hold the mirror and the replica at VDD while EN is low, so that no diode node
+* creeps up through its own subthreshold current.
+Xmirror_off MIRROR EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds the node
+Xreplica_off REPLICA EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds the node
+
 * Tie the output to the mirror node to hold both drains at one voltage.
 * Without it the short pfet's output conductance (gm/gds 8) skews the duty by up to 1.5%.
 Xload PAIR_OUT MIRROR VSS sky130_fd_pr__res_high_po_0p35 l=6

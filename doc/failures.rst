@@ -115,7 +115,9 @@ Divider while disabled
 
 With EN low the converter holds CLK low, and the TSPC stages' internal nodes float. An operating
 point after a long idle draws about 12 µA at tt and 38 µA at ff of crossover current. A leaker and
-a keeper did not fix it. An enable on the divider is left for a later revision.
+a keeper did not fix it. The divider now runs from a local supply behind a PMOS header that EN
+switches, with its output held low while disabled. Driven alone at 1.1 GHz it divides by 8 at ss
+and ff and draws 7 nA (ss) and 0.25 µA (ff) with EN low (scratch run of the divider alone).
 
 Trim plateaus at ss
 -------------------
@@ -131,3 +133,25 @@ At ff the agc bench's level after a VREF step of 5% still drifts by 0.47% betwee
 windows (agc bench, ff), and the step itself is about 33% larger than 2·ΔVREF, so the run is
 voided and agc_stability has no figure at ff. The same step reads 0.96% of overshoot at ss and
 1.07% at tt.
+
+Restart with the bias switched off
+----------------------------------
+
+Switching the bias mirrors off with EN left the start-up preset and the detector without
+current until EN rose. In the first run of the on, off and on sequence (startup bench, tt) the
+preset was handed to the OTA after 36 ns, when its output had reached only 0.47 V, and the
+detector's hold node, charged by 1 µA, lagged the replica's by about 0.15 V. The OTA read that as
+a large amplitude and pulled its output down, so the oscillator only started after 290 ns and the
+first start had not settled when EN fell. The hand-over now waits about 67 ns, the preset switch
+is four times wider, and the detector and replica outputs are joined while the preset holds, so
+the OTA starts balanced. The same run then read 111 ns for the first start and 137 ns for the
+restart at tt.
+
+Supply current creeping after EN falls
+--------------------------------------
+
+With only the current sources switched off, the supply current with EN low fell like 1/t, from
+8.5 µA 15 ns after EN fell to 1.1 µA after 95 ns (startup bench, tt). Each diode-connected PMOS
+node (the detector's pull-up mirror, the converter's load mirror and its replica inverters) crept
+towards VDD through its own subthreshold current, which its mirror copied. Each such node is now
+pulled to VDD while EN is low.

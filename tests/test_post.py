@@ -127,6 +127,44 @@ def test_tune_with_a_missing_plateau(tmp_path):
         post.tune(tmp_path)
 
 
+def span_record(path, high, low, first=320e-9, second=330e-9):
+    wave = records.staircase([0.3, 1.5], second, lambda vctrl: high if vctrl < 1 else low,
+                             first=first)
+    wave["vctrl"] = wave.pop("level")
+    records.write(path, wave)
+
+
+@pytest.mark.parametrize("high, low", [(0.91e9, 0.89e9), (0.89e9, 0.91e9)])
+def test_span_of_two_plateaus(tmp_path, capsys, high, low):
+    span_record(tmp_path / "wave.txt", high, low)
+    post.span(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["f_high_ghz"] == pytest.approx(high * 1e-9, rel=1e-4)
+    assert values["f_low_ghz"] == pytest.approx(low * 1e-9, rel=1e-4)
+    # 20 MHz over a centre of 900 MHz
+    assert values["span_pct"] == pytest.approx(100 * 0.02 / 0.9, abs=0.005)
+
+
+def test_span_needs_two_windows_of_50_cycles(tmp_path):
+    # 80 ns at 0.9 GHz holds 72 cycles, fewer than the 100 asked
+    span_record(tmp_path / "wave.txt", 0.91e9, 0.89e9, second=80e-9)
+    with pytest.raises(MeasureError, match="fewer than 100 cycles"):
+        post.span(tmp_path)
+
+
+def test_span_refuses_a_drifting_amplitude(tmp_path):
+    wave = records.staircase([0.3, 1.5], 330e-9, lambda vctrl: 0.9e9, first=320e-9)
+    wave["vctrl"] = wave.pop("level")
+    # the amplitude still grows by 2% over the last 110 ns
+    growth = 1 + 0.02 * np.clip((wave["time"] - 540e-9) / 110e-9, 0, 1)
+    middle = 0.5 * (wave["tankp"] + wave["tankn"])
+    half = 0.5 * (wave["tankp"] - wave["tankn"]) * growth
+    wave["tankp"], wave["tankn"] = middle + half, middle - half
+    records.write(tmp_path / "wave.txt", wave)
+    with pytest.raises(MeasureError, match="not settled"):
+        post.span(tmp_path)
+
+
 def agc_record(path, levels, ring):
     """Envelope steps that follow VREF, with a chosen ringing."""
     wave = records.staircase(levels, 200e-9, lambda value: 1e9, first=300e-9)
@@ -159,20 +197,53 @@ def test_agc_ringing_steps(tmp_path, capsys, levels):
     assert figures(capsys.readouterr().out)["overshoot_pct"] == pytest.approx(16.5, abs=0.5)
 
 
-def test_startup_time_and_preset(tmp_path, capsys):
-    time = records.uneven_time(700e-9, 10e-12)
-    envelope = np.where(time < 50e-9, 1e-3, 0.6 * (1 - np.exp(-(time - 50e-9) / 40e-9)))
-    envelope = np.maximum(envelope, 1e-3)
+def startup_record(path, first_tau, restart_tau, enables=((0.0, 400e-9), (500e-9, 1.0))):
+    time = records.uneven_time(900e-9, 10e-12)
+    envelope = np.full_like(time, 1e-4)
+    en = np.zeros_like(time)
+    presetting = np.zeros_like(time)
+    preset = np.zeros_like(time)
+    for (on, off), tau in zip(enables, (first_tau, restart_tau)):
+        # the tank grows 50 ns after each enable, presetting for 30 ns
+        inside = (time >= on) & (time < off)
+        growth = 0.6 * (1 - np.exp(-np.maximum(time - on - 50e-9, 0) / tau))
+        envelope = np.where(inside, np.maximum(growth, 1e-4), envelope)
+        en = np.where(inside & (time > on), records.VDD, en)
+        presetting = np.where(inside & (time < on + 30e-9), records.VDD, presetting)
+        preset = np.where(inside, 0.9 * np.minimum((time - on) / 30e-9, 1.0) + 0.05, preset)
     differential = envelope * np.sin(2 * np.pi * 1e9 * time)
-    en = np.clip(time / 100e-12, 0, 1) * records.VDD
-    records.write(tmp_path / "wave.txt", {
+    idd = np.where(en > 0, 2e-3, 0.25e-6)
+    records.write(path, {
         "time": time, "tankp": 0.8 + differential / 2, "tankn": 0.8 - differential / 2,
-        "en": en, "vdd": records.VDD * np.ones_like(time), "preset": 0.9 * np.ones_like(time)})
+        "en": en, "vdd": records.VDD * np.ones_like(time), "preset": preset,
+        "presetting": presetting, "idd": idd})
+
+
+@pytest.mark.parametrize("first_tau, restart_tau", [(40e-9, 25e-9), (25e-9, 40e-9)])
+def test_startup_worst_of_both_starts(tmp_path, capsys, first_tau, restart_tau):
+    startup_record(tmp_path / "wave.txt", first_tau, restart_tau)
     post.startup(tmp_path)
     values = figures(capsys.readouterr().out)
-    assert values["preset_v"] == pytest.approx(0.9)
-    # 1 - exp(-t/40) reaches 0.9 at t = 40 ln 10 after 50 ns, the edge being at 50 ps
-    assert values["time_ns"] == pytest.approx(50 + 40 * np.log(10) - 0.05, abs=1.0)
+    assert values["preset_v"] == pytest.approx(0.95, abs=0.01)
+    assert values["release_ns"] == pytest.approx(30, abs=0.1)
+    assert values["idd_off_ua"] == pytest.approx(0.25, rel=1e-3)
+    # 1 - exp(-t/tau) reaches 0.9 at tau ln 10 after the 50 ns delay
+    assert values["first_ns"] == pytest.approx(50 + 1e9 * first_tau * np.log(10), abs=1.0)
+    assert values["restart_ns"] == pytest.approx(50 + 1e9 * restart_tau * np.log(10), abs=1.0)
+    assert values["time_ns"] == pytest.approx(50 + 40 * np.log(10), abs=1.0)
+
+
+def test_startup_needs_the_restart(tmp_path):
+    startup_record(tmp_path / "wave.txt", 40e-9, 40e-9, enables=((0.0, 1.0),))
+    with pytest.raises(MeasureError, match="enable edges"):
+        post.startup(tmp_path)
+
+
+def test_startup_restart_must_settle(tmp_path):
+    # a restart still growing at the end of the record gives no figure
+    startup_record(tmp_path / "wave.txt", 40e-9, 200e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        post.startup(tmp_path)
 
 
 def trim_record(path, freq_of):
