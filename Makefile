@@ -8,9 +8,9 @@ BENCH ?= top
 JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 CORNER ?= tt
 
-.PHONY: all test unit signoff main sim gmid decks rtl-figures clean
+.PHONY: all test unit signoff main sim gmid decks layout plot rtl-figures clean
 
-all: decks cosim
+all: decks layout cosim
 
 include mk/rtl.mk
 include mk/flow.mk
@@ -20,6 +20,18 @@ decks: benches/trim.sp
 
 benches/trim.sp: benches/make_trim.py
 	$(PYTHON) benches/make_trim.py $@
+
+# Core layout
+# The picture is committed, so it is remade only on request.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/gds/pelosc_core.gds
+
+build/gds/pelosc_core.gds: layout/pelosc_core.py
+	$(PYTHON) layout/pelosc_core.py --out $@
+
+plot: build/gds/pelosc_core.gds
+	$(KLAYOUT_PYTHON) layout/plot_core.py $< doc/pelosc_core.png
 
 # Device tables
 gmid:

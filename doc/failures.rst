@@ -131,3 +131,11 @@ At ff the agc bench's level after a VREF step of 5% still drifts by 0.47% betwee
 windows (agc bench, ff), and the step itself is about 33% larger than 2·ΔVREF, so the run is
 voided and agc_stability has no figure at ff. The same step reads 0.96% of overshoot at ss and
 1.07% at tt.
+
+Gate end caps of the drawn core
+-------------------------------
+
+The first drawing of the core ran each gate finger from the edge of the diffusion to its gate
+bar only, with no poly beyond the far edge. Magic then marked every finger (poly.7, poly.8) and
+split the pair into 26 devices on 29 nets, so LVS failed (core configuration, drc and lvs). The
+fingers now end 0.15 µm past the far edge of the diffusion.
