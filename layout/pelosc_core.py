@@ -383,7 +383,7 @@ def build(path):
     pair_extent, source_bus, pair_bottom, pair_top = draw_pair(draw, pair_centre, bus_x)
     divider = pair_top + 0.8
     spine = (-0.5, 0.5)
-    varactor_x, varactor_top = draw_varactors(draw, divider + 0.41 + 0.6, 4, 4, spine, bus_x)
+    varactor_x, varactor_top = draw_varactors(draw, divider + 0.41 + 0.6, 2, 8, spine, bus_x)
     half = max(varactor_x, pair_extent[1]) + 0.7
     inner = (-half, pair_bottom - 0.8, half, varactor_top + 0.6)
     outer = draw.ring(*inner, PSDM, middle=(divider,))
