@@ -79,16 +79,15 @@ class Drawing:
                 self.box(layer, x, y, x + size, y + size)
         return columns * rows
 
-    def contact_column(self, x, y0, y1, metal=True):
+    def contact_column(self, x, y0, y1):
         """Licon, li, mcon and met1 on a diffusion strip, centred on x, from y0 to y1."""
         self.squares(LICON, 0.17, 0.19, x - 0.085, y0, x + 0.085, y1)
         count = max(1, math.floor((y1 - y0 - 0.17) / 0.36 + 1e-6) + 1)
         first = snap((y0 + y1 - (count - 1) * 0.36 - 0.17) / 2)
         last = first + (count - 1) * 0.36 + 0.17
         self.box(LI, x - 0.085, first - 0.08, x + 0.085, last + 0.08)
-        if metal:
-            self.squares(MCON, 0.17, 0.19, x - 0.085, y0, x + 0.085, y1)
-            self.box(MET1, x - 0.13, first - 0.06, x + 0.13, last + 0.06)
+        self.squares(MCON, 0.17, 0.19, x - 0.085, y0, x + 0.085, y1)
+        self.box(MET1, x - 0.13, first - 0.06, x + 0.13, last + 0.06)
         return first - 0.06, last + 0.06
 
     def via1_column(self, x, y0, y1, strip=None):
@@ -134,7 +133,8 @@ def mos_row(draw, x0, y0, length, width, gates, bar_up, kind, tie):
 
     gates holds a gate net name per finger; a run of equal names gets one poly bar.
     Fingers named tie are dummies, tied through li to the outer region beside them.
-    Returns the region centres and the bars as (net, x0, x1, contact xs, bar met1 box).
+    Returns the source and drain centres, their met1 spans, the bars as
+    (net, x0, x1, contact xs, bar met1 box) and the diffusion's box.
     """
     count = len(gates)
     total = count * length + (count + 1) * SD
@@ -154,7 +154,7 @@ def mos_row(draw, x0, y0, length, width, gates, bar_up, kind, tie):
         draw.box(POLY, left, min(y0 - 0.15, bar_y0), left + length, max(y1 + 0.15, bar_y1))
 
     # Contact every source and drain
-    strips = [draw.contact_column(centre, y0 + 0.12, y1 - 0.12, metal=True) for centre in centres]
+    strips = [draw.contact_column(centre, y0 + 0.12, y1 - 0.12) for centre in centres]
 
     # Join each run of equal gates with one bar
     bars = []
@@ -215,7 +215,8 @@ def varactor_group(draw, x0, y0, fingers, width, length):
         draw.box(LI, xs[0] - 0.165, contact_y, xs[-1] + 0.165, contact_y + 0.17)
         draw.box(NPC, lefts[0] - 0.1, contact_y - 0.1, lefts[-1] + length + 0.1, contact_y + 0.27)
         metals.append((contact_y - 0.045, contact_y + 0.215, xs))
-    strips = [draw.contact_column(centre, y0 + 0.12, y1 - 0.12) for centre in centres]
+    for centre in centres:
+        draw.contact_column(centre, y0 + 0.12, y1 - 0.12)
     well = (x0 - 0.18, low[0] - 0.15, x0 + total + 0.18, high[1] + 0.15)
     draw.box(NWELL, *well)
     return centres, metals, well, (x0, y0, x0 + total, y1)
@@ -227,7 +228,6 @@ def draw_tail(draw, y0):
     units = ["CT"] * 5 + ["TAILG"] + ["CT"] * 5
     gates = ["VDD"] + ["TAILG"] * (fingers * len(units)) + ["VDD"]
     regions = ["VDD", "VDD"]
-    drains = []
     for drain in units:
         for index in range(fingers):
             regions.append(drain if index % 2 == 0 else "VDD")
@@ -330,11 +330,9 @@ def draw_pair(draw, centre_y, bus_x):
             cuts += draw.via1_column(centre, low, high)
     if cuts * VIA1_LIMIT < EM_CURRENT:
         raise ValueError(f"{cuts} via1 cuts on the source bus carry less than {EM_CURRENT} mA")
-    extent = (-reach, reach)
-    all_lines = [value for value in lines.values()]
-    bottom = min(value[0] for value in all_lines)
-    top = max(value[1] for value in all_lines)
-    return extent, (low, high), bottom, top
+    bottom = min(value[0] for value in lines.values())
+    top = max(value[1] for value in lines.values())
+    return (-reach, reach), (low, high), bottom, top
 
 
 def draw_varactors(draw, y0, rows, per_group, spine, strap_x):
@@ -373,16 +371,18 @@ def build(path):
     draw = Drawing("pelosc_core")
 
     # Draw the tail row at the bottom
+    print("pelosc_core: tail row, 11 units and 2 dummies", flush=True)
     tail_well = draw_tail(draw, 0.0)
 
     # Draw the pair and the varactors inside one p+ ring with a bar between them
+    # The pair reaches 8.85 from its centre, and the ring sits 0.8 beyond that
     bus_x = (3.0, 5.2)
-    pair_y0 = tail_well[3] + 1.0 + 0.41
-    pair_half = 9.5
-    pair_centre = pair_y0 + pair_half
+    pair_centre = tail_well[3] + 1.0 + 0.41 + 9.5
+    print("pelosc_core: pair, ABBA over BAAB", flush=True)
     pair_extent, source_bus, pair_bottom, pair_top = draw_pair(draw, pair_centre, bus_x)
     divider = pair_top + 0.8
     spine = (-0.5, 0.5)
+    print("pelosc_core: varactors, 2 rows of 8 units a side", flush=True)
     varactor_x, varactor_top = draw_varactors(draw, divider + 0.41 + 0.6, 2, 8, spine, bus_x)
     half = max(varactor_x, pair_extent[1]) + 0.7
     inner = (-half, pair_bottom - 0.8, half, varactor_top + 0.6)
