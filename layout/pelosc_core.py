@@ -358,11 +358,15 @@ def draw_varactors(draw, y0, rows, per_group, spine, strap_x):
                 else:
                     draw.box(MET1, spine[1] - 0.01, low, xs[-1] + 0.145, high)
             top = max(top, well[3])
+        # Run each strap from its own group to its own bus only, to keep the lines apart
         outer_x = axis_gap + group
-        for net, (low, high) in straps.items():
-            draw.box(MET2, -outer_x, low, outer_x, high)
-            side = -1 if net == "TANKP" else 1
-            draw.stack(min(side * strap_x[0], side * strap_x[1]), low, max(side * strap_x[0], side * strap_x[1]), high)
+        for group_side, net in zip((-1, 1), nets):
+            low, high = straps[net]
+            bus_side = -1 if net == "TANKP" else 1
+            end = group_side * axis_gap if bus_side == group_side else bus_side * strap_x[1]
+            draw.box(MET2, group_side * outer_x, low, end, high)
+            draw.stack(min(bus_side * strap_x[0], bus_side * strap_x[1]), low,
+                       max(bus_side * strap_x[0], bus_side * strap_x[1]), high)
     draw.box(MET1, spine[0], y0, spine[1], top)
     return axis_gap + group + 0.18, top
 
