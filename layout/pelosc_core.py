@@ -149,7 +149,7 @@ def mos_row(draw, x0, y0, length, width, gates, bar_up, kind, tie):
         bar_y0, bar_y1 = y1 + BAR_GAP, y1 + BAR_GAP + BAR
     else:
         bar_y0, bar_y1 = y0 - BAR_GAP - BAR, y0 - BAR_GAP
-    # Fingers run from a 0.15 end cap to the bar (poly.8 asks 0.13)
+    # Run the fingers from a 0.15 end cap to the bar (poly.8 asks 0.13)
     for left in fingers:
         draw.box(POLY, left, min(y0 - 0.15, bar_y0), left + length, max(y1 + 0.15, bar_y1))
 
@@ -379,7 +379,7 @@ def build(path):
     tail_well = draw_tail(draw, 0.0)
 
     # Draw the pair and the varactors inside one p+ ring with a bar between them
-    # The pair reaches 8.85 from its centre, and the ring sits 0.8 beyond that
+    # Leave 0.85 between the tail's n-well and the p+ ring, whose outer edge lies 10.06 below the pair's centre
     bus_x = (3.0, 5.2)
     pair_centre = tail_well[3] + 1.0 + 0.41 + 9.5
     print("pelosc_core: pair, ABBA over BAAB", flush=True)

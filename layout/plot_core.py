@@ -9,8 +9,8 @@ import klayout.lay as lay
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
-# Write the picture of the core; doc/pelosc_core.png is generated here from the GDS
-# by `make plot` and is never edited by hand.
+# Write the picture of the core. doc/pelosc_core.png is generated from the GDS by
+# `make plot` and is never edited by hand.
 def main():
     parser = argparse.ArgumentParser(description="Draw a PNG of the core layout")
     parser.add_argument("gds")
