@@ -155,3 +155,11 @@ With only the current sources switched off, the supply current with EN low fell 
 node (the detector's pull-up mirror, the converter's load mirror and its replica inverters) crept
 towards VDD through its own subthreshold current, which its mirror copied. Each such node is now
 pulled to VDD while EN is low.
+
+Gate end caps of the drawn core
+-------------------------------
+
+The first drawing of the core ran each gate finger from the edge of the diffusion to its gate
+bar only, with no poly beyond the far edge. Magic then marked every finger (poly.7, poly.8) and
+split the pair into 26 devices on 29 nets, so LVS failed (core configuration, drc and lvs). The
+fingers now end 0.15 µm past the far edge of the diffusion.
