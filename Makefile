@@ -8,7 +8,7 @@ BENCH ?= top
 JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 CORNER ?= tt
 
-.PHONY: all test unit signoff main sim gmid decks rtl-figures clean
+.PHONY: all test unit signoff main sim gmid decks rtl-figures crossings crossings-table clean
 
 all: decks cosim
 
@@ -54,6 +54,23 @@ signoff:
 	  echo "signoff run $$config"; \
 	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
+
+# Shortest benches at the crossings of the specification's ranges, outside CI
+# osc runs every analog block, top the divider and the test logic.
+CROSSING_CONFIG ?= crossings/pelosc_crossings.toml
+CROSSING_BENCHES ?= osc top
+CROSSING_JOBS ?= 2
+
+crossings: all
+	@status=0; \
+	$(PYTHON) crossings/run_crossings.py $(CROSSING_CONFIG) $(CROSSING_BENCHES) \
+	  --jobs $(CROSSING_JOBS) || status=1; \
+	$(PYTHON) crossings/write_table.py || status=1; \
+	exit $$status
+
+# Table of the last crossing runs
+crossings-table:
+	$(PYTHON) crossings/write_table.py
 
 clean:
 	rm -rf build
