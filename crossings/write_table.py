@@ -65,35 +65,22 @@ def misses(record, rows):
 
 def verdict(record, rows):
     if record["status"] != "done":
-        return f"{record['status']}: {record.get('fault') or 'no figures'}"
+        fault = (record.get("fault") or "no figures").split("; see ")[0]
+        return f"{record['status']}: {fault}"
     missed = misses(record, rows)
     return "misses " + ", ".join(missed) if missed else "meets every row"
-
-
-def passives(corner):
-    parts = {corner["res"], corner["cap"]}
-    return f"{corner['res']}" if len(parts) == 1 else f"res {corner['res']}, cap {corner['cap']}"
 
 
 def list_table(title, header, lines, widths):
     text = [f".. list-table:: {title}", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
     for line in [header] + lines:
         text.append("   * - " + str(line[0]))
-        text.extend(f"     - {cell}" for cell in line[1:])
+        text.extend(f"     - {cell}".rstrip() for cell in line[1:])
     return "\n".join(text) + "\n"
 
 
 def render(records, rows):
-    # crossings
-    corners = {}
-    for record in records:
-        corners.setdefault(record["crossing"], record["corner"])
     parts = [HEADER]
-    parts.append(list_table(
-        "Crossings", ["Crossing", "Process", "Supply (V)", "Temperature (°C)", "Passives"],
-        [[name, corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}", passives(corner)]
-         for name, corner in corners.items()],
-        [22, 12, 12, 16, 20]))
 
     # one table a bench, figures as columns
     for bench in dict.fromkeys(record["bench"] for record in records):
@@ -104,7 +91,7 @@ def render(records, rows):
             values = [record["figures"].get(name) for name in names]
             lines.append([record["crossing"],
                           *("" if value is None else f"{value:.4g}" for value in values),
-                          verdict(record, rows), record["date"], f"``{record['commit']}``",
+                          verdict(record, rows), record["date"].removesuffix(" UTC"), f"``{record['commit']}``",
                           f"{record['cpu_s'] / 60:.1f}"])
         parts.append(list_table(
             f"Bench {bench}", ["Crossing", *names, "Result", "Run (UTC)", "Commit", "CPU (min)"],

@@ -80,7 +80,8 @@ Run the project's tests and `signoff run` on every configuration in `signoff/`:
 
 `make sim BENCH=osc CORNER=ss` runs one bench at one corner while you work. `make gmid` sweeps the
 device tables in `benches/gmid/tables`, and `make flow` takes the test logic through the stock
-OpenROAD flow.
+OpenROAD flow. `make crossings` runs the shortest benches once at the crossings of the supply,
+temperature and passive ranges, outside CI, and renews the tables of `doc/crossings.rst`.
 
 ## Pins
 
@@ -119,7 +120,8 @@ f0 = 8·count·f_TCK/(16·2^GATE_SEL), within one count.
 | rtl/, tb/ | the test-mode logic, its benches and the d_cosim wrapper |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design failures |
+| crossings/ | the crossing corners outside CI, their runner and the table writer |
+| doc/ | design review, design failures, crossing runs |
 | tests/ | unit tests, cases written here, planted faults |
 
 ## Tools
