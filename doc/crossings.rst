@@ -140,3 +140,9 @@ The narrowest margins are the frequency at code 16 with fast transistors and hig
 (0.937 GHz against the 0.9 GHz floor of the main row) and the count error at ff_1v62_hot
 (-0.56 counts against ±1). The trim reach at the crossings was not run, because the trim bench is
 not in the shortest set.
+
+The startup bench, which is not in the shortest set, was run once at each crossing from the same
+commit (``make crossings CROSSING_BENCHES=startup`` with its own output folder, so it is not in
+the tables above). The start-up times were 117 ns (ss_1v98_cold), 105 ns (ss_1v62_hot), 105 ns
+(ff_1v62_hot), 127 ns (ss_rc_low) and 134 ns (ff_rc_high), against the 500 ns row, with the
+preset level of the OTA output between 0.879 V and 0.962 V.
