@@ -142,7 +142,7 @@ The narrowest margins are the frequency at code 16 with fast transistors and hig
 not in the shortest set.
 
 The startup bench, which is not in the shortest set, was run once at each crossing from the same
-commit (``make crossings CROSSING_BENCHES=startup`` with its own output folder, so it is not in
-the tables above). The start-up times were 117 ns (ss_1v98_cold), 105 ns (ss_1v62_hot), 105 ns
+commit (``python3 crossings/run_crossings.py crossings/pelosc_crossings.toml startup --jobs 1
+--out build/crossings-startup``, so it is not in the tables above). The start-up times were 117 ns (ss_1v98_cold), 105 ns (ss_1v62_hot), 105 ns
 (ff_1v62_hot), 127 ns (ss_rc_low) and 134 ns (ff_rc_high), against the 500 ns row, with the
 preset level of the OTA output between 0.879 V and 0.962 V.
