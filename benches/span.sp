@@ -26,8 +26,8 @@ RRF vrs vref 1k
 VCT vcs 0 pwl(0 0.3 320n 0.3 321n 1.5 650n 1.5)
 RCT vcs vctrl 1k
 
-* kick the tank by 1 mV, as a mismatch would
-.ic v(xdut.tankp)=1m v(xdut.tankn)=0
+* thermal noise of the tank's parallel resistance, 4kT/754 ohm, held for 200 ps
+INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 200p 0 0.235u 0)
 
 * a fixed step, as in the tune bench
 .tran 10p 650n 0 10p

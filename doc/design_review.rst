@@ -114,3 +114,81 @@ and the design carries its fix. The last column names the test or run that cover
        READY falls.
      - The logic bench's cases with START held high across a whole measurement and a START
        edge in the gate, the wait and the readout. The whole-circuit bench holds START high.
+   * - R12
+     - At ff the step from a 5% VREF step was about 2.6·ΔVREF and the level still drifted
+       0.47%, so the agc bench voided its run. The osc bench at ff with the passives high
+       drifted 0.33% between its last two windows.
+     - serious
+     - R12_FIX
+     - agc_stability at tt, ss and ff, and the osc bench at the five crossings (crossing
+       table in doc/crossings.rst).
+   * - R13
+     - With EN low the IP drew about 90 µA, because the bias mirrors, the preset replica and
+       the converter bias stayed on and the divider's nodes floated.
+     - serious
+     - Every mirror is switched off by EN and its diode node held at its rail, the divider runs
+       from a local supply behind a header and holds DIV8 low, and the preset is handed to the
+       OTA about 55 to 85 ns after EN rises, with the detector and replica outputs joined until
+       then.
+     - The startup bench switches EN on, off and on again at every corner, prints idd_off_ua
+       over the last 30 ns of the 100 ns off phase, and takes the worse of the two starts for
+       the startup row.
+   * - R14
+     - The flow declares TCK and CLK_DIV asynchronous, so nothing bounds the skew of the Gray
+       bits into their synchroniser.
+     - serious
+     - Not built yet. A bound on the crossing and its slack from the flow bench come with the
+       model and the datasheet.
+     - Not built yet.
+   * - R15
+     - The extraction eats the fine span's margin at ss (2.18% on the schematic) first.
+     - minor
+     - The core's own wiring stays under 100 fF a tank line (72 fF on TANKP and 71 fF on TANKN,
+       Magic's capacitance-only extraction).
+     - fine_span in signoff/pelosc.toml (tune bench) and signoff/pelosc_core.toml (span bench),
+       both on the extracted core.
+   * - R16
+     - A layout fault that only adds wiring capacitance cannot move the fine span under 2%.
+     - serious
+     - The planted layout fault places the TANKP well straps over the varactor gate bars, which
+       shorts VCTRL to TANKP.
+     - The [[fault]] varactor_gate_on_tank of signoff/pelosc_core.toml, which fails on lvs.
+   * - R17
+     - A slip in the core's schematic reaches no bench once the core is drawn, and a slip that
+       moves the model and the transistors alike cancels in the model's agreement.
+     - serious
+     - Not built yet. The planted model fault, a slip in the coil model, comes with the model.
+     - Not built yet.
+   * - R18
+     - The model's tank leaves out the wire loads, the coil's series loss and the varactors'
+       small-signal part, about 2.4% against the 1% limit.
+     - serious
+     - Not built yet. It comes with the model.
+     - Not built yet.
+   * - R19
+     - The span and model runs end before the loop resettles after the Vctrl step.
+     - serious
+     - The span bench runs 650 ns with the step at 320 ns, and reads each plateau over its last
+       two 50-cycle windows, which must agree within 0.1% in frequency and 0.3% in amplitude.
+       The model's transient is not built yet.
+     - fine_span in signoff/pelosc_core.toml, and the unit tests of the span measure with too
+       few cycles and with a drifting amplitude (tests/test_post.py).
+   * - R20
+     - CI would overrun its 30 minutes once the drawn core, the span bench and the model are
+       added.
+     - serious
+     - R20_FIX
+     - The CPU time of every bench and of the whole run in the README.
+   * - R21
+     - The model's amplitude error was half the real one.
+     - minor
+     - Not built yet. It comes with the model.
+     - Not built yet.
+   * - R22
+     - The tail strap was sized below the current at code 31, up to about 1.8 mA at ff.
+     - minor
+     - The tail's drain strap (met2, 1.8 µm) and the pair's source bus (met2, 2.0 µm) carry
+       2 mA at the kit's 2.8 mA/µm, with at least 7 vias of 0.29 mA each. The drawing script
+       refuses to write a strap with fewer vias.
+     - The strap widths and via counts stated beside them in layout/pelosc_core.py, checked
+       each time the GDS is built.

@@ -88,7 +88,7 @@ temperature and passive ranges, outside CI, and renews the tables of `doc/crossi
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply |
-| EN | input | CMOS | low turns off the tail, presets the loop and holds CLK low |
+| EN | input | CMOS | low switches every current off and holds CLK and DIV8 low; high starts the oscillator |
 | TRIM[4:0] | input | CMOS, static | coarse trim code, 0 is the highest frequency |
 | VCTRL | input | 0.3 to 1.5 V | fine tuning, on the varactors' symmetry plane |
 | VREF | input | 0.30 V nominal | the differential peak amplitude is 2·VREF |
@@ -116,6 +116,7 @@ f0 = 8·count·f_TCK/(16·2^GATE_SEL), within one count.
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, and the top level `pelosc.spice` with its wire loads |
+| layout/ | the gdstk script that draws the core, and the script that plots it |
 | benches/ | ngspice decks, their figures (`post.py`, `measure.py`) and the gm/ID sweep |
 | rtl/, tb/ | the test-mode logic, its benches and the d_cosim wrapper |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script |
