@@ -8,9 +8,9 @@ BENCH ?= top
 JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 CORNER ?= tt
 
-.PHONY: all test unit signoff main sim gmid decks layout plot rtl-figures clean
+.PHONY: all test unit signoff main sim gmid decks layout extraction plot rtl-figures clean
 
-all: decks layout cosim
+all: decks layout extraction cosim
 
 include mk/rtl.mk
 include mk/flow.mk
@@ -29,6 +29,14 @@ layout: build/gds/pelosc_core.gds
 
 build/gds/pelosc_core.gds: layout/pelosc_core.py
 	$(PYTHON) layout/pelosc_core.py --out $@
+
+# Core extraction with merged fingers
+# Clearing core_netlist makes signoff extract write Magic's own netlist in place of this one.
+extraction: build/merged/pelosc_core.spice
+
+build/merged/pelosc_core.spice: build/gds/pelosc_core.gds layout/merge_fingers.py
+	signoff extract signoff/pelosc.toml pelosc_core -D core_netlist=
+	$(PYTHON) layout/merge_fingers.py build/extracted/pelosc_core.spice --out $@
 
 plot: build/gds/pelosc_core.gds
 	$(KLAYOUT_PYTHON) layout/plot_core.py $< doc/pelosc_core.png
