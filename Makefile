@@ -34,7 +34,7 @@ build/gds/pelosc_core.gds: layout/pelosc_core.py
 # Clearing core_netlist makes signoff extract write Magic's own netlist in place of this one.
 extraction: build/merged/pelosc_core.spice
 
-build/merged/pelosc_core.spice: build/gds/pelosc_core.gds layout/merge_fingers.py
+build/merged/pelosc_core.spice: build/gds/pelosc_core.gds circuits/pelosc_core.spice layout/merge_fingers.py
 	signoff extract signoff/pelosc.toml pelosc_core -D core_netlist=
 	$(PYTHON) layout/merge_fingers.py build/extracted/pelosc_core.spice --out $@
 
