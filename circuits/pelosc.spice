@@ -20,8 +20,10 @@ XDIV CLK EN DIV8 VDD VSS pelosc_div8
 XTREE CLK VSS VSS VDD VDD CLKTREE sky130_fd_sc_hd__clkbuf_16
 CTREE CLKTREE VSS 50f
 
-* Estimated wire loads
-* The tank lines run from the core to the coil, the converter and the detector taps.
+* Estimated wire loads outside the drawn core
+* The core's own wiring comes from its extraction. These are the runs from the
+* core's edge to the coil, the bank, the converter, the detector taps and the
+* amplitude loop, which no layout holds yet.
 CWIRETP TANKP VSS 15f
 CWIRETN TANKN VSS 15f
 CWIRECT CT VSS 10f
