@@ -22,15 +22,19 @@ XINREP2 VG REP OTASOURCE VSS sky130_fd_pr__nfet_01v8 w=3 l=4 nf=1 ad=0.87 as=0.8
 
 * Mirror load
 * The low-threshold pfet puts the mirror at 0.59 V at ss, where a pfet_01v8
-* load (Vsg 1.18 V) would leave the input pair in triode. L=4 here and in the
-* pair gives up 1.5 dB of gain against L=8 for 20 degrees less lag at 7 MHz.
-XLOADD1 MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLOADD2 MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLOADO1 VG MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLOADO2 VG MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* load (Vsg 1.18 V) would leave the input pair in triode. L=6 gives 46.6,
+* 44.9 and 46.9 dB at tt, ss and ff. L=8 gave 0.3 dB more but its mirror pole
+* made the loop ring at ff, and a longer input pair loads the hold node.
+XLOADD1 MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLOADD2 MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLOADO1 VG MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLOADO2 VG MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* Dominant pole, crossover near 6 MHz
-XCOMP VG VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* Dominant pole and a zero near 14 MHz
+* The zero adds the phase that the hold node and the tank envelope take near
+* crossover, 5 MHz at ss to 8 MHz at ff.
+XCOMP VGZ VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
+XZERO VG VGZ VSS sky130_fd_pr__res_high_po_0p35 l=10
 
 * Degenerated V-to-I, two units
 * 50 uA a unit at 3.1 uA/um, gm/ID 15 on the L=0.5 table. 3.35 kohm gives

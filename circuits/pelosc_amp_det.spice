@@ -3,34 +3,49 @@
 .subckt pelosc_amp_det TANKP TANKN VREF IDET DET REP VDD VSS
 
 * Taps on the tank lines
-* 0.4 pF against about 20 fF at the follower gate, a 0.95 divider that the
-* replica ratio absorbs. 45 kohm to VREF puts the high-pass corner at 8 MHz.
+* 0.4 pF against about 20 fF at the follower gate, a 0.95 divider.
+* 11 kohm to VREF puts the high-pass corner at 36 MHz. The followers' gate
+* charge shifts the mean gate voltage whenever the amplitude moves, and at an
+* 8 MHz corner (45 kohm) that shift decayed inside the loop's bandwidth and left
+* a 1% tail over 150 ns at ff. The 11 kohm cost about 3% of the tank's Rp.
 XCOUPLEP GATEP TANKP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCOUPLEN GATEN TANKN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XBIASP GATEP VREF VSS sky130_fd_pr__res_high_po_0p35 l=44
-XBIASN GATEN VREF VSS sky130_fd_pr__res_high_po_0p35 l=44
+XBIASP GATEP VREF VSS sky130_fd_pr__res_high_po_0p35 l=11
+XBIASN GATEN VREF VSS sky130_fd_pr__res_high_po_0p35 l=11
 
 * Minimum followers
-* 1 uA on average arrives in peaks near 3.7 uA, 0.23 uA/um at L=0.5, where the
-* pfet table has its gm/ID plateau of 17. Each body is tied to its source,
-* which keeps DET at 0.96 V (tt) and 1.10 V (ss) and leaves the pull-up 0.5 V.
+* 2 uA on average, 1 uA a side, arrives in peaks of about 7 uA. Each body is
+* tied to its source, which keeps DET at 1.00 V (tt) and 1.14 V (ss) and
+* leaves the pull-up 0.47 V.
 XFOLLOWP1 VSS GATEP DET DET sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XFOLLOWP2 VSS GATEP DET DET sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XFOLLOWN1 VSS GATEN DET DET sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XFOLLOWN2 VSS GATEN DET DET sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* Hold capacitor, about 5 mV of ripple together with the OTA input
-XHOLD DET VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Hold capacitor, about 4 mV of ripple together with the OTA input
+XHOLD DET VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Replica with its gates at VSS
+* Replica with its gates at VREF/7
+* The followers' source-gate voltage grows with the amplitude, so a gate at VSS
+* gave a step gain of 2.3 (tt) to 2.4 (ff) from VREF to amplitude. A seventh
+* of VREF on the replica's gates brings it to 1.95 to 2.07.
 XRCOUPLEP RGATEP VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XRCOUPLEN RGATEN VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XRBIASP RGATEP VSS VSS sky130_fd_pr__res_high_po_0p35 l=44
-XRBIASN RGATEN VSS VSS sky130_fd_pr__res_high_po_0p35 l=44
+XRBIASP RGATEP RTAP VSS sky130_fd_pr__res_high_po_0p35 l=11
+XRBIASN RGATEN RTAP VSS sky130_fd_pr__res_high_po_0p35 l=11
 XRFOLLOWP1 VSS RGATEP REP REP sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRFOLLOWP2 VSS RGATEP REP REP sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRFOLLOWN1 VSS RGATEN REP REP sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRFOLLOWN2 VSS RGATEN REP REP sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XRHOLD REP VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XRHOLD REP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Replica gate divider, seven 45 kohm units, 0.95 uA from VREF
+XDIVTOP1 VREF RDIV1 VSS sky130_fd_pr__res_high_po_0p35 l=44
+XDIVTOP2 RDIV1 RDIV2 VSS sky130_fd_pr__res_high_po_0p35 l=44
+XDIVTOP3 RDIV2 RDIV3 VSS sky130_fd_pr__res_high_po_0p35 l=44
+XDIVTOP4 RDIV3 RDIV4 VSS sky130_fd_pr__res_high_po_0p35 l=44
+XDIVTOP5 RDIV4 RDIV5 VSS sky130_fd_pr__res_high_po_0p35 l=44
+XDIVTOP6 RDIV5 RTAP VSS sky130_fd_pr__res_high_po_0p35 l=44
+XDIVBOT RTAP VSS VSS sky130_fd_pr__res_high_po_0p35 l=44
 
 * Pull-up mirror, 1 uA units
 * 0.67 uA/um at L=1, gm/ID 12 on the table
@@ -40,9 +55,11 @@ XDIODE3 IDET IDET VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.4
 XDIODE4 IDET IDET VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XDIODE5 IDET IDET VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPULLDET1 DET IDET VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* The replica runs at 7 times the detector current. This matches the larger
-* source-gate voltage that the followers need to pass their current in short
-* peaks, sqrt(2*pi*A/(2*n*Ut)) at A = 0.6 V.
+XPULLDET2 DET IDET VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* The replica runs at 3.5 times the detector current. Together with the
+* replica's gates at VREF/7 this matches the larger source-gate voltage that
+* the followers need to pass their current in short peaks, and sets the
+* amplitude within 1.5% of 2*VREF at tt, ss and ff.
 XPULLREP1 REP IDET VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPULLREP2 REP IDET VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPULLREP3 REP IDET VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -131,3 +131,48 @@ At ff the agc bench's level after a VREF step of 5% still drifts by 0.47% betwee
 windows (agc bench, ff), and the step itself is about 33% larger than 2·ΔVREF, so the run is
 voided and agc_stability has no figure at ff. The same step reads 0.96% of overshoot at ss and
 1.07% at tt.
+
+Detector coupling inside the loop bandwidth
+-------------------------------------------
+
+The follower gates were biased at VREF through 45 kΩ, so with the 0.4 pF tap their bias network
+had a corner near 8 MHz, next to the loop's crossover. The followers' gate charge depends on the
+amplitude, and every amplitude change moved the mean gate voltage. After the start-up overshoot at
+ff, 1.98 V, 85 °C with res and cap high, the mean gate voltage was 9 mV above VREF at 130 ns and
+still 2.4 mV above it at 200 ns, and the amplitude fell from 0.5946 V to 0.5898 V between 200 and
+380 ns while DET and REP held within 1 mV (scratch deck, schematic). This was the slow tail of the
+osc and agc benches at ff. The bias resistors are now 11 kΩ, a corner of 36 MHz, and the same
+crossing holds its amplitude within 0.05% from 240 ns on (scratch deck, schematic). The resistors
+load each tank line with about 11 kΩ, which costs about 3% of the tank's parallel resistance.
+
+With the faster coupling the loop lost the gain reduction that the slow gate shift had given it
+near crossover, and a 5% VREF step overshot by about 16% at ff (scratch deck, schematic). A
+10 kΩ resistor in series with the compensation MIM, now 23.8 µm square, adds a zero near 14 MHz.
+The agc bench then reads 0.63% (tt), 0.28% (ss) and 4.6% (ff) of overshoot, with crossovers
+of about 6.0, 4.9 and 7.9 MHz estimated from the 10% to 90% rise of the steps.
+
+Step gain of the detector
+-------------------------
+
+A VREF step of 5% moved the amplitude by 2.31 and 2.29 times ΔVREF at tt and by 2.38 and 2.39
+times at ff, against the window of 1.6 to 2.4 (agc bench, schematic). The coupling divider is
+0.94 at ff with the caps low, and the followers' source-gate voltage rises with the amplitude
+because they conduct in narrower peaks, by 2.1 mV for a 6% step at ff, about twice what a
+weak-inversion follower gives. Both reduce the detector's gain, and no replica current can
+correct a slope. The replica gates now sit at a seventh of VREF, taken from a divider of seven
+45 kΩ units, so the loop weights VREF by 6/7. The detector current went from 1 to 2 µA, and
+the replica's 7 µA now sets the amplitude at 2·VREF with a ratio of 3.5. The step gain reads
+2.01 to 2.03 (tt), 1.94 to 1.97 (ss) and 2.07 (ff), and the amplitude 0.31% (tt), -1.11% (ss) and
++1.55% (ff) from 2·VREF (agc and osc benches, schematic).
+
+OTA gain against the mirror pole
+--------------------------------
+
+The replica's higher gate level lifts the OTA's input common mode by about 40 mV, which cost
+0.3 dB of gain at ss. Longer devices were tried to restore it and reach the 48 dB of the
+architecture's amplitude loop section. A load of W=2, L=8 gave 46.9, 45.2 and 47.1 dB (tt, ss,
+ff), and an input pair of W=6, L=8 with it gave 48.7, 46.9 and 49.4 dB, but both made the loop
+ring at ff and left the osc and agc records unsettled after 300 ns (scratch deck, schematic). The
+load is now W=1.5, L=6, which gives 46.6, 44.9 and 46.9 dB against 45.6, 43.5 and 46.2 dB before.
+The OTA is still 1.1 to 3.1 dB short of 48 dB, which costs up to 0.2% more amplitude error than
+the budget line allows for.
