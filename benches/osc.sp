@@ -25,7 +25,7 @@ RRF vrs vref 1k
 * kick the tank by 1 mV, as a mismatch would
 .ic v(xdut.tankp)=1m v(xdut.tankn)=0
 
-.tran 10p 380n 0 10p
+.tran 10p 340n 0 10p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(clk) v(vref) v(vdd)
 run

@@ -33,7 +33,7 @@ VGS gss 0 0
 RGS gss gate_sel 50
 
 * START rises once the loop has settled and is held high, as a tester handshake does
-VSTA stas 0 pwl(0 0 251n 0 251.2n {vdd})
+VSTA stas 0 pwl(0 0 221n 0 221.2n {vdd})
 RSTA stas start 50
 
 * test-mode logic, compiled by Verilator
@@ -53,7 +53,7 @@ CSO so 0 5f
 * kick the tank by 1 mV, as a mismatch would
 .ic v(xdut.tankp)=1m v(xdut.tankn)=0
 
-.tran 10p 1040n 0 10p
+.tran 10p 1010n 0 10p
 .control
 save v(clk) v(tck) v(ready) v(so) v(start) v(vdd) i(vsup) v(xdut.tankp) v(xdut.tankn) v(vref)
 run

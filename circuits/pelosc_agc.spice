@@ -30,7 +30,7 @@ XLOADD2 MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 nf=1 ad=0.43
 XLOADO1 VG MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLOADO2 VG MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* Dominant pole and a zero near 14 MHz
+* Dominant pole and a zero near 13 MHz
 * The zero adds the phase that the hold node and the tank envelope take near
 * crossover, 5 MHz at ss to 8 MHz at ff.
 XCOMP VGZ VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8

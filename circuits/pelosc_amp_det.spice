@@ -4,10 +4,10 @@
 
 * Taps on the tank lines
 * 0.4 pF against about 20 fF at the follower gate, a 0.95 divider.
-* 11 kohm to VREF puts the high-pass corner at 36 MHz. The followers' gate
+* 12 kohm to VREF puts the high-pass corner at 32 MHz. The followers' gate
 * charge shifts the mean gate voltage whenever the amplitude moves, and at an
 * 8 MHz corner (45 kohm) that shift decayed inside the loop's bandwidth and left
-* a 1% tail over 150 ns at ff. The 11 kohm cost about 3% of the tank's Rp.
+* a 1% tail over 150 ns at ff. The 12 kohm cost about 3% of the tank's Rp.
 XCOUPLEP GATEP TANKP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCOUPLEN GATEN TANKN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XBIASP GATEP VREF VSS sky130_fd_pr__res_high_po_0p35 l=11
@@ -27,7 +27,7 @@ XHOLD DET VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Replica with its gates at VREF/7
 * The followers' source-gate voltage grows with the amplitude, so a gate at VSS
 * gave a step gain of 2.3 (tt) to 2.4 (ff) from VREF to amplitude. A seventh
-* of VREF on the replica's gates brings it to 1.95 to 2.07.
+* of VREF on the replica's gates brings it to 1.94 to 2.07.
 XRCOUPLEP RGATEP VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XRCOUPLEN RGATEN VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XRBIASP RGATEP RTAP VSS sky130_fd_pr__res_high_po_0p35 l=11
@@ -59,7 +59,7 @@ XPULLDET2 DET IDET VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.
 * The replica runs at 3.5 times the detector current. Together with the
 * replica's gates at VREF/7 this matches the larger source-gate voltage that
 * the followers need to pass their current in short peaks, and sets the
-* amplitude within 1.5% of 2*VREF at tt, ss and ff.
+* amplitude within 1.6% of 2*VREF at tt, ss and ff.
 XPULLREP1 REP IDET VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPULLREP2 REP IDET VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPULLREP3 REP IDET VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58

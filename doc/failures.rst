@@ -141,13 +141,13 @@ amplitude, and every amplitude change moved the mean gate voltage. After the sta
 ff, 1.98 V, 85 °C with res and cap high, the mean gate voltage was 9 mV above VREF at 130 ns and
 still 2.4 mV above it at 200 ns, and the amplitude fell from 0.5946 V to 0.5898 V between 200 and
 380 ns while DET and REP held within 1 mV (scratch deck, schematic). This was the slow tail of the
-osc and agc benches at ff. The bias resistors are now 11 kΩ, a corner of 36 MHz, and the same
+osc and agc benches at ff. The bias resistors are now 12 kΩ, a corner of 32 MHz, and the same
 crossing holds its amplitude within 0.05% from 240 ns on (scratch deck, schematic). The resistors
-load each tank line with about 11 kΩ, which costs about 3% of the tank's parallel resistance.
+load each tank line with about 12 kΩ, which costs about 3% of the tank's parallel resistance.
 
 With the faster coupling the loop lost the gain reduction that the slow gate shift had given it
-near crossover, and a 5% VREF step overshot by about 16% at ff (scratch deck, schematic). A
-10 kΩ resistor in series with the compensation MIM, now 23.8 µm square, adds a zero near 14 MHz.
+near crossover, and a 5% VREF step overshot by about 16% at ff (scratch deck, schematic). An
+11 kΩ resistor in series with the compensation MIM, now 23.8 µm square, adds a zero near 13 MHz.
 The agc bench then reads 0.63% (tt), 0.28% (ss) and 4.6% (ff) of overshoot, with crossovers
 of about 6.0, 4.9 and 7.9 MHz estimated from the 10% to 90% rise of the steps.
 
