@@ -77,9 +77,10 @@ signoff:
 	done
 
 # Shortest benches at the crossings of the specification's ranges, outside CI
-# osc runs every analog block, top the divider and the test logic.
+# osc runs every analog block, startup the enable and the restart, top the divider and the test
+# logic.
 CROSSING_CONFIG ?= crossings/pelosc_crossings.toml
-CROSSING_BENCHES ?= osc top
+CROSSING_BENCHES ?= osc startup top
 CROSSING_JOBS ?= 2
 
 crossings: all

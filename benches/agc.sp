@@ -21,13 +21,13 @@ VCT vcs 0 0.9
 RCT vcs vctrl 1k
 
 * VREF steps of 5% up and back down, each held for five loop time constants
-VRF vrs 0 pwl(0 0.3 300n 0.3 301n 0.315 500n 0.315 501n 0.3 700n 0.3)
+VRF vrs 0 pwl(0 0.3 380n 0.3 381n 0.315 580n 0.315 581n 0.3 780n 0.3)
 RRF vrs vref 1k
 
-* kick the tank by 1 mV, as a mismatch would
-.ic v(xdut.tankp)=1m v(xdut.tankn)=0
+* thermal noise of the tank's parallel resistance, 4kT/754 ohm, held for 200 ps
+INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 200p 0 0.235u 0)
 
-.tran 10p 700n 0 10p
+.tran 10p 780n 0 10p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(vref)
 run

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-START = 300e-9
+START = 380e-9
 FIRST = 120e-9
 PLATEAU = 72e-9
 REACH = 120e-9
@@ -25,8 +25,8 @@ RRF vrs vref 1k
 * code 0 at the top of Vctrl, codes 0 to 31 at 0.9 V, code 31 at the bottom
 {sources}
 
-* kick the tank by 1 mV, as a mismatch would
-.ic v(xdut.tankp)=1m v(xdut.tankn)=0
+* thermal noise of the tank's parallel resistance, 4kT/754 ohm, held for 200 ps
+INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 200p 0 0.235u 0)
 
 * The plateaus are found from the source side, which the tank's ripple does not reach.
 * a fixed step, since the integrator moves the frequency by (w h)^2/12

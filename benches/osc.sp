@@ -22,10 +22,10 @@ RCT vcs vctrl 1k
 VRF vrs 0 0.3
 RRF vrs vref 1k
 
-* kick the tank by 1 mV, as a mismatch would
-.ic v(xdut.tankp)=1m v(xdut.tankn)=0
+* thermal noise of the tank's parallel resistance, 4kT/754 ohm, held for 200 ps
+INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 200p 0 0.235u 0)
 
-.tran 10p 340n 0 10p
+.tran 10p 400n 0 10p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(clk) v(vref) v(vdd)
 run

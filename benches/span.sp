@@ -23,14 +23,14 @@ RRF vrs vref 1k
 * Vctrl at the two ends of its range
 * The step moves the tank's loss by about 5%, so the loop resettles for about
 * 100 ns before the second plateau's two 50-cycle windows.
-VCT vcs 0 pwl(0 0.3 320n 0.3 321n 1.5 650n 1.5)
+VCT vcs 0 pwl(0 0.3 420n 0.3 421n 1.5 760n 1.5)
 RCT vcs vctrl 1k
 
 * thermal noise of the tank's parallel resistance, 4kT/754 ohm, held for 200 ps
 INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 200p 0 0.235u 0)
 
 * a fixed step, as in the tune bench
-.tran 10p 650n 0 10p
+.tran 10p 760n 0 10p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(vcs) v(vdd)
 run

@@ -2,8 +2,8 @@ pelosc startup bench
 .include circuits/pelosc.spice
 .include benches/fixture.spice
 
-* enable at t = 0, off at 400 ns and on again at 500 ns
-VEN ens 0 pwl(0 0 100p {vdd} 400n {vdd} 400.1n 0 500n 0 500.1n {vdd})
+* enable at t = 0, off at 450 ns and on again at 550 ns
+VEN ens 0 pwl(0 0 100p {vdd} 450n {vdd} 450.1n 0 550n 0 550.1n {vdd})
 REN ens en 50
 
 * untrimmed code 16, Vctrl at mid range
@@ -25,7 +25,7 @@ RRF vrs vref 1k
 * thermal noise of the tank's parallel resistance, 4kT/754 ohm, held for 200 ps
 INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 200p 0 0.235u 0)
 
-.tran 10p 900n 0 10p
+.tran 10p 1000n 0 10p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(en) v(vdd) v(xdut.xagc.vg) v(xdut.xagc.presetting) vsup#branch
 run

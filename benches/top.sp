@@ -50,8 +50,8 @@ abridge_out [ready_d so_d] [ready so] to_analog
 CRDY ready 0 5f
 CSO so 0 5f
 
-* kick the tank by 1 mV, as a mismatch would
-.ic v(xdut.tankp)=1m v(xdut.tankn)=0
+* thermal noise of the tank's parallel resistance, 4kT/754 ohm, held for 200 ps
+INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 200p 0 0.235u 0)
 
 .tran 10p 1010n 0 10p
 .control

@@ -22,15 +22,15 @@ RRF vrs vref 1k
 
 * Vctrl staircase, 0.3 to 1.5 V in 0.2 V steps, then 0.9 V again
 * The repeated point follows the largest step, so it is held longest.
-VCT vcs 0 pwl(0 0.3 300n 0.3 301n 0.5 450n 0.5 451n 0.7 600n 0.7 601n 0.9 750n 0.9
-+ 751n 1.1 900n 1.1 901n 1.3 1050n 1.3 1051n 1.5 1200n 1.5 1201n 0.9 1450n 0.9)
+VCT vcs 0 pwl(0 0.3 380n 0.3 381n 0.5 530n 0.5 531n 0.7 680n 0.7 681n 0.9 830n 0.9
++ 831n 1.1 980n 1.1 981n 1.3 1130n 1.3 1131n 1.5 1280n 1.5 1281n 0.9 1530n 0.9)
 RCT vcs vctrl 1k
 
-* kick the tank by 1 mV, as a mismatch would
-.ic v(xdut.tankp)=1m v(xdut.tankn)=0
+* thermal noise of the tank's parallel resistance, 4kT/754 ohm, held for 200 ps
+INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 200p 0 0.235u 0)
 
 * a fixed step, since the integrator moves the frequency by (w h)^2/12
-.tran 10p 1450n 0 10p
+.tran 10p 1530n 0 10p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(vcs) v(vdd)
 run

@@ -7,7 +7,7 @@ XOTADIODE1 IOTA IOTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.5
 XOTADIODE2 IOTA IOTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOTATAIL1 OTATAIL IOTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOTATAIL2 OTATAIL IOTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XOTAEN OTASOURCE PRESETTINGB OTATAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOTAEN OTASOURCE EN OTATAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Input pair, detector on the diode side
 * 1.25 uA a device at 0.42 uA/um, gm/ID 16, L=4 for gm/gds near 260
@@ -51,14 +51,15 @@ XTAILOFF TAILG EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 XPRESET IPRESET IPRESET PRESETS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XPRESETR PRESETS VSS VSS sky130_fd_pr__res_high_po_0p69 l=6
 XPRESETN VG PRESETTING IPRESET VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XPRESETP VG PRESETTINGB IPRESET VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XPRESETP VG PRESETTINGB IPRESET IPRESET sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * Hand-over to the OTA
 * The replica's current only starts with EN, so the switch stays closed for a
-* delay after EN rises while the bias and the preset settle, and the OTA's tail
-* stays off until then. At ss and 1.62 V both switch devices are near threshold
-* at the preset level, hence their width. With EN low nothing in this block draws
-* current and VG rests near VSS.
+* delay after EN rises while the bias and the preset settle. At ss and 1.62 V a
+* plain transmission gate is off at the preset level of about 0.95 V, so the
+* PMOS side is a low-threshold device in its own well, tied to the replica side,
+* which removes its body effect. With EN low nothing in this block draws current
+* and VG rests near VSS.
 XENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDELAYR EN ENSLOW VSS sky130_fd_pr__res_high_po_0p35 l=100
@@ -70,10 +71,11 @@ XPRESETTINGBP PRESETTINGB PRESETTING VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 
 XPRESETTINGBN PRESETTINGB PRESETTING VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Detector outputs joined while presetting
-* Both hold nodes start from VSS, and the detector's 1 uA would take about
+* Both hold nodes start from VSS, and the detector's 2 uA would take about
 * 100 ns to catch the replica's 7 uA, which the OTA would read as a large
-* amplitude. Joined, they charge together and the OTA starts balanced.
+* amplitude. Joined, they charge together and the OTA starts balanced. The
+* PMOS side sits in its own well for the same reason as the preset switch.
 XJOINN DET PRESETTING REP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XJOINP DET PRESETTINGB REP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XJOINP DET PRESETTINGB REP REP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends pelosc_agc

@@ -71,18 +71,22 @@ runs use the shortest set of benches that still runs every block once.
      - Blocks
      - Reason
    * - osc
-     - 380 ns
+     - 400 ns
      - core, coil, tank caps (code 16), peak detector, amplitude loop, bias, CML-to-CMOS converter
      - The shortest bench that holds every analog block, and its amplitude and duty rows judge
        them. The tank caps' own bench (trim) takes about four times as long.
+   * - startup
+     - 1000 ns
+     - the bias, the start-up preset and its hand-over, the power-down of every block
+     - The only bench that switches EN off and on again, so it holds the restart and the supply
+       current with EN low.
    * - top
-     - 1040 ns
+     - 1010 ns
      - the whole circuit, with the divide-by-8 and the test-mode logic through d_cosim
      - The only bench that runs the divider and the logic. Its count and main rows judge them.
 
-The startup and agc benches are left out because the start-up preset and the loop's step belong
-to the amplitude loop, which already runs in osc. You can add them to a run when that loop
-changes (see below).
+The agc bench is left out because the loop's step belongs to the amplitude loop, which already
+runs in osc and startup.
 
 Running
 -------
