@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-MOST_JOBS = 2
+MOST_JOBS = 8
 PASSIVES = ("res", "cap")
 
 
