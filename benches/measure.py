@@ -14,6 +14,8 @@ SETTLE_TOLERANCE = 0.003
 BAND = 0.10
 MIN_CYCLES = 50
 STEP_TOLERANCE = 0.20
+# least swing below zero between two cycles of the tank, far above its noise
+HYSTERESIS = 1e-3
 
 
 def load(path, columns):
@@ -89,9 +91,19 @@ def last_edges(time, signal, start, stop, cycles=MIN_CYCLES, level=0.0):
     return edges[-cycles - 1:]
 
 
-def cycle_amplitudes(time, differential):
-    """Half the peak-to-peak of each whole cycle, at the cycle's centre time."""
-    edges = crossings(time, differential)
+def cycle_amplitudes(time, differential, hysteresis=HYSTERESIS):
+    """Half the peak-to-peak of each whole cycle, at the cycle's centre time.
+
+    A rising zero crossing starts a cycle only once the signal has been below -hysteresis
+    since the last one, so the tank's noise before start-up makes no cycles.
+    """
+    candidates = crossings(time, differential)
+    indices = np.searchsorted(time, candidates)
+    edges, previous = [], 0
+    for edge, index in zip(candidates, indices):
+        if index > previous and differential[previous:index].min() < -hysteresis:
+            edges.append(edge)
+            previous = index
     centres, amplitudes = [], []
     for first, last in zip(edges[:-1], edges[1:]):
         inside = (time >= first) & (time <= last)

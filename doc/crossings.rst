@@ -71,7 +71,7 @@ runs use the shortest set of benches that still runs every block once.
      - Blocks
      - Reason
    * - osc
-     - 400 ns
+     - 440 ns
      - core, coil, tank caps (code 16), peak detector, amplitude loop, bias, CML-to-CMOS converter
      - The shortest bench that holds every analog block, and its amplitude and duty rows judge
        them. The tank caps' own bench (trim) takes about four times as long.

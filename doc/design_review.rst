@@ -119,7 +119,12 @@ and the design carries its fix. The last column names the test or run that cover
        0.47%, so the agc bench voided its run. The osc bench at ff with the passives high
        drifted 0.33% between its last two windows.
      - serious
-     - R12_FIX
+     - The slow pole was the 45 kΩ bias of the follower gates with the coupling MIM (about
+       8.5 MHz), whose mean gate level moved with the amplitude. The bias is now 11.9 kΩ (a
+       32 MHz corner). The step gain came from the coupling divider and the followers'
+       source-gate voltage growing with amplitude. The replica's gates now sit at VREF/7, the
+       detector runs at 2 µA with the replica at 3.5 times that, and a 10.9 kΩ zero near 13 MHz
+       in the compensation restores the phase.
      - agc_stability at tt, ss and ff, and the osc bench at the five crossings (crossing
        table in doc/crossings.rst).
    * - R13
@@ -177,7 +182,10 @@ and the design carries its fix. The last column names the test or run that cover
      - CI would overrun its 30 minutes once the drawn core, the span bench and the model are
        added.
      - serious
-     - R20_FIX
+     - The osc bench ends at 440 ns and the top bench starts its count at 221 ns, the extracted
+       core's parallel fingers are merged again so that it simulates at the schematic's speed,
+       and the layout fault costs no simulation. The later start of R13 made the osc, agc,
+       startup, span, tune and trim benches longer again than the loop alone allowed.
      - The CPU time of every bench and of the whole run in the README.
    * - R21
      - The model's amplitude error was half the real one.

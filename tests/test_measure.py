@@ -48,6 +48,23 @@ def test_cycle_amplitude_is_the_peak_not_peak_to_peak():
     assert np.median(amplitudes) == pytest.approx(0.3, rel=2e-3)
 
 
+def test_noise_before_start_makes_no_cycles():
+    # 50 ns of 20 uV noise, then a 1 GHz sine of 0.3 V
+    time = np.arange(0, 100e-9, 10e-12)
+    noise = 20e-6 * np.random.default_rng(3).standard_normal(len(time))
+    signal = np.where(time < 50e-9, noise, 0.3 * np.sin(2 * np.pi * 1e9 * time))
+    centres, amplitudes = measure.cycle_amplitudes(time, signal)
+    assert centres.min() > 50e-9
+    assert len(amplitudes) == pytest.approx(49, abs=1)
+    assert np.median(amplitudes) == pytest.approx(0.3, rel=2e-3)
+
+
+def test_coarse_cycles_still_fail():
+    time = np.arange(0, 20e-9, 0.3e-9)
+    with pytest.raises(MeasureError, match="too few samples"):
+        measure.cycle_amplitudes(time, 0.3 * np.sin(2 * np.pi * 1e9 * time))
+
+
 def test_crossings_direction():
     time = np.linspace(0, 1, 1001)
     signal = np.where(time < 0.25, 0.0, np.where(time < 0.75, 1.0, 0.0))
