@@ -208,3 +208,43 @@ ring at ff and left the osc and agc records unsettled after 300 ns (scratch deck
 load is now W=1.5, L=6, which gives 46.6, 44.9 and 46.9 dB against 45.6, 43.5 and 46.2 dB before.
 The OTA is still 1.1 to 3.1 dB short of 48 dB, which costs up to 0.2% more amplitude error than
 the budget line allows for.
+
+Start-up kick lost behind the bias
+----------------------------------
+
+The benches started the tank with lines 1 mV apart at t = 0. Once the bias is switched by EN, the
+tail only conducts about 40 ns after EN rises, and by then the imbalance has decayed with the
+tank's 3.8 ns time constant. The span bench at ss then started only after 180 ns, from numerical
+residue (span bench, ss, extracted core). Every bench now drives the tank with the thermal noise
+of its parallel resistance, a seeded random current of 0.235 µA held for 200 ps between the two
+lines, and the oscillation grows from that noise whenever the pair has gain.
+
+Preset switch off at the slow corner
+------------------------------------
+
+At ss, 1.62 V and -40 °C the preset's transmission gate is off at the preset level of about
+0.95 V, because the NMOS sees 0.67 V of gate drive against a threshold of about 0.8 V with its
+body effect, and the PMOS sees 0.95 V against about 1.0 V. With EN held low for a long time the
+gate's leakage had settled the preset, but after EN rises it has only 85 ns, and the OTA output
+stalled at 0.78 V against the replica's 0.94 V (startup bench, ss). The PMOS side of the switch is
+now a low-threshold device in its own well tied to the replica side, and the preset reads 0.94 V
+at ss (startup bench, ss). The join of the detector and replica outputs is built the same way.
+
+Noise read as cycles
+--------------------
+
+With the noise source, the differential signal crosses zero many times within one time step
+before the oscillation starts, and two of the ten mismatch samples of the osc bench at ss stopped
+with too few samples in a cycle (osc bench, ss). A cycle now starts only once the signal has
+swung 1 mV below zero since the last one, far above the tank's noise of tens of µV, and a unit
+test feeds the measure 50 ns of noise before a sine.
+
+Settling after the later start
+------------------------------
+
+With the bias formed after EN and the oscillation grown from noise, the amplitude reaches its
+band about 50 ns later than with the bias always on, and the loop's last approach, from about
+10% below the final level at ss, takes about 150 ns more. The osc bench at 340 ns then voided its
+runs at tt and ss (0.49% and 1.2% between its last windows), and one of ten mismatch samples at
+ss still differed by 0.31% at 400 ns. The osc bench now ends at 440 ns, and the agc, startup,
+span, tune and trim benches hold their first plateau 80 to 100 ns longer.
