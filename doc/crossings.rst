@@ -150,3 +150,13 @@ commit (``python3 crossings/run_crossings.py crossings/pelosc_crossings.toml sta
 --out build/crossings-startup``, so it is not in the tables above). The start-up times were 117 ns (ss_1v98_cold), 105 ns (ss_1v62_hot), 105 ns
 (ff_1v62_hot), 127 ns (ss_rc_low) and 134 ns (ff_rc_high), against the 500 ns row, with the
 preset level of the OTA output between 0.879 V and 0.962 V.
+
+The final design (commit ``74f6e11``, with the closed amplitude loop, the power-down and the
+drawn core) was run at the crossings with ``make crossings`` at low priority beside the full CI
+run. Two osc runs finished and met every row that applies at every corner: ff_rc_high, the case
+of finding R12, settled with an amplitude of -0.53% against twice VREF, a duty cycle of 49.23%
+and 0.930 GHz (209 s of CPU), and ss_rc_low read +0.80%, 49.46% and 1.061 GHz (187 s). The osc
+runs at ss_1v98_cold, ss_1v62_hot and ff_1v62_hot were stopped by signoff's 30-minute time-out,
+because they got almost no processor time beside CI, and the startup and top runs were stopped
+before they began, so those cases have no result on the final design. The tables above still
+hold the runs of commit ``1ce8436c9797``, before the power-down.

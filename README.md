@@ -24,42 +24,62 @@ reports the frequency to the tester over a serial pin.
 
 ## Results
 
-All figures below come from one `signoff run signoff/pelosc.toml` of this revision (`make test`
-in a fresh clone) on the schematic. CPU is the time of one run of the bench, measured with eight
-runs sharing eight cores. The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and
-capacitors high) and ff (1.98 V, 85 °C, low). The specification asks for the tune and trim rows on
-the extracted core, which is not drawn yet, so these figures are from the schematic.
+All figures below come from one `.ci/run` of commit 74f6e11 in a fresh clone (`signoff run` of
+`signoff/pelosc.toml` and `signoff/pelosc_core.toml`). The core (pair, tail and varactors) is
+simulated from its drawn layout's capacitance-only extraction in every bench, with its parallel
+fingers merged again, and the other blocks from their schematics with estimated wire loads
+outside the core. The time column is the wall time of one run at tt, from its deck to its waveform, with eight runs sharing eight cores and the crossing runs at low priority beside them, so it is close to the run's CPU time on a loaded machine.
+The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitors high) and ff
+(1.98 V, 85 °C, low).
 
-| Row | Limit | tt | ss | ff | Bench | CPU a run |
+| Row | Limit | tt | ss | ff | Bench | Time a run |
 |---|---|---|---|---|---|---|
-| fine_span (%) | ≥ 2 | 2.83 | 2.18 | 3.55 | tune | 7.8 min |
-| fine_monotonic (%) | ≥ 0 | 0.083 | 0.014 | 0.038 | tune | |
-| resolution of the repeated point (%) | | 0.0001 | 0.0002 | 0.0001 | tune | |
-| coarse_step (%) | ≤ 1 | 0.67 | 0.71 | 0.65 | trim | 8.8 min |
-| reach_low, code 31 at 1.5 V (GHz) | ≤ 1 | 0.916 | 0.869 | 0.968 | trim | |
-| reach_high, code 0 at 0.3 V (GHz) | ≥ 1 | 1.118 | 1.062 | 1.180 | trim | |
-| amplitude (%) | ±10 | +0.86 | +2.51 | +0.01 | osc | 2.0 min |
-| amplitude_mismatch, 10 seeds (%) | ±10 | -2.1 to +4.5 | -0.2 to +5.8 | -3.1 to +3.9 | osc | |
-| duty (%) | 47 to 53 | 49.39 | 49.95 | 49.43 | osc | |
-| duty_mismatch, 10 seeds (%) | 47 to 53 | 48.97 to 49.76 | 49.20 to 50.38 | 48.97 to 49.88 | osc | |
-| cm_dip_mv, common-mode dip at the line minima (mV) | | 1.55 | 1.83 | 1.33 | osc | |
-| startup (ns) | ≤ 500 | 92 | 105 | 141 | startup | 3.7 min |
-| preset level of the OTA output (V) | | 0.916 | 0.977 | 0.858 | startup | |
-| agc_stability (%) | ≤ 20 | 1.07 | 0.96 | voided, pending | agc | 3.8 min |
-| main_typical, main (GHz) | 0.9 to 1.1 | 0.9999 | 0.9546 | 1.0459 | top | 5.9 min |
-| count (counts) | ±1 | +0.005 | -0.183 | +0.164 | top | |
-| power (mW) | ≤ 8 at tt | 3.40 | 2.91 | 4.55 | top | |
-| logic_bench, logic_reset | 0 | 0, 0 | | | rtl | 1 s |
-| flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 2.268 ns, 0.195 ns | | | flow | 1.9 min |
+| fine_span (%) | ≥ 2 | 2.78 | 2.15 | 3.49 | tune | 15.5 min |
+| fine_span on the drawn core (%), core configuration | ≥ 2 | 2.78 | 2.16 | 3.46 | span | about 6 min |
+| fine_monotonic (%) | ≥ 0 | 0.078 | 0.011 | 0.038 | tune | |
+| resolution of the repeated point (%) | | 0.0002 | 0.0008 | 0.0002 | tune | |
+| coarse_step (%) | ≤ 1 | 0.67 | 0.71 | 0.64 | trim | 17.0 min |
+| reach_low, code 31 at 1.5 V (GHz) | ≤ 1 | 0.910 | 0.863 | 0.960 | trim | |
+| reach_high, code 0 at 0.3 V (GHz) | ≥ 1 | 1.106 | 1.051 | 1.166 | trim | |
+| amplitude (%) | ±10 | +0.27 | -1.16 | +1.52 | osc | 4.3 min |
+| amplitude_mismatch, 10 seeds (%) | ±10 | -2.8 to +2.4 | -4.0 to +0.9 | -1.7 to +3.8 | osc | |
+| duty (%) | 47 to 53 | 49.38 | 49.98 | 49.44 | osc | |
+| duty_mismatch, 10 seeds (%) | 47 to 53 | 48.63 to 49.92 | 49.18 to 50.54 | 48.63 to 50.02 | osc | |
+| cm_dip_mv, common-mode dip at the line minima (mV) | | 1.62 | 1.85 | 1.41 | osc | |
+| startup, worse of the first start and the restart (ns) | ≤ 500 | 159 | 170 | 146 | startup | 7.7 min |
+| first start, restart after EN off for 100 ns (ns) | | 159, 128 | 170, 146 | 146, 109 | startup | |
+| idd_off_ua, supply current with EN low (µA) | | 1.46 | 1.25 | 2.28 | startup | |
+| preset level of the OTA output at the hand-over (V) | | 0.878 | 0.941 | 0.824 | startup | |
+| agc_stability (%) | ≤ 20 | 0.87 | 0.98 | 4.75 | agc | 6.0 min |
+| main_typical, main (GHz) | 0.9 to 1.1 | 0.9913 | 0.9473 | 1.0362 | top | 8.5 min |
+| count (counts) | ±1 | +0.35 | +0.11 | -0.45 | top | |
+| power (mW) | ≤ 8 at tt | 3.44 | 2.90 | 4.64 | top | |
+| logic_bench, logic_reset | 0 | 0, 0 | | | rtl | under 1 min |
+| flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 2.268 ns, 0.195 ns | | | flow | about 3 min |
 | model_agreement, phase_noise | ≤ 1%, ≤ -112 dBc/Hz | not built, pending | | | model | |
 
-The whole run, with the two planted faults, took about 165 CPU minutes and 27 minutes on eight
-cores, and ended SIGNOFF OPEN with every failing row on the pending list.
+idd_off_ua is the mean over the last 30 ns of the 100 ns during which EN is low. It still holds
+the recovery of the trim bank's off-state nodes, which the weak pull-ups recharge over about a
+microsecond after the tank's common mode falls, so the leakage alone is lower. The drawn core
+measures 75.15 × 57.02 µm (4285 µm², from LVS), and its own wiring adds 71.7 fF to TANKP and
+70.9 fF to TANKN. The core configuration's DRC reports no error in the kit's KLayout deck, and
+Magic's full rules mark each varactor gate under licon.16, which stays on the pending list as a
+fault of the rule deck. LVS matches, and the planted layout fault is caught by LVS.
 
-Every figure above comes from the schematic (transistors with the kit's models, estimated wire
-loads) unless its row says otherwise. No figure comes from the model or an extracted layout yet.
+That CI run took 45 minutes on eight cores (2696 s of wall time and 296 CPU minutes of its own, with
+the crossing runs at low priority beside it) and ended SIGNOFF FAIL on `signoff/pelosc.toml`. Every spec row
+passed except the two model rows on the pending list, and the planted fault replica_ratio was not
+counted as caught. It moves the amplitude to +28.7% at tt and +34.5% at ff, but its ss run had not
+settled by 440 ns, so the row has no value there. It now stands as a listed miss in
+`signoff/pending`. Because of that failure, `make test` did not reach `signoff/pelosc_core.toml`
+in that run. The span row of the core configuration comes from single runs of the span bench
+(`signoff sim signoff/pelosc_core.toml span --corner C`) on the same revision. Its DRC, LVS,
+extraction and layout fault were run with `signoff run signoff/pelosc_core.toml --only
+lock,drc,lvs,pex,faults`. The kit's KLayout deck reported no DRC error, LVS matched and the
+layout fault was caught. The CI run was not repeated after the pending row was added.
+
 The rows that are not met, and the parts not built yet, are listed with their reasons in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. No figure comes from the model yet.
 
 ## Quick start
 
