@@ -76,7 +76,11 @@ in that run. The span row of the core configuration comes from single runs of th
 (`signoff sim signoff/pelosc_core.toml span --corner C`) on the same revision. Its DRC, LVS,
 extraction and layout fault were run with `signoff run signoff/pelosc_core.toml --only
 lock,drc,lvs,pex,faults`. The kit's KLayout deck reported no DRC error, LVS matched and the
-layout fault was caught. The CI run was not repeated after the pending row was added.
+layout fault was caught. A full `signoff run signoff/pelosc_core.toml` of the same revision then passed pex, LVS and
+the layout fault, left DRC open on licon.16, and failed fine_span. The row is met on the
+extracted core at every corner, but the span bench runs the whole circuit, whose other leaf
+blocks have no layout. Both failures are now listed in `signoff/pending`, and the CI run was not
+repeated after that.
 
 The rows that are not met, and the parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints. No figure comes from the model yet.
