@@ -24,9 +24,6 @@ RCT vcs vctrl 1k
 VRF vrs 0 pwl(0 0.3 380n 0.3 381n 0.315 580n 0.315 581n 0.3 780n 0.3)
 RRF vrs vref 1k
 
-* thermal noise of the tank's parallel resistance, 4kT/754 ohm, held for 200 ps
-INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 200p 0 0.235u 0)
-
 .tran 10p 780n 0 10p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(vref)

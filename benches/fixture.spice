@@ -13,3 +13,6 @@ XDUT vdd 0 en trim0 trim1 trim2 trim3 trim4 vctrl vref ibias clk div8 pelosc
 
 * test-logic input on the divided clock
 CDIV div8 0 3f
+
+* start-up from the thermal noise of the tank's parallel resistance, 4kT/754 ohm, held for 200 ps
+INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 200p 0 0.235u 0)

@@ -25,9 +25,6 @@ RRF vrs vref 1k
 * code 0 at the top of Vctrl, codes 0 to 31 at 0.9 V, code 31 at the bottom
 {sources}
 
-* thermal noise of the tank's parallel resistance, 4kT/754 ohm, held for 200 ps
-INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 200p 0 0.235u 0)
-
 * The plateaus are found from the source side, which the tank's ripple does not reach.
 * a fixed step, since the integrator moves the frequency by (w h)^2/12
 .tran 20p {stop:.0f}n 0 20p

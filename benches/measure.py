@@ -99,9 +99,12 @@ def cycle_amplitudes(time, differential, hysteresis=HYSTERESIS):
     """
     candidates = crossings(time, differential)
     indices = np.searchsorted(time, candidates)
+    # index of the last sample below -hysteresis, at or before each sample
+    below = np.where(differential < -hysteresis, np.arange(len(time)), -1)
+    last_below = np.maximum.accumulate(below)
     edges, previous = [], 0
     for edge, index in zip(candidates, indices):
-        if index > previous and differential[previous:index].min() < -hysteresis:
+        if index > previous and last_below[index - 1] >= previous:
             edges.append(edge)
             previous = index
     centres, amplitudes = [], []

@@ -22,9 +22,6 @@ RCT vcs vctrl 1k
 VRF vrs 0 0.3
 RRF vrs vref 1k
 
-* thermal noise of the tank's parallel resistance, 4kT/754 ohm, held for 200 ps
-INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 200p 0 0.235u 0)
-
 .tran 10p 440n 0 10p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(clk) v(vref) v(vdd)

@@ -26,9 +26,6 @@ RRF vrs vref 1k
 VCT vcs 0 pwl(0 0.3 420n 0.3 421n 1.5 760n 1.5)
 RCT vcs vctrl 1k
 
-* thermal noise of the tank's parallel resistance, 4kT/754 ohm, held for 200 ps
-INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 200p 0 0.235u 0)
-
 * a fixed step, as in the tune bench
 .tran 10p 760n 0 10p
 .control

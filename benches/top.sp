@@ -50,9 +50,6 @@ abridge_out [ready_d so_d] [ready so] to_analog
 CRDY ready 0 5f
 CSO so 0 5f
 
-* thermal noise of the tank's parallel resistance, 4kT/754 ohm, held for 200 ps
-INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 200p 0 0.235u 0)
-
 .tran 10p 1010n 0 10p
 .control
 save v(clk) v(tck) v(ready) v(so) v(start) v(vdd) i(vsup) v(xdut.tankp) v(xdut.tankn) v(vref)

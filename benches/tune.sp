@@ -26,9 +26,6 @@ VCT vcs 0 pwl(0 0.3 380n 0.3 381n 0.5 530n 0.5 531n 0.7 680n 0.7 681n 0.9 830n 0
 + 831n 1.1 980n 1.1 981n 1.3 1130n 1.3 1131n 1.5 1280n 1.5 1281n 0.9 1530n 0.9)
 RCT vcs vctrl 1k
 
-* thermal noise of the tank's parallel resistance, 4kT/754 ohm, held for 200 ps
-INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 200p 0 0.235u 0)
-
 * a fixed step, since the integrator moves the frequency by (w h)^2/12
 .tran 10p 1530n 0 10p
 .control

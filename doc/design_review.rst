@@ -173,7 +173,7 @@ and the design carries its fix. The last column names the test or run that cover
    * - R19
      - The span and model runs end before the loop resettles after the Vctrl step.
      - serious
-     - The span bench runs 650 ns with the step at 320 ns, and reads each plateau over its last
+     - The span bench runs 760 ns with the step at 420 ns, and reads each plateau over its last
        two 50-cycle windows, which must agree within 0.1% in frequency and 0.3% in amplitude.
        The model's transient is not built yet.
      - fine_span in signoff/pelosc_core.toml, and the unit tests of the span measure with too
