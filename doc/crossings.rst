@@ -124,39 +124,38 @@ with other work.
 Findings
 --------
 
-The figures in this section come from the runs of 23 December 2026 at commit ``1ce8436c9797``,
-on the schematic.
+The tables above hold the runs of 23 December 2026 at commit ``1135c6b53330``, the design of the
+second milestone with the closed amplitude loop, the power-down and the drawn core, on the
+schematic (the core from its merged extraction, as in every bench of the signoff configuration).
+They were made with ``make crossings CROSSING_JOBS=6``: all 15 runs gave figures, in 116.8 CPU
+minutes.
 
-Every block works at every crossing. The whole circuit oscillates, regulates and counts at all
-five, and each row that applies at every corner is met, except that the osc run at ff_rc_high
-gave no figures. Its amplitude was still falling when the run ended, by 0.326% between the last
-two 60 ns windows against the 0.3% that the settledness check allows, so the post script voided
-the run. Read from the same run's waveform in 40 ns windows, the differential amplitude was
-0.5951 V (180 to 220 ns), 0.5946 V, 0.5926 V, 0.5907 V and 0.5900 V (340 to 380 ns), which is
--1.7% against twice VREF and far inside the ±10% row. The duty cycle read 49.23% in both of the
-last two windows. The top run at the same crossing met every row (amplitude -1.66%, duty 49.23%,
-count error -0.49). The amplitude loop is therefore stable there but leaves a slow tail of about
-0.1% every 40 ns. This is the slow pole of the amplitude loop at fast process and 85 °C that
-finding R12 of the design review describes, and the same crossing is named there. The run stays
-voided until the loop settles within 0.3% inside the osc run.
+Every block works at every crossing, and every row that applies at every corner is met:
 
-The narrowest margins are the frequency at code 16 with fast transistors and high passives
-(0.937 GHz against the 0.9 GHz floor of the main row) and the count error at ff_1v62_hot
-(-0.56 counts against ±1). The trim reach at the crossings was not run, because the trim bench is
-not in the shortest set.
+- osc: the amplitude settles within -0.73% (ss_1v62_hot) to +0.80% (ss_rc_low) of twice VREF, and
+  the duty cycle lies between 49.23% (ff_rc_high) and 50.05% (ss_1v62_hot). ff_rc_high, the case
+  of finding R12 whose run was voided before the loop was closed, now settles at -0.53%.
+- startup: the worse of the first start and the restart is 154.6 ns (ss_rc_low) to 184.2 ns
+  (ff_rc_high) against the 500 ns row. The preset reads 0.849 to 0.922 V at the hand-over, which
+  comes 52.9 to 92.3 ns after EN rises, and idd_off_ua is 0.91 (ss_1v98_cold) to 2.89 µA
+  (ff_rc_high).
+- top: the count error lies between -0.42 (ss_rc_low) and +0.79 (ff_rc_high) counts against ±1,
+  and the frequency at code 16 between 0.930 GHz (ff_rc_high) and 1.061 GHz (ss_rc_low).
 
-The startup bench, which is not in the shortest set, was run once at each crossing from the same
-commit (``python3 crossings/run_crossings.py crossings/pelosc_crossings.toml startup --jobs 1
---out build/crossings-startup``, so it is not in the tables above). The start-up times were 117 ns (ss_1v98_cold), 105 ns (ss_1v62_hot), 105 ns
-(ff_1v62_hot), 127 ns (ss_rc_low) and 134 ns (ff_rc_high), against the 500 ns row, with the
-preset level of the OTA output between 0.879 V and 0.962 V.
+The narrowest margins are the count error at ff_rc_high (+0.79 counts against ±1) and the
+frequency at code 16 with fast transistors and high passives (0.930 GHz against the 0.9 GHz floor
+of the main row, which applies at typical only). The trim reach at the crossings was not run,
+because the trim bench is not in the shortest set.
 
-The final design (commit ``74f6e11``, with the closed amplitude loop, the power-down and the
-drawn core) was run at the crossings with ``make crossings`` at low priority beside the full CI
-run. Two osc runs finished and met every row that applies at every corner: ff_rc_high, the case
-of finding R12, settled with an amplitude of -0.53% against twice VREF, a duty cycle of 49.23%
-and 0.930 GHz (209 s of CPU), and ss_rc_low read +0.80%, 49.46% and 1.061 GHz (187 s). The osc
-runs at ss_1v98_cold, ss_1v62_hot and ff_1v62_hot were stopped by signoff's 30-minute time-out,
-because they got almost no processor time beside CI, and the startup and top runs were stopped
-before they began, so those cases have no result on the final design. The tables above still
-hold the runs of commit ``1ce8436c9797``, before the power-down.
+No crossing showed a case outside the locked corners that needs a row of its own, and none is
+left open.
+
+Earlier runs
+------------
+
+Before the power-down (commit ``1ce8436c9797``), the osc run at ff_rc_high was voided: its
+amplitude still fell by 0.326% between the last two 60 ns windows against the 0.3% that the
+settledness check allows, which finding R12 of the design review traced to the slow pole of the
+follower gates' bias. The same commit's startup runs read 105 to 134 ns. A first run of the final
+design beside the full CI run finished only two osc runs (ff_rc_high -0.53%, ss_rc_low +0.80%)
+before signoff's 30-minute time-out stopped the rest, which got almost no processor time.

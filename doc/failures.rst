@@ -248,3 +248,35 @@ band about 50 ns later than with the bias always on, and the loop's last approac
 runs at tt and ss (0.49% and 1.2% between its last windows), and one of ten mismatch samples at
 ss still differed by 0.31% at 400 ns. The osc bench now ends at 440 ns, and the agc, startup,
 span, tune and trim benches hold their first plateau 80 to 100 ns longer.
+
+CI run time over its budget
+---------------------------
+
+The whole CI run of commit 74f6e11 took 296 CPU minutes against the plan's 180, and the trim
+bench 17 minutes a run with eight runs on eight cores, against the 10-minute ceiling. The osc
+bench, which runs 33 times, is about half of it. Three attempts to give time back, all from
+single ngspice runs of the osc bench's deck with its tt, ss and ff headers on commit 7522211
+(scratch), kept nothing:
+
+1. A maximum step of 20 ps or 30 ps in place of 10 ps cut the osc run at tt from 50,610 to
+   28,881 and 22,534 time points but its CPU only from 199 s to 176 s and 149 s, because each
+   longer step needs more Newton iterations, and the trapezoidal rule moved the frequency by
+   -0.07% and -0.19% and the amplitude by -0.03% and -0.13%. The step stays at 10 ps.
+2. The settling tail is not the preset's level alone. Probed at tt, the OTA output falls from
+   0.93 V to 0.84 V within 2 ns of the hand-over, because the preset drives it through the 10.9 kΩ
+   of the compensation zero and the 1.13 pF behind it still lags by about 70 mV when the switch
+   opens. Thirteen preset units in place of ten raise the preset but leave the same fall, and the
+   amplitude at 250 ns is the same within 0.01% at tt, ss and ff.
+3. The preset switch moved to the compensation node removes that fall: the OTA output stays at
+   0.92 V across the hand-over at tt, and the oscillation starts about 10 ns earlier at every
+   corner. The amplitude then overshoots to 0.775 V at tt and 0.696 V at ss as the centre-tap
+   capacitor gives up the charge it took before the pair had any swing, the loop cuts the tail
+   and the amplitude falls to 0.525 V and 0.487 V, and it returns with the loop's own time
+   constant of about 40 ns. At 250 ns it reads 0.5987, 0.5840 and 0.6084 V at tt, ss and ff,
+   against 0.5986, 0.5848 and 0.6087 V without the change, so the benches could not be shortened
+   and the circuit was left as it was.
+
+The last approach to the regulated amplitude takes about 150 ns at every corner whatever the
+preset, so the osc bench's 440 ns and the other benches' first plateaus stay. A shorter run needs
+a faster amplitude loop with the same stability at ff. The item stays on the pending list with
+its best figure.
