@@ -186,7 +186,10 @@ and the design carries its fix. The last column names the test or run that cover
        core's parallel fingers are merged again so that it simulates at the schematic's speed,
        and the layout fault costs no simulation. The later start of R13 made the osc, agc,
        startup, span, tune and trim benches longer again than the loop alone allowed.
-     - The CPU time of every bench and of the whole run in the README.
+     - The CPU time of every bench and of the whole run in the README. Not met: the CI run of
+       commit 95ab9e3 took 329 CPU minutes and 55 minutes on eight cores, and the trim bench
+       about 18 minutes a run on the loaded machine. It stays on the pending list with three
+       recorded attempts (Design failures, "CI run time over its budget").
    * - R21
      - The model's amplitude error was half the real one.
      - minor

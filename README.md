@@ -24,21 +24,21 @@ reports the frequency to the tester over a serial pin.
 
 ## Results
 
-All figures below come from one `.ci/run` of commit 74f6e11 in a fresh clone (`signoff run` of
-`signoff/pelosc.toml` and `signoff/pelosc_core.toml`). The core (pair, tail and varactors) is
+All figures below come from one `.ci/run` of commit 95ab9e3 in a fresh clone with an empty HOME (`signoff run` of
+`signoff/pelosc.toml` and `signoff/pelosc_core.toml`), which gave the same figures as the run of commit 74f6e11 before it. The core (pair, tail and varactors) is
 simulated from its drawn layout's capacitance-only extraction in every bench, with its parallel
 fingers merged again, and the other blocks from their schematics with estimated wire loads
-outside the core. The time column is the wall time of one run at tt, from its deck to its waveform, with eight runs sharing eight cores and the crossing runs at low priority beside them, so it is close to the run's CPU time on a loaded machine.
+outside the core. The time column is the wall time of one run at tt, from its deck to its waveform, with eight runs sharing eight cores, so it is close to the run's CPU time on a loaded machine.
 The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitors high) and ff
 (1.98 V, 85 °C, low).
 
 | Row | Limit | tt | ss | ff | Bench | Time a run |
 |---|---|---|---|---|---|---|
-| fine_span (%) | ≥ 2 | 2.78 | 2.15 | 3.49 | tune | 15.5 min |
+| fine_span (%) | ≥ 2 | 2.78 | 2.15 | 3.49 | tune | 15.2 min |
 | fine_span on the drawn core (%), core configuration | ≥ 2 | 2.78 | 2.16 | 3.46 | span | about 6 min |
 | fine_monotonic (%) | ≥ 0 | 0.078 | 0.011 | 0.038 | tune | |
 | resolution of the repeated point (%) | | 0.0002 | 0.0008 | 0.0002 | tune | |
-| coarse_step (%) | ≤ 1 | 0.67 | 0.71 | 0.64 | trim | 17.0 min |
+| coarse_step (%) | ≤ 1 | 0.67 | 0.71 | 0.64 | trim | 17.9 min |
 | reach_low, code 31 at 1.5 V (GHz) | ≤ 1 | 0.910 | 0.863 | 0.960 | trim | |
 | reach_high, code 0 at 0.3 V (GHz) | ≥ 1 | 1.106 | 1.051 | 1.166 | trim | |
 | amplitude (%) | ±10 | +0.27 | -1.16 | +1.52 | osc | 4.3 min |
@@ -46,12 +46,12 @@ The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitor
 | duty (%) | 47 to 53 | 49.38 | 49.98 | 49.44 | osc | |
 | duty_mismatch, 10 seeds (%) | 47 to 53 | 48.63 to 49.92 | 49.18 to 50.54 | 48.63 to 50.02 | osc | |
 | cm_dip_mv, common-mode dip at the line minima (mV) | | 1.62 | 1.85 | 1.41 | osc | |
-| startup, worse of the first start and the restart (ns) | ≤ 500 | 159 | 170 | 146 | startup | 7.7 min |
+| startup, worse of the first start and the restart (ns) | ≤ 500 | 159 | 170 | 146 | startup | 7.8 min |
 | first start, restart after EN off for 100 ns (ns) | | 159, 128 | 170, 146 | 146, 109 | startup | |
 | idd_off_ua, supply current with EN low (µA) | | 1.46 | 1.25 | 2.28 | startup | |
 | preset level of the OTA output at the hand-over (V) | | 0.878 | 0.941 | 0.824 | startup | |
-| agc_stability (%) | ≤ 20 | 0.87 | 0.98 | 4.75 | agc | 6.0 min |
-| main_typical, main (GHz) | 0.9 to 1.1 | 0.9913 | 0.9473 | 1.0362 | top | 8.5 min |
+| agc_stability (%) | ≤ 20 | 0.87 | 0.98 | 4.75 | agc | 7.1 min |
+| main_typical, main (GHz) | 0.9 to 1.1 | 0.9913 | 0.9473 | 1.0362 | top | 9.7 min |
 | count (counts) | ±1 | +0.35 | +0.11 | -0.45 | top | |
 | power (mW) | ≤ 8 at tt | 3.44 | 2.90 | 4.64 | top | |
 | logic_bench, logic_reset | 0 | 0, 0 | | | rtl | under 1 min |
@@ -66,21 +66,21 @@ measures 75.15 × 57.02 µm (4285 µm², from LVS), and its own wiring adds 71.7
 Magic's full rules mark each varactor gate under licon.16, which stays on the pending list as a
 fault of the rule deck. LVS matches, and the planted layout fault is caught by LVS.
 
-That CI run took 45 minutes on eight cores (2696 s of wall time and 296 CPU minutes of its own, with
-the crossing runs at low priority beside it) and ended SIGNOFF FAIL on `signoff/pelosc.toml`. Every spec row
-passed except the two model rows on the pending list, and the planted fault replica_ratio was not
-counted as caught. It moves the amplitude to +28.7% at tt and +34.5% at ff, but its ss run had not
-settled by 440 ns, so the row has no value there. It now stands as a listed miss in
-`signoff/pending`. Because of that failure, `make test` did not reach `signoff/pelosc_core.toml`
-in that run. The span row of the core configuration comes from single runs of the span bench
-(`signoff sim signoff/pelosc_core.toml span --corner C`) on the same revision. Its DRC, LVS,
-extraction and layout fault were run with `signoff run signoff/pelosc_core.toml --only
-lock,drc,lvs,pex,faults`. The kit's KLayout deck reported no DRC error, LVS matched and the
-layout fault was caught. A full `signoff run signoff/pelosc_core.toml` of the same revision then passed pex, LVS and
-the layout fault, left DRC open on licon.16, and failed fine_span. The row is met on the
-extracted core at every corner, but the span bench runs the whole circuit, whose other leaf
-blocks have no layout. Both failures are now listed in `signoff/pending`, and the CI run was not
-repeated after that.
+That CI run took 55 minutes on eight cores (3310 s of wall time and 329 CPU minutes) and ended
+SIGNOFF OPEN on both configurations, with exit status 0. On `signoff/pelosc.toml` every spec row
+passed except the two model rows, which are not built yet. The planted faults gray_shift (91
+failures of the logic bench) and replica_tap (the replica's gates tapped at two sevenths of VREF,
+amplitude -16.9%, -17.9% and -16.2% at tt, ss and ff) were caught. The planted fault replica_ratio
+stays a listed miss: it moves the amplitude to +28.7% at tt and +34.5% at ff, but its larger
+amplitude at ss has not settled within the 440 ns osc run (0.426% between the last windows), so
+the amplitude row has no value there and signoff counts no change from pass to fail. On
+`signoff/pelosc_core.toml` LVS, extraction and the layout fault passed, and two items stay open
+as tool rows. DRC shows no error in the kit's KLayout deck, but Magic's full rules mark each
+varactor gate under licon.16. fine_span is met on the extracted core at every corner (item
+fine_span/schematic, 2.16% at ss), but signoff fails the row itself because the span bench holds
+the other leaf blocks, which have no layout. The CI run is over its budget of about 180 CPU
+minutes, and the design failures note "CI run time over its budget" records three attempts to
+shorten it.
 
 The rows that are not met, and the parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints. No figure comes from the model yet.
