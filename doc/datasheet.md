@@ -1,0 +1,120 @@
+# pelosc datasheet
+
+pelosc is a 1 GHz LC clock oscillator for a SKY130 microcontroller. It delivers a CMOS clock at the input of your clock tree, with its differential amplitude regulated to twice the reference you apply and a duty cycle near 50% at every corner. A 5-bit capacitor bank covers the process spread, and a varactor input fine-tunes the frequency by at least 2%. A test mode counts the divided clock over a gate of tester clock cycles and shifts the count out, so a production tester can measure and trim the frequency with a digital tester clock alone.
+
+The tank is a 10 nH centre-tapped coil with a Q of 12, which you place outside the drawn core, fixed MIM, the trim bank and 16 back-to-back varactor units whose control nodes sit on the tank's symmetry plane. An NMOS cross-coupled pair sustains the oscillation, fed at the coil's centre tap by a pfet_01v8 tail. A peak detector compares the tank swing with a matched replica and a five-transistor OTA sets the tail current. A CML-to-CMOS converter drives the clock tree, and a TSPC divide-by-8 feeds the test logic.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | one supply for the analog blocks and the logic |
+| EN | input | CMOS | high runs the oscillator; low turns every current off and holds CLK low |
+| TRIM[4:0] | input | CMOS, static | coarse trim code, code 0 gives the highest frequency |
+| VCTRL | input | 0.3 to 1.5 V | fine tuning, a higher voltage gives a lower frequency |
+| VREF | input | 0.30 V nominal | amplitude reference, the differential peak amplitude is 2·VREF |
+| IBIAS | input | 20 µA into the pin | bias current |
+| CLK | output | CMOS | clock at the clock-tree input (a clkbuf_16 in the benches) |
+| TANKP, TANKN, CT | coil | analog | ends and centre tap of the 10 nH coil |
+| TCK | input | CMOS, 50 MHz | tester clock |
+| RST_N | input | CMOS | asynchronous reset of the test logic, active low |
+| TEST_EN | input | CMOS | enables the test logic |
+| START | input | CMOS | a rising edge starts one measurement |
+| GATE_SEL[2:0] | input | CMOS | gate of 16·2^GATE_SEL TCK cycles (codes 6 and 7 both give 1024) |
+| SO, READY | output | CMOS | count, MSB first, one bit per TCK while READY is high |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -40 to 85 °C |
+| bias current | 20 µA from a source of 10 MΩ or more |
+| VREF | 0.30 V |
+| VCTRL | 0.3 to 1.5 V |
+| tester clock | 50 MHz |
+
+## Performance
+
+The figures below come from the CI run of commit 95ab9e3 (`signoff run signoff/pelosc.toml`). The core (pair, tail, mirror diode and varactors) is simulated from the capacitance-only extraction of its drawn layout in every bench, and the other blocks from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitors high) and ff (1.98 V, 85 °C, resistors and capacitors low). Mismatch figures span 10 fixed seeds at each corner.
+
+| Parameter | Condition | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|---|
+| frequency (GHz) | code 16, VCTRL 0.9 V | 0.9 to 1.1 at tt | 0.9913 | 0.9473 | 1.0362 | top bench |
+| fine span (%) | code 31, VCTRL 0.3 to 1.5 V | ≥ 2 | 2.78 | 2.15 | 3.49 | tune bench, extracted core |
+| fine tuning, worst step against the trend (%) | code 31, 0.2 V steps | monotonic | 0.078 | 0.011 | 0.038 | tune bench, extracted core |
+| coarse step (%) | largest step of the 32 codes, VCTRL 0.9 V | ≤ half the span | 0.67 | 0.71 | 0.64 | trim bench, extracted core |
+| lowest frequency (GHz) | code 31, VCTRL 1.5 V | ≤ 1 | 0.910 | 0.863 | 0.960 | trim bench, extracted core |
+| highest frequency (GHz) | code 0, VCTRL 0.3 V | ≥ 1 | 1.106 | 1.051 | 1.166 | trim bench, extracted core |
+| amplitude error (%) | against 2·VREF, untrimmed | ±10 | +0.27 | -1.16 | +1.52 | osc bench |
+| amplitude error under mismatch (%) | 10 seeds | ±10 | -2.8 to +2.4 | -4.0 to +0.9 | -1.7 to +3.8 | osc bench |
+| duty cycle (%) | at the clock-tree input | 47 to 53 | 49.38 | 49.98 | 49.44 | osc bench |
+| duty cycle under mismatch (%) | 10 seeds | 47 to 53 | 48.63 to 49.92 | 49.18 to 50.54 | 48.63 to 50.02 | osc bench |
+| start-up (ns) | from EN to within 10% of the final amplitude, worse of first start and restart | ≤ 500 | 159 | 170 | 146 | startup bench |
+| amplitude loop overshoot (%) | VREF steps of ±5% | ≤ 20 | 0.87 | 0.98 | 4.75 | agc bench |
+| count error (counts) | 16-cycle gate, against the count implied by the period | ±1 | +0.35 | +0.11 | -0.45 | top bench |
+| power (mW) | regulated, code 16 | ≤ 8 at tt | 3.44 | 2.90 | 4.64 | top bench |
+| supply current with EN low (µA) | last 30 ns of 100 ns with EN low | | 1.46 | 1.25 | 2.28 | startup bench |
+
+The supply current with EN low still holds the recovery of the trim bank's off-state nodes, which settle over about a microsecond, so the leakage alone is lower.
+
+The same shortest benches were also run at five crossings of the supply, temperature and passive ranges (design document "Crossing runs"). Every row that applies at every corner is met there. The start-up time reaches 184 ns at fast transistors with high passives, and the count error +0.79 counts at the same crossing.
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| drawn core (pair, tail row, varactor array, guard rings) | 75.15 × 57.02 µm, 4285 µm² | layout, from LVS |
+| other blocks, not drawn (MIM 11,600 µm² of plates, bias, detector, loop, converter, divider) | about 20,000 µm² | estimate from the schematics' MIM plates and device areas |
+| coil, 10 nH differential, 5 turns | about 300 × 300 µm, 90,000 µm² | estimate from the modified Wheeler expression (Mohan et al., "Simple accurate expressions for planar spiral inductances") |
+| whole IP with the coil, without a keep-out around the coil | about 0.12 mm² | estimate |
+
+The MIM plates of the trim bank, the centre-tap decoupling and the loop can be placed over the transistors of the same blocks, so the estimate for the other blocks counts their plates with 30% spacing and their devices with wells and guard rings.
+
+## Using the oscillator
+
+Apply VDD, IBIAS and VREF, set TRIM and VCTRL, and raise EN. The bias forms first, the loop's output is preset from a replica of the V-to-I stage, and the loop takes over 55 to 86 ns after EN rises. The oscillation then grows from the tank's noise and comes within 10% of its final amplitude 146 to 170 ns after EN rises. CLK is held low while EN is low, and a restart after EN has been low for 100 ns takes 109 to 146 ns.
+
+A higher VCTRL lowers the frequency. The trim code adds capacitance in binary steps of about 0.67% of f0, code 0 giving the highest frequency. Because a coarse step is at most half the fine span, every frequency between the lowest and the highest can be reached with VCTRL inside its range.
+
+## Tester procedure
+
+The test logic runs from TCK. It counts the rising edges of f0/8 during a gate of 16·2^GATE_SEL TCK cycles and shifts the 12-bit count out on SO. The count is within ±1 of f0·T_gate/8.
+
+1. Hold RST_N low for at least one TCK cycle, then release it. Keep START low.
+2. Raise TEST_EN and set GATE_SEL. TEST_EN passes through two flip-flops, so wait at least three TCK cycles. GATE_SEL is read when the measurement starts and must stay stable until READY has fallen.
+3. Raise START. A rising edge is sampled on TCK and synchronised by two flip-flops, and the gate opens three TCK cycles after the first rising TCK edge that sees START high. START may stay high: a further measurement needs START to fall and rise again after READY has fallen, and a START edge during a measurement is ignored.
+4. The gate stays open for exactly N = 16·2^GATE_SEL TCK cycles. Six TCK cycles after it closes, READY rises with the count's MSB on SO.
+5. Sample SO on each falling edge of TCK while READY is high. SO changes on the rising edges, and READY is high for exactly 12 TCK cycles, MSB first.
+6. Convert the count to frequency: f0 = 8 · count · f_TCK / N.
+
+READY is timed from TCK alone, so a stopped oscillator reads 0 instead of hanging the tester. The count stops at 4095.
+
+| GATE_SEL | N (TCK cycles) | Gate at 50 MHz | Count at 1 GHz | Resolution (MHz) | Resolution (% of 1 GHz) | Time from START to READY low |
+|---|---|---|---|---|---|---|
+| 0 | 16 | 0.32 µs | 40 | 25.0 | 2.5 | 0.76 µs |
+| 1 | 32 | 0.64 µs | 80 | 12.5 | 1.25 | 1.08 µs |
+| 2 | 64 | 1.28 µs | 160 | 6.25 | 0.63 | 1.72 µs |
+| 3 | 128 | 2.56 µs | 320 | 3.13 | 0.31 | 3.00 µs |
+| 4 | 256 | 5.12 µs | 640 | 1.56 | 0.16 | 5.56 µs |
+| 5 | 512 | 10.24 µs | 1280 | 0.78 | 0.078 | 10.68 µs |
+| 6, 7 | 1024 | 20.48 µs | 2560 | 0.39 | 0.039 | 20.92 µs |
+
+The time from START to READY low is at most N + 22 TCK cycles: up to one until START is sampled, two to synchronise it, one to arm the gate, N of gate, six to settle the count and twelve to shift it out. With a 1024-cycle gate the count stays below 4095 up to 1.6 GHz.
+
+### Trimming by hand
+
+The coarse step is about 0.67% of f0, so use GATE_SEL 5 or 6, whose resolution is well below half a step.
+
+1. Set VCTRL to 0.9 V, the middle of its range, and TRIM to 16.
+2. Measure f0. If it is above the target, raise the code, and if it is below, lower it.
+3. Halve the step each time, from 8 down to 1, as in a binary search over the five bits, measuring after each change. Five measurements of 21 µs each find the code.
+4. Keep the code whose frequency lies nearest the target, and leave the remaining error to VCTRL, which covers at least 2% of f0.
+
+The whole-circuit bench runs the logic in ngspice through d_cosim with a 16-cycle gate, and reads the count as step 5 describes.
+
+## Plots
+
+The drawn core, from its GDS (`make plot`):
+
+![Drawn core](pelosc_core.png)
