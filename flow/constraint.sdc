@@ -9,10 +9,22 @@ set clk_div_period 6.67
 create_clock -name tck -period $tck_period [get_ports TCK]
 create_clock -name clk_div -period $clk_div_period [get_ports CLK_DIV]
 
-# Leave every crossing untimed. The gate enters CLK_DIV through two
-# flip-flops, the count returns as a Gray code through two more, and the
-# counter clear is released only while the counter holds zero.
-set_clock_groups -asynchronous -group [get_clocks tck] -group [get_clocks clk_div]
+# Bound the Gray count and the gate across the domains
+# A Gray count is read within one count only if its bits reach the TCK
+# synchroniser within one CLK_DIV period, so every data path between the
+# domains is held to that period from clock pin to data pin. OpenSTA spells
+# -datapath_only as -ignore_clock_latency.
+set_max_delay $clk_div_period -ignore_clock_latency \
+  -from [get_clocks clk_div] -to [get_clocks tck]
+set_max_delay $clk_div_period -ignore_clock_latency \
+  -from [get_clocks tck] -to [get_clocks clk_div]
+
+# Leave the rest of each crossing untimed
+# Hold between the domains has no meaning, and the counter clear is released
+# only while the counter holds zero, so its recovery and removal are waived.
+set_false_path -hold -from [get_clocks clk_div] -to [get_clocks tck]
+set_false_path -hold -from [get_clocks tck] -to [get_clocks clk_div]
+set_false_path -from [get_clocks tck] -to [all_registers -clock clk_div -async_pins]
 
 # Time the tester ports against TCK
 set io_delay [expr {0.3 * $tck_period}]

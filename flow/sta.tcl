@@ -84,6 +84,32 @@ foreach group [concat $clocks asynchronous] {
   }
 }
 
+# Report every path across the domains
+# Every path must be bound by the maximum delay of the SDC. A direction with
+# no path fails, because the bound would then have reached nothing.
+foreach {launch capture} {clk_div tck tck clk_div} {
+  set paths [find_timing_paths -from [get_clocks $launch] -to [get_clocks $capture] \
+    -path_delay max -group_path_count 100 -endpoint_path_count 1]
+  if { [llength $paths] == 0 } {
+    check_failed "no crossing path found from $launch to $capture"
+  }
+  set worst ""
+  foreach path $paths {
+    set startpoint [get_full_name [get_property $path startpoint]]
+    set endpoint [get_full_name [get_property $path endpoint]]
+    if { ![$path is_path_delay] } {
+      check_failed "the crossing from $startpoint to $endpoint has no maximum delay"
+    }
+    set slack [get_property $path slack]
+    puts [format "sta: %s crossing slack %.3f ns from %s to %s" \
+      $corner $slack $startpoint $endpoint]
+    if { $worst eq "" || $slack < $worst } {
+      set worst $slack
+    }
+  }
+  puts $result "crossing $launch $capture [llength $paths] $worst"
+}
+
 # Cross-check against the worst slack of the whole design
 foreach {check delay} {setup max hold min} {
   set slack [worst_slack -$delay]
