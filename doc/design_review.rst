@@ -142,9 +142,13 @@ and the design carries its fix. The last column names the test or run that cover
      - The flow declares TCK and CLK_DIV asynchronous, so nothing bounds the skew of the Gray
        bits into their synchroniser.
      - serious
-     - Not built yet. A bound on the crossing and its slack from the flow bench come with the
-       model and the datasheet.
-     - Not built yet.
+     - The SDC holds every data path between the two clocks to one CLK_DIV period (6.67 ns)
+       from clock pin to data pin, with clock latency left out, and keeps hold and the counter
+       clear's recovery untimed. The timing script fails unless the 12 Gray bits and the gate
+       are found and bound by that delay. The routed paths take about 1.2 ns with setup.
+     - crossing_slack_ns from the flow bench, 5.433 ns at the slow corner and 6.299 ns at the
+       fast one with the 5% derate (flow bench, branch run before merging), and the unit tests
+       of the timing result's parsing (tests/test_flow.py).
    * - R15
      - The extraction eats the fine span's margin at ss (2.18% on the schematic) first.
      - minor

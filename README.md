@@ -56,6 +56,7 @@ The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitor
 | power (mW) | ≤ 8 at tt | 3.44 | 2.90 | 4.64 | top | |
 | logic_bench, logic_reset | 0 | 0, 0 | | | rtl | under 1 min |
 | flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 2.268 ns, 0.195 ns | | | flow | about 3 min |
+| crossing_slack_ns, the Gray bits and the gate across the clocks (ns) | | 5.433 (slow), 6.299 (fast) | | | flow | |
 | model_agreement, phase_noise | ≤ 1%, ≤ -112 dBc/Hz | not built, pending | | | model | |
 
 idd_off_ua is the mean over the last 30 ns of the 100 ns during which EN is low. It still holds
