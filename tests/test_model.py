@@ -291,3 +291,37 @@ def test_transient_frequency_voids_an_unsettled_amplitude(tmp_path):
 def test_transient_frequency_of_a_missing_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         bench.transient_frequency(tmp_path / "compare.txt")
+
+
+# noise run
+
+def test_noise_run_with_noisy_resistors(capsys):
+    noise = model.read_noise(CASES / "model_noise.txt")
+    assert noise["inoise_spectrum"] == pytest.approx(1.2734764636e-22)
+    bench.check_resistor_noise(noise)
+    assert "5 poly resistors, 4 of them on the tank" in capsys.readouterr().out
+
+
+def test_silent_or_absent_resistors_fail(tmp_path):
+    text = (CASES / "model_noise.txt").read_text()
+    path = tmp_path / "noise.txt"
+    path.write_text(text.replace("xbiasn.x0.rbody = 3.2547592703e-11", "xbiasn.x0.rbody = 0.0"))
+    with pytest.raises(ModelError, match="without noise"):
+        bench.check_resistor_noise(model.read_noise(path))
+    path.write_text(text.replace("xgate_bias_p", "xother"))
+    with pytest.raises(ModelError, match="no noise of the poly resistors"):
+        bench.check_resistor_noise(model.read_noise(path))
+
+
+@pytest.mark.parametrize("change, message", [
+    (("inoise_spectrum", "inoise_total"), "lacks inoise_spectrum"),
+    (("= 1.8321398979e-11", "= 1.83e-11 V"), "garbled"),
+    (("= 2.3782761914e-16\n", "= nan\n"), "garbled"),
+])
+def test_garbled_noise_run_fails(tmp_path, change, message):
+    path = tmp_path / "noise.txt"
+    path.write_text((CASES / "model_noise.txt").read_text().replace(*change, 1))
+    with pytest.raises(ModelError, match=message):
+        model.read_noise(path)
+    with pytest.raises(ModelError, match="no noise result"):
+        model.read_noise(tmp_path / "absent.txt")
