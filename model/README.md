@@ -53,16 +53,45 @@ once the two 50-cycle windows at its end agree within 0.1% in frequency and 0.3%
 The bench also writes `model_curves.json` into its run folder, with the model's frequency at
 code 31 over the Vctrl grid and at every code at Vctrl 0.9 V.
 
+## Results
+
+The figures below come from `signoff sim signoff/pelosc.toml model --corner C --samples 0` at
+commit 969dc7f. The model's parameters come from block runs with the core as its merged
+extraction and the other blocks as schematics, and the transient is the whole circuit on the
+same netlists. The phase noise is the model's estimate. The CPU time includes signoff's own
+start.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| model at code 10, Vctrl 0.7 V (GHz) | 1.0325 | 0.9836 | 1.0806 |
+| transient at the same point (GHz) | 1.0357 | 0.9862 | 1.0836 |
+| freq_error_pct, limit 1% | 0.31 | 0.26 | 0.28 |
+| pn_1mhz_dbc, limit -112 dBc/Hz, stretch -118 | -124.1 | -125.6 | -122.9 |
+| noise factor F | 5.9 | 6.3 | 5.5 |
+| loaded Rp (ohm), QL | 657, 10.6 | 644, 10.9 | 671, 10.3 |
+| regulated tail (mA), common mode (V) | 1.05, 0.595 | 1.07, 0.630 | 1.03, 0.571 |
+| amplitude error over the 10 seeds (%) | -0.90 to +1.85 | -0.90 to +1.79 | -0.88 to +1.84 |
+| duty cycle over the 10 seeds (%) | 49.51 to 50.51 | 49.48 to 50.47 | 49.51 to 50.51 |
+| CPU time of the run (min) | 4.6 | 4.4 | 4.6 |
+
+With the planted fault coil_coupling the transient runs at 1.244, 1.184 and 1.303 GHz and
+freq_error_pct reads 17.0, 16.9 and 17.1%, so model_agreement fails at every corner.
+
+At ss, code 31 and Vctrl 1.5 V, a point that the bench does not compare, the model gives
+0.8632 GHz and the transient 0.8640 GHz (-0.10%), from the command in the next section.
+
 ## Running
 
     signoff sim signoff/pelosc.toml model --corner tt --samples 0 --out build/signoff/model_tt
 
 To compare the model at another point, run the script in a finished run's folder with the
-variables that signoff sets, for example at code 31 and Vctrl 1.2 V:
+variables that signoff sets, in a folder of its own, for example at ss, code 31 and Vctrl 1.5 V:
 
-    cd build/signoff/model_ff/spec/model/ff
-    SPICE_USERINIT_DIR=../../../spice SIGNOFF_DIR=$PWD SIGNOFF_HEADER=$PWD/header.spice \
-      SIGNOFF_NETLIST=$PWD/cells.spice SIGNOFF_CORNER=ff SIGNOFF_VDD=1.98 SIGNOFF_TEMP=85 \
-      python3 ../../../../../../model/bench.py --code 31 --vctrl 1.2
+    mkdir -p build/model_point/ss && cd build/model_point/ss
+    cp ../../signoff/model_ss/spec/model/ss/header.spice ../../signoff/model_ss/spec/model/ss/cells.spice .
+    SPICE_USERINIT_DIR=../../signoff/model_ss/spice SIGNOFF_DIR=$PWD \
+      SIGNOFF_HEADER=$PWD/header.spice SIGNOFF_NETLIST=$PWD/cells.spice \
+      SIGNOFF_CORNER=ss SIGNOFF_VDD=1.62 SIGNOFF_TEMP=-40 \
+      python3 ../../../model/bench.py --code 31 --vctrl 1.5
 
 `MODEL_JOBS` sets how many ngspice runs the bench starts at once (2 by default).
