@@ -166,22 +166,33 @@ and the design carries its fix. The last column names the test or run that cover
      - A slip in the core's schematic reaches no bench once the core is drawn, and a slip that
        moves the model and the transistors alike cancels in the model's agreement.
      - serious
-     - Not built yet. The planted model fault, a slip in the coil model, comes with the model.
-     - Not built yet.
+     - The model takes the coil's 10 nH and Q of 12 from the specification and never reads
+       the coil's netlist, and its block runs replace the coil with a stand-in. The planted
+       fault coil_coupling enters the coil's coupling as 0.05, which moves the transistors'
+       frequency by about 20% and leaves the model where it was.
+     - The [[fault]] coil_coupling of signoff/pelosc.toml, which fails on model_agreement
+       (freq_error_pct 17.0, 16.9 and 17.1% at tt, ss and ff in the model bench on a patched
+       copy of the model's branch).
    * - R18
      - The model's tank leaves out the wire loads, the coil's series loss and the varactors'
        small-signal part, about 2.4% against the 1% limit.
      - serious
-     - Not built yet. It comes with the model.
-     - Not built yet.
+     - C_tank comes from an .ac of the top level's tank nets with the wire loads and the
+       extracted core, fitted to G + jωC + 1/(jωL) so that the coil does not enter it, less the
+       small-signal capacitance of a copy of the varactor units on the same voltages. The
+       frequency is scaled by √(1 − 1/Q²).
+     - model_agreement at tt, ss and ff: 0.31, 0.26 and 0.28% at code 10 and Vctrl 0.7 V (model
+       bench), and the unit tests of the frequency equation (tests/test_model.py).
    * - R19
      - The span and model runs end before the loop resettles after the Vctrl step.
      - serious
      - The span bench runs 760 ns with the step at 420 ns, and reads each plateau over its last
        two 50-cycle windows, which must agree within 0.1% in frequency and 0.3% in amplitude.
-       The model's transient is not built yet.
-     - fine_span in signoff/pelosc_core.toml, and the unit tests of the span measure with too
-       few cycles and with a drifting amplitude (tests/test_post.py).
+       The model's transient runs 450 ns and counts only once its last two 50-cycle windows
+       agree within the same limits.
+     - fine_span in signoff/pelosc_core.toml and model_agreement in signoff/pelosc.toml, and
+       the unit tests of the span measure with too few cycles and with a drifting amplitude
+       (tests/test_post.py).
    * - R20
      - CI would overrun its 30 minutes once the drawn core, the span bench and the model are
        added.
@@ -197,8 +208,10 @@ and the design carries its fix. The last column names the test or run that cover
    * - R21
      - The model's amplitude error was half the real one.
      - minor
-     - Not built yet. It comes with the model.
-     - Not built yet.
+     - The model uses ε_A = −V_os/VREF, with V_os the offset at which the detector's gate
+       minimum settles against the replica, and adds random offsets in quadrature.
+     - The unit test of a 10 mV offset at VREF 0.3 V, which must give -3.33%
+       (tests/test_model.py).
    * - R22
      - The tail strap was sized below the current at code 31, up to about 1.8 mA at ff.
      - minor
