@@ -8,8 +8,8 @@ BENCH ?= top
 JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 CORNER ?= tt
 
-.PHONY: all test unit signoff main sim gmid decks layout extraction plot rtl-figures crossings \
-	crossings-table clean
+.PHONY: all test unit signoff main sim gmid decks layout extraction plot plots rtl-figures \
+	crossings crossings-table clean
 
 all: decks layout extraction cosim
 
@@ -41,6 +41,11 @@ build/merged/pelosc_core.spice: build/gds/pelosc_core.gds circuits/pelosc_core.s
 
 plot: build/gds/pelosc_core.gds
 	$(KLAYOUT_PYTHON) layout/plot_core.py $< doc/pelosc_core.png
+
+# Datasheet plots
+# RUN may list several folders, such as those of single benches run with signoff sim --out.
+plots:
+	$(PYTHON) doc/plots.py $(or $(RUN),build/signoff/pelosc)
 
 # Device tables
 gmid:
