@@ -60,6 +60,24 @@ The supply current with EN low still holds the recovery of the trim bank's off-s
 
 The same shortest benches were also run at five crossings of the supply, temperature and passive ranges (design document "Crossing runs"). Every row that applies at every corner is met there. The start-up time reaches 184 ns at fast transistors with high passives, and the count error +0.79 counts at the same crossing.
 
+## Model and phase noise
+
+A Python model (`model/pelosc_model.py`) gives the frequency against VCTRL and trim code, the amplitude and duty errors from offsets, and the phase noise. Its parameters come from block simulations of the same corner: the varactors' large-signal capacitance under the regulated swing, the tank capacitance from an .ac of the top level's tank nets less the varactors' small-signal part, and the offsets from operating points with the kit's mismatch. The coil's 10 nH and Q of 12 are the specification's. The figures below come from the model bench (`signoff sim signoff/pelosc.toml model --corner C` at commit 969dc7f).
+
+| Parameter | Condition | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|---|
+| model frequency (GHz) | code 10, VCTRL 0.7 V | | 1.0325 | 0.9836 | 1.0806 | model |
+| transistor frequency (GHz) | same point, 450 ns transient | | 1.0357 | 0.9862 | 1.0836 | extracted core, other blocks schematic |
+| model error (%) | magnitude | ≤ 1 | 0.31 | 0.26 | 0.28 | model against transistors |
+| phase noise at 1 MHz (dBc/Hz) | code 16, VCTRL 0.9 V | ≤ -112 at the worst corner | -124.1 | -125.6 | -122.9 | model, estimate |
+| noise factor F | .noise at the operating point | | 5.9 | 6.3 | 5.5 | model |
+| amplitude error from offsets (%) | 10 seeds | | -0.90 to +1.85 | -0.90 to +1.79 | -0.88 to +1.84 | model |
+| duty cycle from offsets (%) | 10 seeds | | 49.51 to 50.51 | 49.48 to 50.47 | 49.51 to 50.51 | model |
+
+The phase noise is an estimate from Leeson's equation with the noise factor taken from a .noise run at the DC operating point, because ngspice has no periodic noise analysis. Its worst corner is ff at -122.9 dBc/Hz, which meets the -118 dBc/Hz stretch target too.
+
+At a point that the bench does not compare (ss, code 31, VCTRL 1.5 V) the model gives 0.8632 GHz and a whole-circuit transient 0.8640 GHz, an error of -0.10% (`model/bench.py --code 31 --vctrl 1.5` in the run folder of the ss model bench at commit 969dc7f). The trim bench reads 0.863 GHz at the same point.
+
 ## Area
 
 | Part | Area | Source |
@@ -114,6 +132,20 @@ The coarse step is about 0.67% of f0, so use GATE_SEL 5 or 6, whose resolution i
 The whole-circuit bench runs the logic in ngspice through d_cosim with a 16-cycle gate, and reads the count as step 5 describes.
 
 ## Plots
+
+`make plots RUN="FOLDERS"` draws the curves below from the run folders of `signoff run` or of single `signoff sim --out` runs. The transistor points come from single runs of the tune, trim and startup benches at commit 95ab9e3 (extracted core, other blocks schematic), and the model's curves from the model bench at commit 969dc7f.
+
+Frequency against VCTRL at code 31. The points are the tune bench's plateaus, and the lines the model:
+
+![Frequency against VCTRL](pelosc_tune.png)
+
+Frequency against trim code at VCTRL 0.9 V, with the reach points at code 0 (0.3 V) and code 31 (1.5 V):
+
+![Frequency against trim code](pelosc_trim.png)
+
+Start-up envelope with EN raised at 0 ns, lowered at 450 ns and raised again at 550 ns:
+
+![Start-up envelope](pelosc_startup.png)
 
 The drawn core, from its GDS (`make plot`):
 
