@@ -146,9 +146,9 @@ and the design carries its fix. The last column names the test or run that cover
        from clock pin to data pin, with clock latency left out, and keeps hold and the counter
        clear's recovery untimed. The timing script fails unless the 12 Gray bits and the gate
        are found and bound by that delay. The routed paths take about 1.2 ns with setup.
-     - crossing_slack_ns from the flow bench, 5.433 ns at the slow corner and 6.299 ns at the
-       fast one with the 5% derate (flow bench, branch run before merging), and the unit tests
-       of the timing result's parsing (tests/test_flow.py).
+     - crossing_slack_ns from the flow bench, 5.433 ns at the slow corner, the worse of the two
+       with the 5% derate (CI run of commit 459fd08), and the unit tests of the timing result's
+       parsing (tests/test_flow.py).
    * - R15
      - The extraction eats the fine span's margin at ss (2.18% on the schematic) first.
      - minor
@@ -171,8 +171,7 @@ and the design carries its fix. The last column names the test or run that cover
        fault coil_coupling enters the coil's coupling as 0.05, which moves the transistors'
        frequency by about 20% and leaves the model where it was.
      - The [[fault]] coil_coupling of signoff/pelosc.toml, which fails on model_agreement
-       (freq_error_pct 17.0, 16.9 and 17.1% at tt, ss and ff in the model bench on a patched
-       copy of the model's branch).
+       (freq_error_pct 17.0, 16.9 and 17.1% at tt, ss and ff in the CI run of commit 459fd08).
    * - R18
      - The model's tank leaves out the wire loads, the coil's series loss and the varactors'
        small-signal part, about 2.4% against the 1% limit.
@@ -182,7 +181,8 @@ and the design carries its fix. The last column names the test or run that cover
        small-signal capacitance of a copy of the varactor units on the same voltages. The
        frequency is scaled by √(1 − 1/Q²).
      - model_agreement at tt, ss and ff: 0.31, 0.26 and 0.28% at code 10 and Vctrl 0.7 V (model
-       bench), and the unit tests of the frequency equation (tests/test_model.py).
+       bench, CI run of commit 459fd08), and the unit tests of the frequency equation
+       (tests/test_model.py).
    * - R19
      - The span and model runs end before the loop resettles after the Vctrl step.
      - serious
@@ -202,7 +202,7 @@ and the design carries its fix. The last column names the test or run that cover
        and the layout fault costs no simulation. The later start of R13 made the osc, agc,
        startup, span, tune and trim benches longer again than the loop alone allowed.
      - The CPU time of every bench and of the whole run in the README. Not met: the CI run of
-       commit 95ab9e3 took 329 CPU minutes and 55 minutes on eight cores, and the trim bench
+       commit 459fd08 took 322 CPU minutes and 54 minutes on eight cores, and the trim bench
        about 18 minutes a run on the loaded machine. It stays on the pending list with three
        recorded attempts (Design failures, "CI run time over its budget").
    * - R21

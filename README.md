@@ -24,8 +24,8 @@ reports the frequency to the tester over a serial pin.
 
 ## Results
 
-All figures below come from one `.ci/run` of commit 95ab9e3 in a fresh clone with an empty HOME (`signoff run` of
-`signoff/pelosc.toml` and `signoff/pelosc_core.toml`), which gave the same figures as the run of commit 74f6e11 before it. The core (pair, tail and varactors) is
+All figures below come from one `.ci/run` of commit 459fd08 in a fresh clone with an empty HOME (`signoff run` of
+`signoff/pelosc.toml` and `signoff/pelosc_core.toml`). The transistor figures are the same as those of the runs of commits 74f6e11 and 95ab9e3 before it. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures for a user, with the pins, the tester procedure, the area and the main curves. The core (pair, tail and varactors) is
 simulated from its drawn layout's capacitance-only extraction in every bench, with its parallel
 fingers merged again, and the other blocks from their schematics with estimated wire loads
 outside the core. The time column is the wall time of one run at tt, from its deck to its waveform, with eight runs sharing eight cores, so it is close to the run's CPU time on a loaded machine.
@@ -56,8 +56,10 @@ The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitor
 | power (mW) | ≤ 8 at tt | 3.44 | 2.90 | 4.64 | top | |
 | logic_bench, logic_reset | 0 | 0, 0 | | | rtl | under 1 min |
 | flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 2.268 ns, 0.195 ns | | | flow | about 3 min |
-| crossing_slack_ns, the Gray bits and the gate across the clocks (ns) | | 5.433 (slow), 6.299 (fast) | | | flow | |
-| model_agreement, phase_noise | ≤ 1%, ≤ -112 dBc/Hz | not built, pending | | | model | |
+| crossing_slack_ns, the Gray bits and the gate across the clocks (ns) | | 5.433 (slow corner, the worse) | | | flow | |
+| model_agreement, model against the transistors at code 10, Vctrl 0.7 V (%) | ≤ 1 | 0.31 | 0.26 | 0.28 | model | 4.6 CPU min |
+| phase_noise at 1 MHz, model estimate (dBc/Hz) | ≤ -112 at the worst corner | -124.1 | -125.6 | -122.9 | model | |
+| model amplitude error from the offsets of 10 seeds (%) | | -0.90 to +1.85 | -0.90 to +1.79 | -0.88 to +1.84 | model | |
 
 idd_off_ua is the mean over the last 30 ns of the 100 ns during which EN is low. It still holds
 the recovery of the trim bank's off-state nodes, which the weak pull-ups recharge over about a
@@ -67,10 +69,12 @@ measures 75.15 × 57.02 µm (4285 µm², from LVS), and its own wiring adds 71.7
 Magic's full rules mark each varactor gate under licon.16, which stays on the pending list as a
 fault of the rule deck. LVS matches, and the planted layout fault is caught by LVS.
 
-That CI run took 55 minutes on eight cores (3310 s of wall time and 329 CPU minutes) and ended
-SIGNOFF OPEN on both configurations, with exit status 0. On `signoff/pelosc.toml` every spec row
-passed except the two model rows, which are not built yet. The planted faults gray_shift (91
-failures of the logic bench) and replica_tap (the replica's gates tapped at two sevenths of VREF,
+That CI run took 54 minutes on eight cores (3266 s of wall time and 322 CPU minutes) and ended
+SIGNOFF OPEN on both configurations, with exit status 0. On `signoff/pelosc.toml` all 22 spec rows
+passed. The model and phase-noise figures come from the model bench, whose parameters come from
+block runs of the same corner and whose transient is the whole circuit with the extracted core.
+The planted faults gray_shift (91 failures of the logic bench), coil_coupling (the coil's coupling
+entered as 0.05, model error 17.0%, 16.9% and 17.1% at tt, ss and ff) and replica_tap (the replica's gates tapped at two sevenths of VREF,
 amplitude -16.9%, -17.9% and -16.2% at tt, ss and ff) were caught. The planted fault replica_ratio
 stays a listed miss: it moves the amplitude to +28.7% at tt and +34.5% at ff, but its larger
 amplitude at ss has not settled within the 440 ns osc run (0.426% between the last windows), so
@@ -84,7 +88,7 @@ minutes, and the design failures note "CI run time over its budget" records thre
 shorten it.
 
 The rows that are not met, and the parts not built yet, are listed with their reasons in
-`signoff/pending`, which CI prints. No figure comes from the model yet.
+`signoff/pending`, which CI prints.
 
 ## Quick start
 

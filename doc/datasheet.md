@@ -36,7 +36,7 @@ The tank is a 10 nH centre-tapped coil with a Q of 12, which you place outside t
 
 ## Performance
 
-The figures below come from the CI run of commit 95ab9e3 (`signoff run signoff/pelosc.toml`). The core (pair, tail, mirror diode and varactors) is simulated from the capacitance-only extraction of its drawn layout in every bench, and the other blocks from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitors high) and ff (1.98 V, 85 °C, resistors and capacitors low). Mismatch figures span 10 fixed seeds at each corner.
+The figures below come from the CI run of commit 459fd08 (`signoff run signoff/pelosc.toml`). The core (pair, tail, mirror diode and varactors) is simulated from the capacitance-only extraction of its drawn layout in every bench, and the other blocks from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitors high) and ff (1.98 V, 85 °C, resistors and capacitors low). Mismatch figures span 10 fixed seeds at each corner.
 
 | Parameter | Condition | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The same shortest benches were also run at five crossings of the supply, tempera
 
 ## Model and phase noise
 
-A Python model (`model/pelosc_model.py`) gives the frequency against VCTRL and trim code, the amplitude and duty errors from offsets, and the phase noise. Its parameters come from block simulations of the same corner: the varactors' large-signal capacitance under the regulated swing, the tank capacitance from an .ac of the top level's tank nets less the varactors' small-signal part, and the offsets from operating points with the kit's mismatch. The coil's 10 nH and Q of 12 are the specification's. The figures below come from the model bench (`signoff sim signoff/pelosc.toml model --corner C` at commit 969dc7f).
+A Python model (`model/pelosc_model.py`) gives the frequency against VCTRL and trim code, the amplitude and duty errors from offsets, and the phase noise. Its parameters come from block simulations of the same corner: the varactors' large-signal capacitance under the regulated swing, the tank capacitance from an .ac of the top level's tank nets less the varactors' small-signal part, and the offsets from operating points with the kit's mismatch. The coil's 10 nH and Q of 12 are the specification's. The figures below come from the model bench in the same CI run of commit 459fd08.
 
 | Parameter | Condition | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ A Python model (`model/pelosc_model.py`) gives the frequency against VCTRL and t
 
 The phase noise is an estimate from Leeson's equation with the noise factor taken from a .noise run at the DC operating point, because ngspice has no periodic noise analysis. Its worst corner is ff at -122.9 dBc/Hz, which meets the -118 dBc/Hz stretch target too.
 
-At a point that the bench does not compare (ss, code 31, VCTRL 1.5 V) the model gives 0.8632 GHz and a whole-circuit transient 0.8640 GHz, an error of -0.10% (`model/bench.py --code 31 --vctrl 1.5` in the run folder of the ss model bench at commit 969dc7f). The trim bench reads 0.863 GHz at the same point.
+At a point that the bench does not compare (ss, code 31, VCTRL 1.5 V) the model gives 0.8632 GHz and a whole-circuit transient 0.8640 GHz, an error of -0.10% (`model/bench.py --code 31 --vctrl 1.5` in the run folder of a single ss model bench run, `signoff sim signoff/pelosc.toml model --corner ss`, at commit 969dc7f). The trim bench reads 0.863 GHz at the same point.
 
 ## Area
 
