@@ -18,7 +18,7 @@ STEP_TOLERANCE = 0.20
 HYSTERESIS = 1e-3
 
 
-def load(path, columns):
+def load(path, columns, min_rows=10):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -41,7 +41,7 @@ def load(path, columns):
             rows.append([float(field) for field in fields])
         except ValueError as error:
             raise MeasureError(f"{path}:{number}: {error}") from None
-    if len(rows) < 10:
+    if len(rows) < min_rows:
         raise MeasureError(f"{path} holds only {len(rows)} points")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):

@@ -94,12 +94,20 @@ def staircase(folder, key_columns, key, cycles=measure.MIN_CYCLES, amplitude_set
     return results
 
 
-def tune(folder):
+TUNE_LEVELS = [0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 0.9]
+
+
+def tune_plateaus(folder):
+    """Vctrl and frequency of each tune plateau, in the bench's order."""
     results = staircase(folder, ["vctrl"], lambda wave, vdd: wave["vctrl"])
-    expected = [0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 0.9]
     values = [round(value, 2) for value, _ in results]
-    if values != expected:
-        raise MeasureError(f"Vctrl plateaus {values}, expected {expected}")
+    if values != TUNE_LEVELS:
+        raise MeasureError(f"Vctrl plateaus {values}, expected {TUNE_LEVELS}")
+    return [(value, freq) for value, (_, freq) in zip(values, results)]
+
+
+def tune(folder):
+    results = tune_plateaus(folder)
     sweep = [freq for _, freq in results[:7]]
     nominal = sweep[3]
 
@@ -129,7 +137,8 @@ def span(folder):
     emit("span_pct", 100.0 * abs(high - low) / centre)
 
 
-def trim(folder):
+def trim_table(folder):
+    """Frequency of each trim plateau by (code, Vctrl), the first of a repeated pair."""
     bits = [f"trim{k}" for k in range(5)]
 
     def key(wave, vdd):
@@ -145,6 +154,11 @@ def trim(folder):
     missing = [code for code in range(32) if (code, 0.9) not in table]
     if missing or (0, 0.3) not in table or (31, 1.5) not in table:
         raise MeasureError(f"trim plateaus missing: codes {missing} at 0.9 V, or the reach points")
+    return table
+
+
+def trim(folder):
+    table = trim_table(folder)
 
     # largest step between adjacent codes at Vctrl 0.9 V
     steps = [abs(table[(code + 1, 0.9)] - table[(code, 0.9)]) / table[(code, 0.9)]
@@ -161,15 +175,22 @@ def envelope(folder, extra):
     return wave, centres, amplitudes
 
 
+def enable_edges(wave):
+    """Rising and falling EN edges of the startup bench, checked as on, off and on again."""
+    vdd = float(wave["vdd"][-1])
+    rises = measure.crossings(wave["time"], wave["en"], vdd / 2, rising=True)
+    falls = measure.crossings(wave["time"], wave["en"], vdd / 2, rising=False)
+    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
+        raise MeasureError(f"{len(rises)} rising and {len(falls)} falling enable edges, "
+                           "expected on, off and on again")
+    return rises, falls
+
+
 def startup(folder):
     wave, centres, amplitudes = envelope(folder, ["en", "vdd", "preset", "presetting", "idd"])
     time = wave["time"]
     vdd = float(wave["vdd"][-1])
-    rises = measure.crossings(time, wave["en"], vdd / 2, rising=True)
-    falls = measure.crossings(time, wave["en"], vdd / 2, rising=False)
-    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
-        raise MeasureError(f"{len(rises)} rising and {len(falls)} falling enable edges, "
-                           "expected on, off and on again")
+    rises, falls = enable_edges(wave)
 
     # preset level when the OTA takes over
     releases = measure.crossings(time, wave["presetting"], vdd / 2, rising=False)

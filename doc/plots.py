@@ -18,8 +18,6 @@ from measure import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 COLOURS = {"tt": "black", "ss": "tab:blue", "ff": "tab:red"}
-TUNE_LEVELS = [0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 0.9]
-TRIM_BITS = [f"trim{bit}" for bit in range(5)]
 CODES = 32
 MODEL_FILE = "model_curves.json"
 MODEL_KEYS = ("corner", "vctrl_v", "freq_hz_code31", "code", "freq_hz_vctrl_0p9")
@@ -117,42 +115,10 @@ def model_curves(runs, corner):
     return found[0].parents[3], read_model(found[0], corner)
 
 
-def tune_plateaus(folder):
-    """Vctrl and frequency of each plateau of the tune bench, in the bench's order."""
-    results = post.staircase(folder, ["vctrl"], lambda wave, vdd: wave["vctrl"])
-    levels = [round(value, 2) for value, _ in results]
-    if levels != TUNE_LEVELS:
-        raise MeasureError(f"Vctrl plateaus {levels}, expected {TUNE_LEVELS}")
-    return [(level, freq) for level, (_, freq) in zip(levels, results)]
-
-
-def trim_key(wave, vdd):
-    code = sum((wave[name] > vdd / 2).astype(int) << bit for bit, name in enumerate(TRIM_BITS))
-    return code * 10.0 + np.round(wave["vctrl"], 1)
-
-
-def trim_plateaus(folder):
-    """Frequency of each trim bench plateau by (code, Vctrl), the first of a repeated pair."""
-    table = {}
-    for value, freq in post.staircase(folder, TRIM_BITS + ["vctrl"], trim_key):
-        code = int(value // 10)
-        table.setdefault((code, round(value - 10 * code, 1)), freq)
-    missing = [code for code in range(CODES) if (code, 0.9) not in table]
-    if missing or (0, 0.3) not in table or (31, 1.5) not in table:
-        raise MeasureError(f"trim plateaus missing: codes {missing} at 0.9 V, or the reach points")
-    return table
-
-
 def startup_envelope(folder):
     """Cycle amplitude against time, and the enable edges, of the startup bench."""
     wave, centres, amplitudes = post.envelope(folder, ["en", "vdd"])
-    time = wave["time"]
-    vdd = float(wave["vdd"][-1])
-    rises = measure.crossings(time, wave["en"], vdd / 2, rising=True)
-    falls = measure.crossings(time, wave["en"], vdd / 2, rising=False)
-    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
-        raise MeasureError(f"{len(rises)} rising and {len(falls)} falling enable edges, "
-                           "expected on, off and on again")
+    rises, falls = post.enable_edges(wave)
     if len(centres) < measure.MIN_CYCLES:
         raise MeasureError(f"only {len(centres)} cycles in the record")
     return centres, amplitudes, rises, falls
@@ -272,8 +238,8 @@ def draw_startup(corners, runs, path):
 
 
 PLOTS = {
-    "tune": ("tune", tune_plateaus, True, draw_tune),
-    "trim": ("trim", trim_plateaus, True, draw_trim),
+    "tune": ("tune", post.tune_plateaus, True, draw_tune),
+    "trim": ("trim", post.trim_table, True, draw_trim),
     "startup": ("startup", startup_envelope, False, draw_startup),
 }
 

@@ -1,9 +1,13 @@
 """pelosc behavioural model"""
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 
@@ -201,28 +205,10 @@ NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
 def read_table(path, columns, min_rows=1):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"no result file {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise ModelError(f"{path} is empty")
-    names = lines[0].split()
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise ModelError(f"{path} lacks {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names) or not all(NUMBER.match(field) for field in fields):
-            raise ModelError(f"{path}:{number}: garbled line {line[:60]!r}")
-        rows.append([float(field) for field in fields])
-    if len(rows) < min_rows:
-        raise ModelError(f"{path} holds {len(rows)} rows, at least {min_rows} needed")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ModelError(f"{path} holds a value that is not finite")
-    return {name: data[:, names.index(name)] for name in columns}
+    try:
+        return measure.load(path, columns, min_rows)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def read_values(path, names):

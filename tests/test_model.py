@@ -185,13 +185,13 @@ def test_table_of_a_good_file(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    (None, "no result file"),
+    (None, "no waveform file"),
     ("", "empty"),
     ("freq gtop\n9.0e+08 1.0e-03\n", "lacks btop"),
-    ("freq gtop btop\n9.0e+08 1.0e-03\n", "garbled"),
-    ("freq gtop btop\n9.0e+08 1.0e-03 x2\n", "garbled"),
-    ("freq gtop btop\n9.0e+08 1.0e-03 nan\n", "garbled"),
-    ("freq gtop btop\n", "0 rows"),
+    ("freq gtop btop\n9.0e+08 1.0e-03\n", "2 fields, expected 3"),
+    ("freq gtop btop\n9.0e+08 1.0e-03 x2\n", "could not convert"),
+    ("freq gtop btop\n9.0e+08 1.0e-03 nan\n", "not finite"),
+    ("freq gtop btop\n", "only 0 points"),
 ])
 def test_table_of_a_missing_or_garbled_file_fails(tmp_path, text, message):
     path = tmp_path / "ac.txt"
@@ -221,7 +221,7 @@ def test_values_of_a_missing_or_garbled_log_fail(tmp_path, text, message):
         model.read_values(path, ["vg", "common"])
 
 
-# bench helpers
+# bench utilities
 
 def bench_on(netlist, header=CASES / "model_header.spice", folder=None):
     found = bench.Bench.__new__(bench.Bench)

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 sys.path.insert(0, str(CASES))
 
 import plots  # noqa: E402
+import post  # noqa: E402
 import records  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -104,7 +105,7 @@ def test_missing_model_stops_the_tune_plot(tmp_path):
     model_run(tmp_path, "tt")
     model_run(tmp_path, "ff")
     with pytest.raises(MeasureError, match="model's curves at ss are missing"):
-        plots.collect([tmp_path], "tune", plots.tune_plateaus, True)
+        plots.collect([tmp_path], "tune", post.tune_plateaus, True)
 
 
 def test_model_of_another_corner_fails(tmp_path):
@@ -140,7 +141,7 @@ def test_model_that_is_no_json_fails(tmp_path):
 
 # Tune plateaus
 
-def tune_record(path, freq_of, levels=plots.TUNE_LEVELS):
+def tune_record(path, freq_of, levels=post.TUNE_LEVELS):
     wave = records.staircase(levels, 130e-9, freq_of, first=300e-9)
     wave["vctrl"] = wave.pop("level")
     records.write(path, wave)
@@ -153,8 +154,8 @@ def test_tune_plateaus_of_a_known_staircase(tmp_path):
 
     tune_record(tmp_path / "wave.txt", freq_of)
     print("finding the tune plateaus of a known staircase")
-    results = plots.tune_plateaus(tmp_path)
-    assert [level for level, _ in results] == plots.TUNE_LEVELS
+    results = post.tune_plateaus(tmp_path)
+    assert [level for level, _ in results] == post.TUNE_LEVELS
     for level, freq in results:
         assert freq == pytest.approx(freq_of(level), rel=1e-4)
     assert results[0][1] > results[6][1]
@@ -163,12 +164,12 @@ def test_tune_plateaus_of_a_known_staircase(tmp_path):
 def test_tune_with_a_missing_plateau_fails(tmp_path):
     tune_record(tmp_path / "wave.txt", lambda vctrl: 1e9, levels=[0.3, 0.5, 0.7, 0.9, 1.1, 1.5, 0.9])
     with pytest.raises(MeasureError, match="Vctrl plateaus"):
-        plots.tune_plateaus(tmp_path)
+        post.tune_plateaus(tmp_path)
 
 
 def test_tune_without_a_record_fails(tmp_path):
     with pytest.raises(MeasureError, match="no waveform file"):
-        plots.tune_plateaus(tmp_path)
+        post.tune_plateaus(tmp_path)
 
 
 def test_tune_with_a_garbled_record_fails(tmp_path):
@@ -177,32 +178,22 @@ def test_tune_with_a_garbled_record_fails(tmp_path):
     lines[5000] = lines[5000].replace("e", "x", 1)
     (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="wave.txt:5001"):
-        plots.tune_plateaus(tmp_path)
+        post.tune_plateaus(tmp_path)
 
 
 def test_tune_record_without_vctrl_fails(tmp_path):
-    wave = records.staircase(plots.TUNE_LEVELS, 130e-9, lambda vctrl: 1e9, first=300e-9)
+    wave = records.staircase(post.TUNE_LEVELS, 130e-9, lambda vctrl: 1e9, first=300e-9)
     wave.pop("level")
     records.write(tmp_path / "wave.txt", wave)
     with pytest.raises(MeasureError, match="lacks vctrl"):
-        plots.tune_plateaus(tmp_path)
+        post.tune_plateaus(tmp_path)
 
 
 # Trim plateaus
 
-TRIM_PLAN = [(0, 0.3)] + [(code, 0.9) for code in range(32)] + [(31, 1.5)]
-
-
-def trim_record(path, freq_of, plan=TRIM_PLAN):
+def trim_record(path, freq_of, plan=records.TRIM_PLAN):
     # a coarser step than the bench's keeps the record small
-    wave = records.staircase(list(range(len(plan))), 72e-9, lambda k: freq_of(*plan[k]),
-                             first=300e-9, step=20e-12)
-    index = wave.pop("level").astype(int)
-    codes = np.array([plan[k][0] for k in index])
-    for bit in range(5):
-        wave[f"trim{bit}"] = records.VDD * ((codes >> bit) & 1)
-    wave["vctrl"] = np.array([plan[k][1] for k in index])
-    records.write(path, wave)
+    records.trim(path, freq_of, plan, step=20e-12)
 
 
 def trim_freq(code, vctrl):
@@ -212,8 +203,8 @@ def trim_freq(code, vctrl):
 def test_trim_plateaus_of_a_known_staircase(tmp_path):
     trim_record(tmp_path / "wave.txt", trim_freq)
     print("finding the trim plateaus of a known staircase")
-    table = plots.trim_plateaus(tmp_path)
-    assert set(table) == set(TRIM_PLAN)
+    table = post.trim_table(tmp_path)
+    assert set(table) == set(records.TRIM_PLAN)
     for (code, vctrl), freq in table.items():
         assert freq == pytest.approx(trim_freq(code, vctrl), rel=1e-4)
 
@@ -223,10 +214,10 @@ def test_trim_plateaus_of_a_known_staircase(tmp_path):
 
 
 def test_trim_with_a_missing_code_fails(tmp_path):
-    plan = [step for step in TRIM_PLAN if step != (12, 0.9)]
+    plan = [step for step in records.TRIM_PLAN if step != (12, 0.9)]
     trim_record(tmp_path / "wave.txt", trim_freq, plan)
     with pytest.raises(MeasureError, match=r"codes \[12\]"):
-        plots.trim_plateaus(tmp_path)
+        post.trim_table(tmp_path)
 
 
 # Start-up envelope

@@ -246,25 +246,13 @@ def test_startup_restart_must_settle(tmp_path):
         post.startup(tmp_path)
 
 
-def trim_record(path, freq_of):
-    plan = [(0, 0.3)] + [(code, 0.9) for code in range(32)] + [(31, 1.5)]
-    levels = list(range(len(plan)))
-    wave = records.staircase(levels, 72e-9, lambda k: freq_of(*plan[k]), first=300e-9)
-    index = wave.pop("level").astype(int)
-    codes = np.array([plan[k][0] for k in index])
-    for bit in range(5):
-        wave[f"trim{bit}"] = records.VDD * ((codes >> bit) & 1)
-    wave["vctrl"] = np.array([plan[k][1] for k in index])
-    records.write(path, wave)
-
-
 def test_trim_step_and_reach(tmp_path, capsys):
     # 0.5% of f per code, with a 0.8% step between codes 15 and 16
     def freq_of(code, vctrl):
         base = 1.1e9 * 0.995 ** code * (0.997 if code >= 16 else 1.0)
         return base * (1 + 0.02 * (0.9 - vctrl))
 
-    trim_record(tmp_path / "wave.txt", freq_of)
+    records.trim(tmp_path / "wave.txt", freq_of)
     post.trim(tmp_path)
     values = figures(capsys.readouterr().out)
     assert values["step_pct"] == pytest.approx(100 * (1 - 0.995 * 0.997), abs=0.01)

@@ -72,3 +72,18 @@ def staircase(levels, length, freq_of, stop=None, step=10e-12, amplitude=0.6, fi
     differential = amplitude * np.sin(phase)
     return {"time": time, "tankp": 0.8 + differential / 2, "tankn": 0.8 - differential / 2,
             "level": level, "vdd": VDD * np.ones_like(time)}
+
+
+TRIM_PLAN = [(0, 0.3)] + [(code, 0.9) for code in range(32)] + [(31, 1.5)]
+
+
+def trim(path, freq_of, plan=TRIM_PLAN, step=10e-12):
+    """Trim bench record: code 0 at 0.3 V, every code at 0.9 V, then code 31 at 1.5 V."""
+    wave = staircase(list(range(len(plan))), 72e-9, lambda k: freq_of(*plan[k]),
+                     first=300e-9, step=step)
+    index = wave.pop("level").astype(int)
+    codes = np.array([plan[k][0] for k in index])
+    for bit in range(5):
+        wave[f"trim{bit}"] = VDD * ((codes >> bit) & 1)
+    wave["vctrl"] = np.array([plan[k][1] for k in index])
+    write(path, wave)

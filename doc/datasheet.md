@@ -133,7 +133,7 @@ The whole-circuit bench runs the logic in ngspice through d_cosim with a 16-cycl
 
 ## Plots
 
-`make plots RUN="FOLDERS"` draws the curves below from the run folders of `signoff run` or of single `signoff sim --out` runs. The transistor points come from single runs of the tune, trim and startup benches at commit 95ab9e3 (extracted core, other blocks schematic), and the model's curves from the model bench at commit 969dc7f.
+`make plots RUN="FOLDERS"` draws the curves below from the run folders of `signoff run` or of single `signoff sim --out` runs. The curves below come from the CI run of commit 459fd08: the transistor points from the tune, trim and startup benches (extracted core, other blocks schematic), and the model's curves from the model bench of the same run.
 
 Frequency against VCTRL at code 31. The points are the tune bench's plateaus, and the lines the model:
 
