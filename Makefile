@@ -44,8 +44,10 @@ plot: build/gds/pelosc_core.gds
 
 # Datasheet plots
 # RUN may list several folders, such as those of single benches run with signoff sim --out.
+# RUN_NAME names the run on each plot by its commit, for example "CI run of commit 1234abc".
 plots:
-	$(PYTHON) doc/plots.py $(or $(RUN),build/signoff/pelosc)
+	@test -n "$(RUN_NAME)" || { echo "plots: set RUN_NAME to the run's commit"; exit 1; }
+	$(PYTHON) doc/plots.py $(or $(RUN),build/signoff/pelosc) --run-name "$(RUN_NAME)"
 
 # Device tables
 gmid:

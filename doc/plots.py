@@ -151,19 +151,19 @@ def pyplot():
     return plt
 
 
-def finish(plt, figure, axes, runs, path, columns=3):
+def finish(plt, figure, axes, run_name, path, columns=3):
     axes.grid(True, color="0.85", linewidth=0.6)
     axes.legend(fontsize=7, ncol=columns)
-    note = textwrap.fill("Run: " + ", ".join(runs), 120)
+    note = textwrap.fill("Run: " + run_name, 120)
     figure.text(0.01, 0.01, note, fontsize=6, color="0.3", va="bottom")
     figure.tight_layout(rect=(0, 0.04 + 0.02 * note.count("\n"), 1, 1))
-    metadata = {"Software": None, "Source": "doc/plots.py", "Comment": "Run: " + ", ".join(runs)}
+    metadata = {"Software": None, "Source": "doc/plots.py", "Comment": "Run: " + run_name}
     figure.savefig(path, dpi=DPI, metadata=metadata)
     plt.close(figure)
     say(f"wrote {path}, {path.stat().st_size / 1024:.0f} kB")
 
 
-def draw_tune(corners, runs, path):
+def draw_tune(corners, run_name, path):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     for corner, entry in corners.items():
@@ -183,10 +183,10 @@ def draw_tune(corners, runs, path):
     axes.set_ylabel("Frequency (GHz)")
     axes.set_title("Frequency against Vctrl at code 31 (open: repeated 0.9 V plateau)",
                    fontsize=10)
-    finish(plt, figure, axes, runs, path)
+    finish(plt, figure, axes, run_name, path)
 
 
-def draw_trim(corners, runs, path):
+def draw_trim(corners, run_name, path):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     for corner, entry in corners.items():
@@ -207,10 +207,10 @@ def draw_trim(corners, runs, path):
     axes.set_ylabel("Frequency (GHz)")
     axes.set_title("Frequency against trim code at Vctrl 0.9 V\n"
                    "(open: code 0 at 0.3 V and code 31 at 1.5 V)", fontsize=10)
-    finish(plt, figure, axes, runs, path)
+    finish(plt, figure, axes, run_name, path)
 
 
-def draw_startup(corners, runs, path):
+def draw_startup(corners, run_name, path):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     for corner, entry in corners.items():
@@ -234,7 +234,7 @@ def draw_startup(corners, runs, path):
     axes.set_xlabel("Time (ns)")
     axes.set_ylabel("Differential amplitude per cycle (V)")
     axes.set_title("Start-up envelope at code 16, Vctrl 0.9 V", fontsize=10)
-    finish(plt, figure, axes, runs, path, columns=2)
+    finish(plt, figure, axes, run_name, path, columns=2)
 
 
 PLOTS = {
@@ -248,6 +248,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from signoff runs.")
     parser.add_argument("runs", nargs="+", type=Path,
                         help="folders of signoff runs, each holding spec/BENCH/CORNER")
+    parser.add_argument("--run-name", required=True,
+                        help="the run named by its commit, printed on each plot (not a folder)")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder of the PNG files")
     parser.add_argument("--only", choices=list(PLOTS), action="append", help="draw this plot alone")
     args = parser.parse_args(argv)
@@ -260,12 +262,13 @@ def main(argv=None):
     for name in args.only or PLOTS:
         bench, extract, with_model, draw = PLOTS[name]
         try:
-            corners, used = collect(args.runs, bench, extract, with_model)
+            corners, _ = collect(args.runs, bench, extract, with_model)
         except MeasureError as error:
             print(f"plots: {name}: {error}", file=sys.stderr, flush=True)
             failed.append(name)
             continue
-        draw(corners, used, args.out / f"pelosc_{name}.png")
+        say(f"{name}: {args.run_name}")
+        draw(corners, args.run_name, args.out / f"pelosc_{name}.png")
     if failed:
         sys.exit(f"plots: not drawn: {', '.join(failed)}")
 

@@ -337,6 +337,10 @@ def draw_pair(draw, centre_y, bus_x):
 
 def draw_varactors(draw, y0, rows, per_group, spine, strap_x):
     """Varactor rows across the axis, P and N swapping sides from row to row."""
+    # No end dummies: with the lines swapping sides, each line owns one group on each side of
+    # the axis, so both see the same outer fingers at the cell edge and at the spine. An end
+    # finger's shift then moves both lines alike, which the trim absorbs, and skews neither
+    # the amplitude nor the duty cycle.
     width, length = 10.0, 0.3
     group = per_group * length + (per_group + 1) * VAR_SD
     axis_gap = 1.5

@@ -281,7 +281,8 @@ def test_plot_is_not_drawn_without_the_model(tmp_path, capsys):
     for corner in plots.CORNERS:
         bench_run(tmp_path / "run", "tune", corner)
     with pytest.raises(SystemExit, match="not drawn: tune"):
-        plots.main([str(tmp_path / "run"), "--out", str(tmp_path), "--only", "tune"])
+        plots.main([str(tmp_path / "run"), "--out", str(tmp_path), "--only", "tune",
+                    "--run-name", "test run"])
     assert "model_curves.json" in capsys.readouterr().err
     assert not (tmp_path / "pelosc_tune.png").exists()
 
@@ -293,3 +294,12 @@ def test_corner_missing_from_the_run_fails(tmp_path):
         startup_record(folder / "wave.txt", [(0.0, 200e-9), (300e-9, 1.0)])
     with pytest.raises(MeasureError, match="no startup run at ss"):
         plots.collect([run], "startup", plots.startup_envelope, False)
+
+
+def test_plot_needs_the_run_named(tmp_path):
+    for corner in plots.CORNERS:
+        bench_run(tmp_path / "run", "tune", corner)
+    print("drawing without naming the run")
+    with pytest.raises(SystemExit):
+        plots.main([str(tmp_path / "run"), "--out", str(tmp_path), "--only", "tune"])
+    assert not (tmp_path / "pelosc_tune.png").exists()
