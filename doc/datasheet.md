@@ -2,7 +2,7 @@
 
 pelosc is a 1 GHz LC clock oscillator for a SKY130 microcontroller. It delivers a CMOS clock at the input of your clock tree, with its differential amplitude regulated to twice the reference you apply and a duty cycle near 50% at every corner. A 5-bit capacitor bank covers the process spread, and a varactor input fine-tunes the frequency by at least 2%. A test mode counts the divided clock over a gate of tester clock cycles and shifts the count out, so a production tester can measure and trim the frequency with a digital tester clock alone.
 
-The tank is a 10 nH centre-tapped coil with a Q of 12, which you place outside the drawn core, fixed MIM, the trim bank and 16 back-to-back varactor units whose control nodes sit on the tank's symmetry plane. An NMOS cross-coupled pair sustains the oscillation, fed at the coil's centre tap by a pfet_01v8 tail. A peak detector compares the tank swing with a matched replica and a five-transistor OTA sets the tail current. A CML-to-CMOS converter drives the clock tree, and a TSPC divide-by-8 feeds the test logic.
+The tank is a 10 nH centre-tapped coil with a Q of 12, which is part of the IP's top level and sits beside the drawn core, fixed MIM, the trim bank and 16 back-to-back varactor units whose control nodes sit on the tank's symmetry plane. An NMOS cross-coupled pair sustains the oscillation, fed at the coil's centre tap by a pfet_01v8 tail. A peak detector compares the tank swing with a matched replica and a five-transistor OTA sets the tail current. A CML-to-CMOS converter drives the clock tree, and a TSPC divide-by-8 feeds the test logic.
 
 ## Pins
 
@@ -14,8 +14,9 @@ The tank is a 10 nH centre-tapped coil with a Q of 12, which you place outside t
 | VCTRL | input | 0.3 to 1.5 V | fine tuning, a higher voltage gives a lower frequency |
 | VREF | input | 0.30 V nominal | amplitude reference, the differential peak amplitude is 2·VREF |
 | IBIAS | input | 20 µA into the pin | bias current |
-| CLK | output | CMOS | clock at the clock-tree input (a clkbuf_16 in the benches) |
-| TANKP, TANKN, CT | coil | analog | ends and centre tap of the 10 nH coil |
+| CLK | output | CMOS | clock at the clock-tree input (a clkbuf_16 in the benches), low until the oscillation is qualified, first pulse of full width |
+| CLK_OK | output | CMOS | high from the first qualified CLK edge until EN falls |
+| DIV8 | output | CMOS | CLK divided by 8, to the test logic, low until CLK_OK rises |
 | TCK | input | CMOS, 50 MHz | tester clock |
 | RST_N | input | CMOS | asynchronous reset of the test logic, active low |
 | TEST_EN | input | CMOS | enables the test logic |
@@ -122,12 +123,14 @@ The time from START to READY low is at most N + 22 TCK cycles: up to one until S
 
 ### Trimming by hand
 
-The coarse step is about 0.67% of f0, so use GATE_SEL 5 or 6, whose resolution is well below half a step.
+A coarse step is at most 0.71% of f0, so use GATE_SEL 5 or 6, whose resolution is well below half a step. Setting a bit of TRIM lowers the frequency.
 
-1. Set VCTRL to 0.9 V, the middle of its range, and TRIM to 16.
-2. Measure f0. If it is above the target, raise the code, and if it is below, lower it.
-3. Halve the step each time, from 8 down to 1, as in a binary search over the five bits, measuring after each change. Five measurements of 21 µs each find the code.
-4. Keep the code whose frequency lies nearest the target, and leave the remaining error to VCTRL, which covers at least 2% of f0.
+1. Set VCTRL to 0.9 V, the middle of its range, and TRIM to 0.
+2. For each bit from TRIM[4] down to TRIM[0], set the bit and measure f0. If f0 is now below the target, clear the bit again.
+3. The code now gives the lowest frequency that is still at or above the target, or code 31 if every code lies above it. Unless the code is 31, measure the next code up as well, and keep whichever of the two lies nearer the target.
+4. Leave the remaining error to VCTRL, which covers at least 2% of f0.
+
+The search reaches every code from 0 to 31 in at most six measurements, about 130 µs with GATE_SEL 6.
 
 The whole-circuit bench runs the logic in ngspice through d_cosim with a 16-cycle gate, and reads the count as step 5 describes.
 
