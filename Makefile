@@ -17,10 +17,13 @@ include mk/rtl.mk
 include mk/flow.mk
 
 # Generated decks
-decks: benches/trim.sp
+# The trim bench writes its two decks into each run. These copies are for reading only.
+TRIM_DECKS := build/decks/trim_high.sp build/decks/trim_low.sp
 
-benches/trim.sp: benches/make_trim.py
-	$(PYTHON) benches/make_trim.py $@
+decks: $(TRIM_DECKS)
+
+$(TRIM_DECKS) &: benches/make_trim.py benches/lengths.spice
+	$(PYTHON) benches/make_trim.py build/decks
 
 # Core layout
 # The picture is committed, so it is remade only on request.

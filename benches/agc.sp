@@ -1,9 +1,11 @@
 pelosc agc bench
 .include circuits/pelosc.spice
+.include benches/lengths.spice
+.param tank_cap = 2.53p
 .include benches/fixture.spice
 
-* enable edge after 1 ns
-VEN ens 0 pulse(0 {vdd} 1n 100p 100p 1 2)
+* enable edge
+VEN ens 0 pulse(0 {vdd} {enable} 100p 100p 1 2)
 REN ens en 50
 
 * untrimmed code 16, Vctrl at mid range
@@ -21,10 +23,11 @@ VCT vcs 0 0.9
 RCT vcs vctrl 1k
 
 * VREF steps of 5% up and back down, each held for five loop time constants
-VRF vrs 0 pwl(0 0.3 380n 0.3 381n 0.315 580n 0.315 581n 0.3 780n 0.3)
+VRF vrs 0 pwl(0 0.3 {agc_first} 0.3 {agc_first+1n} 0.315 {agc_first+agc_step} 0.315
++ {agc_first+agc_step+1n} 0.3 {agc_first+2*agc_step} 0.3)
 RRF vrs vref 1k
 
-.tran 10p 780n 0 10p
+.tran 10p {agc_first+2*agc_step} 0 10p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(vref)
 run

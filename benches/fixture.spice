@@ -16,3 +16,9 @@ CDIV div8 0 3f
 
 * start-up from the thermal noise of the tank's parallel resistance, 4kT/754 ohm, held for 200 ps
 INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 200p 0 0.235u 0)
+
+* start-up imbalance of 1 mV on the tank's differential capacitance
+* The charge is given kick_delay after the enable edge, once the tail conducts.
+* Given at the edge itself, it would decay with the tank's 3.8 ns before the
+* pair had any gain. Each deck sets tank_cap.
+IKICK xdut.tankn xdut.tankp pulse(0 {tank_cap*1m/40p} {enable+kick_delay} 10p 10p 30p 1)

@@ -1,9 +1,11 @@
 pelosc osc bench
 .include circuits/pelosc.spice
+.include benches/lengths.spice
+.param tank_cap = 2.53p
 .include benches/fixture.spice
 
-* enable edge after 1 ns
-VEN ens 0 pulse(0 {vdd} 1n 100p 100p 1 2)
+* enable edge
+VEN ens 0 pulse(0 {vdd} {enable} 100p 100p 1 2)
 REN ens en 50
 
 * untrimmed code 16, Vctrl at mid range
@@ -22,7 +24,7 @@ RCT vcs vctrl 1k
 VRF vrs 0 0.3
 RRF vrs vref 1k
 
-.tran 10p 440n 0 10p
+.tran 10p {osc_stop} 0 10p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(clk) v(vref) v(vdd)
 run

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import make_trim  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -23,7 +24,15 @@ INPUT_SMOOTHING = 4e-9
 FREQUENCY_TOLERANCE = 0.001
 # supply current with EN low is averaged over this window before EN rises
 OFF_WINDOW = 30e-9
+# standby current is averaged over the last quarter of the standby run
+STANDBY_SHARE = 0.25
 GATE_CYCLES = 16
+# The start-up imbalance of 1 mV must find the tank still quiet and must then grow, or the
+# start came from noise or the pair had no gain yet.
+SEED_QUIET = 0.5e-3
+SEED_GROWN = 0.5e-3
+SEED_BEFORE = 4e-9
+SEED_AFTER = (8e-9, 12e-9)
 TCK_DIVIDE = 8
 
 
@@ -137,8 +146,13 @@ def span(folder):
     emit("span_pct", 100.0 * abs(high - low) / centre)
 
 
-def trim_table(folder):
-    """Frequency of each trim plateau by (code, Vctrl), the first of a repeated pair."""
+# The trim bench runs two decks, each a folder of its own in the run, with the codes
+# that each reads at 0.9 V and its reach point. Code 16 is in both.
+TRIM_HALVES = {"high": (range(0, 17), (0, 0.3)), "low": (range(16, 32), (31, 1.5))}
+
+
+def trim_half(folder, codes, reach):
+    """Frequency of each plateau of one trim deck by (code, Vctrl), the first of a repeated pair."""
     bits = [f"trim{k}" for k in range(5)]
 
     def key(wave, vdd):
@@ -151,22 +165,47 @@ def trim_table(folder):
     for value, freq in results:
         code, vctrl = int(value // 10), round(value - 10 * (value // 10), 1)
         table.setdefault((code, vctrl), freq)
-    missing = [code for code in range(32) if (code, 0.9) not in table]
-    if missing or (0, 0.3) not in table or (31, 1.5) not in table:
-        raise MeasureError(f"trim plateaus missing: codes {missing} at 0.9 V, or the reach points")
+    missing = [code for code in codes if (code, 0.9) not in table]
+    if missing or reach not in table:
+        raise MeasureError(f"trim plateaus missing in {folder.name}: codes {missing} at 0.9 V, "
+                           f"or the reach point {reach}")
+    return table
+
+
+def trim_halves(folder):
+    """Tables of both trim decks, by deck."""
+    return {half: trim_half(folder / half, codes, reach)
+            for half, (codes, reach) in TRIM_HALVES.items()}
+
+
+def trim_table(folder):
+    """Frequency of every trim plateau by (code, Vctrl), code 16 from the first deck."""
+    table = {}
+    for half in trim_halves(folder).values():
+        for point, freq in half.items():
+            table.setdefault(point, freq)
     return table
 
 
 def trim(folder):
-    table = trim_table(folder)
+    halves = trim_halves(folder)
 
-    # largest step between adjacent codes at Vctrl 0.9 V
-    steps = [abs(table[(code + 1, 0.9)] - table[(code, 0.9)]) / table[(code, 0.9)]
-             for code in range(31)]
-    emit("step_pct", 100.0 * max(steps))
-    emit("f_code16_ghz", table[(16, 0.9)] * 1e-9)
-    emit("f_lowest_ghz", table[(31, 1.5)] * 1e-9)
-    emit("f_highest_ghz", table[(0, 0.3)] * 1e-9)
+    # largest step between adjacent codes at Vctrl 0.9 V, each inside one transient
+    steps = []
+    for half, (codes, _) in TRIM_HALVES.items():
+        table = halves[half]
+        steps += [(abs(table[(code + 1, 0.9)] - table[(code, 0.9)]) / table[(code, 0.9)], code)
+                  for code in codes[:-1]]
+    largest, code = max(steps)
+    print(f"largest step between codes {code} and {code + 1}", flush=True)
+    emit("step_pct", 100.0 * largest)
+    emit("f_code16_ghz", halves["high"][(16, 0.9)] * 1e-9)
+    emit("f_lowest_ghz", halves["low"][(31, 1.5)] * 1e-9)
+    emit("f_highest_ghz", halves["high"][(0, 0.3)] * 1e-9)
+
+    # code 16 read in both decks, as a check of their agreement
+    repeat = halves["low"][(16, 0.9)] / halves["high"][(16, 0.9)] - 1.0
+    emit("code16_repeat_pct", 100.0 * abs(repeat))
 
 
 def envelope(folder, extra):
@@ -186,11 +225,43 @@ def enable_edges(wave):
     return rises, falls
 
 
-def startup(folder):
+def kick_delays():
+    """Delays of the start-up imbalance after the first and the second enable edge."""
+    try:
+        length = make_trim.lengths()
+        return length["kick_delay"], length["restart_kick_delay"]
+    except (OSError, KeyError, make_trim.LengthError) as error:
+        raise MeasureError(f"no start-up imbalance delays in the lengths file: {error}") from None
+
+
+def seed(time, differential, kick):
+    """Peak tank signal just before the imbalance is given and about 10 ns after it."""
+    # EN crosses half the supply 50 ps into its edge, when the charge may already flow
+    before = measure.window(time, kick - SEED_BEFORE, kick - 0.2e-9)
+    after = measure.window(time, kick + SEED_AFTER[0], kick + SEED_AFTER[1])
+    quiet = float(np.abs(differential[before]).max())
+    grown = float(np.abs(differential[after]).max())
+    if quiet > SEED_QUIET:
+        raise MeasureError(f"the tank swung {1e3 * quiet:.3g} mV before the imbalance at "
+                           f"{1e9 * kick:.1f} ns, so it started from noise")
+    if grown < SEED_GROWN:
+        raise MeasureError(f"the imbalance at {1e9 * kick:.1f} ns fell to {1e3 * grown:.3g} mV, "
+                           "so the pair had no gain yet")
+    return quiet, grown
+
+
+def startup(folder, delays=None):
     wave, centres, amplitudes = envelope(folder, ["en", "vdd", "preset", "presetting", "idd"])
     time = wave["time"]
     vdd = float(wave["vdd"][-1])
     rises, falls = enable_edges(wave)
+
+    # the imbalance at each enable edge, before the pair has gain and then growing
+    delays = delays or kick_delays()
+    for name, edge, delay in (("first", rises[0], delays[0]), ("restart", rises[1], delays[1])):
+        quiet, grown = seed(time, differential(wave), edge + delay)
+        emit(f"{name}_quiet_mv", 1e3 * quiet)
+        emit(f"{name}_seed_mv", 1e3 * grown)
 
     # preset level when the OTA takes over
     releases = measure.crossings(time, wave["presetting"], vdd / 2, rising=False)
@@ -217,6 +288,29 @@ def startup(folder):
     restart_ns = 1e9 * measure.start_time(centres[again], amplitudes[again], final, rises[1])
     emit("restart_ns", restart_ns)
     emit("time_ns", max(first_ns, restart_ns))
+
+
+def time_average(time, values, start, stop):
+    """Mean over [start, stop], weighted by the record's own time steps."""
+    inside = measure.window(time, start, stop)
+    if inside.sum() < 10:
+        raise MeasureError(f"{int(inside.sum())} points between {start:g} and {stop:g}")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def standby(folder):
+    wave = measure.load(folder / "wave.txt", ["time", "vdd", "en", "idd"])
+    time, stop = wave["time"], wave["time"][-1]
+    vdd = float(wave["vdd"][-1])
+    if np.any(wave["en"] > vdd / 2):
+        raise MeasureError("EN rose during the standby run")
+
+    # last quarter, and the quarter before it to show any creep
+    length = STANDBY_SHARE * stop
+    current = time_average(time, wave["idd"], stop - length, stop)
+    earlier = time_average(time, wave["idd"], stop - 2 * length, stop - length)
+    emit("idd_ua", 1e6 * current)
+    emit("idd_earlier_ua", 1e6 * earlier)
 
 
 def agc(folder):
@@ -279,7 +373,7 @@ def top(folder):
 
 
 BENCHES = {"osc": osc, "tune": tune, "span": span, "trim": trim, "startup": startup,
-           "agc": agc, "top": top}
+           "agc": agc, "top": top, "standby": standby}
 
 
 def main(argv):

@@ -1,9 +1,21 @@
 pelosc span bench
 .include circuits/pelosc.spice
+
+* leaves that the core configuration does not list, as schematics
+.include circuits/pelosc_coil.spice
+.include circuits/pelosc_tank_caps.spice
+.include circuits/pelosc_amp_det.spice
+.include circuits/pelosc_agc.spice
+.include circuits/pelosc_bias.spice
+.include circuits/pelosc_cml2cmos.spice
+.include circuits/pelosc_div8.spice
+
+.include benches/lengths.spice
+.param tank_cap = 2.92p
 .include benches/fixture.spice
 
-* enable edge after 1 ns
-VEN ens 0 pulse(0 {vdd} 1n 100p 100p 1 2)
+* enable edge
+VEN ens 0 pulse(0 {vdd} {enable} 100p 100p 1 2)
 REN ens en 50
 
 * code 31, the thinnest fine span
@@ -23,11 +35,11 @@ RRF vrs vref 1k
 * Vctrl at the two ends of its range
 * The step moves the tank's loss by about 5%, so the loop resettles for about
 * 100 ns before the second plateau's two 50-cycle windows.
-VCT vcs 0 pwl(0 0.3 420n 0.3 421n 1.5 760n 1.5)
+VCT vcs 0 pwl(0 0.3 {span_first} 0.3 {span_first+1n} 1.5 {span_first+span_second} 1.5)
 RCT vcs vctrl 1k
 
 * a fixed step, as in the tune bench
-.tran 10p 760n 0 10p
+.tran 10p {span_first+span_second} 0 10p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(vcs) v(vdd)
 run

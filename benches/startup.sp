@@ -1,9 +1,18 @@
 pelosc startup bench
 .include circuits/pelosc.spice
+.include benches/lengths.spice
+.param tank_cap = 2.53p
 .include benches/fixture.spice
 
-* enable at t = 0, off at 450 ns and on again at 550 ns
-VEN ens 0 pwl(0 0 100p {vdd} 450n {vdd} 450.1n 0 550n 0 550.1n {vdd})
+* enable, off and on again
+.param startup_fall = {enable+startup_on}
+.param startup_rise = {enable+startup_on+startup_off}
+.param startup_stop = {enable+startup_on+startup_off+startup_again}
+VEN ens 0 pwl(0 0 {enable} 0 {enable+100p} {vdd} {startup_fall} {vdd} {startup_fall+100p} 0
++ {startup_rise} 0 {startup_rise+100p} {vdd})
+
+* the same imbalance at the restart
+IKICKAGAIN xdut.tankn xdut.tankp pulse(0 {tank_cap*1m/40p} {startup_rise+restart_kick_delay} 10p 10p 30p 1)
 REN ens en 50
 
 * untrimmed code 16, Vctrl at mid range
@@ -22,7 +31,7 @@ RCT vcs vctrl 1k
 VRF vrs 0 0.3
 RRF vrs vref 1k
 
-.tran 10p 1000n 0 10p
+.tran 10p {startup_stop} 0 10p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(en) v(vdd) v(xdut.xagc.vg) v(xdut.xagc.presetting) vsup#branch
 run

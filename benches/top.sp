@@ -1,9 +1,11 @@
 pelosc whole-circuit bench
 .include circuits/pelosc.spice
+.include benches/lengths.spice
+.param tank_cap = 2.53p
 .include benches/fixture.spice
 
-* enable edge after 1 ns
-VEN ens 0 pulse(0 {vdd} 1n 100p 100p 1 2)
+* enable edge
+VEN ens 0 pulse(0 {vdd} {enable} 100p 100p 1 2)
 REN ens en 50
 
 * untrimmed code 16, Vctrl at mid range
@@ -33,7 +35,7 @@ VGS gss 0 0
 RGS gss gate_sel 50
 
 * START rises once the loop has settled and is held high, as a tester handshake does
-VSTA stas 0 pwl(0 0 221n 0 221.2n {vdd})
+VSTA stas 0 pwl(0 0 {top_start} 0 {top_start+200p} {vdd})
 RSTA stas start 50
 
 * test-mode logic, compiled by Verilator
@@ -50,7 +52,7 @@ abridge_out [ready_d so_d] [ready so] to_analog
 CRDY ready 0 5f
 CSO so 0 5f
 
-.tran 10p 1010n 0 10p
+.tran 10p {top_stop} 0 10p
 .control
 save v(clk) v(tck) v(ready) v(so) v(start) v(vdd) i(vsup) v(xdut.tankp) v(xdut.tankn) v(vref)
 run

@@ -1,9 +1,11 @@
 pelosc tune bench
 .include circuits/pelosc.spice
+.include benches/lengths.spice
+.param tank_cap = 2.92p
 .include benches/fixture.spice
 
-* enable edge after 1 ns
-VEN ens 0 pulse(0 {vdd} 1n 100p 100p 1 2)
+* enable edge
+VEN ens 0 pulse(0 {vdd} {enable} 100p 100p 1 2)
 REN ens en 50
 
 * code 31, the thinnest fine span
@@ -22,12 +24,22 @@ RRF vrs vref 1k
 
 * Vctrl staircase, 0.3 to 1.5 V in 0.2 V steps, then 0.9 V again
 * The repeated point follows the largest step, so it is held longest.
-VCT vcs 0 pwl(0 0.3 380n 0.3 381n 0.5 530n 0.5 531n 0.7 680n 0.7 681n 0.9 830n 0.9
-+ 831n 1.1 980n 1.1 981n 1.3 1130n 1.3 1131n 1.5 1280n 1.5 1281n 0.9 1530n 0.9)
+.param tune_step1 = {tune_first}
+.param tune_step2 = {tune_first+tune_plateau}
+.param tune_step3 = {tune_first+2*tune_plateau}
+.param tune_step4 = {tune_first+3*tune_plateau}
+.param tune_step5 = {tune_first+4*tune_plateau}
+.param tune_step6 = {tune_first+5*tune_plateau}
+.param tune_step7 = {tune_first+6*tune_plateau}
+.param tune_stop = {tune_first+6*tune_plateau+tune_repeat}
+VCT vcs 0 pwl(0 0.3 {tune_step1} 0.3 {tune_step1+1n} 0.5 {tune_step2} 0.5 {tune_step2+1n} 0.7
++ {tune_step3} 0.7 {tune_step3+1n} 0.9 {tune_step4} 0.9 {tune_step4+1n} 1.1 {tune_step5} 1.1
++ {tune_step5+1n} 1.3 {tune_step6} 1.3 {tune_step6+1n} 1.5 {tune_step7} 1.5
++ {tune_step7+1n} 0.9 {tune_stop} 0.9)
 RCT vcs vctrl 1k
 
 * a fixed step, since the integrator moves the frequency by (w h)^2/12
-.tran 10p 1530n 0 10p
+.tran 10p {tune_stop} 0 10p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(vcs) v(vdd)
 run

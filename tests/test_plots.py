@@ -191,9 +191,9 @@ def test_tune_record_without_vctrl_fails(tmp_path):
 
 # Trim plateaus
 
-def trim_record(path, freq_of, plan=records.TRIM_PLAN):
+def trim_record(folder, freq_of, plans=records.TRIM_PLANS):
     # a coarser step than the bench's keeps the record small
-    records.trim(path, freq_of, plan, step=20e-12)
+    records.trim(folder, freq_of, plans, step=20e-12)
 
 
 def trim_freq(code, vctrl):
@@ -201,7 +201,7 @@ def trim_freq(code, vctrl):
 
 
 def test_trim_plateaus_of_a_known_staircase(tmp_path):
-    trim_record(tmp_path / "wave.txt", trim_freq)
+    trim_record(tmp_path, trim_freq)
     print("finding the trim plateaus of a known staircase")
     table = post.trim_table(tmp_path)
     assert set(table) == set(records.TRIM_PLAN)
@@ -214,8 +214,9 @@ def test_trim_plateaus_of_a_known_staircase(tmp_path):
 
 
 def test_trim_with_a_missing_code_fails(tmp_path):
-    plan = [step for step in records.TRIM_PLAN if step != (12, 0.9)]
-    trim_record(tmp_path / "wave.txt", trim_freq, plan)
+    plans = dict(records.TRIM_PLANS)
+    plans["high"] = [step for step in plans["high"] if step != (12, 0.9)]
+    trim_record(tmp_path, trim_freq, plans)
     with pytest.raises(MeasureError, match=r"codes \[12\]"):
         post.trim_table(tmp_path)
 

@@ -197,6 +197,10 @@ def test_agc_ringing_steps(tmp_path, capsys, levels):
     assert figures(capsys.readouterr().out)["overshoot_pct"] == pytest.approx(16.5, abs=0.5)
 
 
+# the imbalance 2 ns before the synthetic tank starts to grow
+KICKS = (48e-9, 48e-9)
+
+
 def startup_record(path, first_tau, restart_tau, enables=((0.0, 400e-9), (500e-9, 1.0))):
     time = records.uneven_time(900e-9, 10e-12)
     envelope = np.full_like(time, 1e-4)
@@ -222,7 +226,7 @@ def startup_record(path, first_tau, restart_tau, enables=((0.0, 400e-9), (500e-9
 @pytest.mark.parametrize("first_tau, restart_tau", [(40e-9, 25e-9), (25e-9, 40e-9)])
 def test_startup_worst_of_both_starts(tmp_path, capsys, first_tau, restart_tau):
     startup_record(tmp_path / "wave.txt", first_tau, restart_tau)
-    post.startup(tmp_path)
+    post.startup(tmp_path, KICKS)
     values = figures(capsys.readouterr().out)
     assert values["preset_v"] == pytest.approx(0.95, abs=0.01)
     assert values["release_ns"] == pytest.approx(30, abs=0.1)
@@ -236,14 +240,36 @@ def test_startup_worst_of_both_starts(tmp_path, capsys, first_tau, restart_tau):
 def test_startup_needs_the_restart(tmp_path):
     startup_record(tmp_path / "wave.txt", 40e-9, 40e-9, enables=((0.0, 1.0),))
     with pytest.raises(MeasureError, match="enable edges"):
-        post.startup(tmp_path)
+        post.startup(tmp_path, KICKS)
+
+
+@pytest.mark.parametrize("kicks", [(30e-9, 48e-9), (48e-9, 30e-9)])
+def test_startup_imbalance_that_decays_fails(tmp_path, kicks):
+    # given 20 ns before growth, the tank is still quiet 10 ns after the imbalance
+    startup_record(tmp_path / "wave.txt", 40e-9, 25e-9)
+    with pytest.raises(MeasureError, match="no gain yet"):
+        post.startup(tmp_path, kicks)
+
+
+@pytest.mark.parametrize("kicks", [(60e-9, 48e-9), (48e-9, 60e-9)])
+def test_startup_from_noise_fails(tmp_path, kicks):
+    # given 10 ns after growth began, the tank is already swinging
+    startup_record(tmp_path / "wave.txt", 40e-9, 25e-9)
+    with pytest.raises(MeasureError, match="started from noise"):
+        post.startup(tmp_path, kicks)
+
+
+def test_startup_reads_the_imbalance_delays():
+    print("reading the imbalance delays from the lengths file")
+    first, restart = post.kick_delays()
+    assert 20e-9 < restart <= first < 150e-9
 
 
 def test_startup_restart_must_settle(tmp_path):
     # a restart still growing at the end of the record gives no figure
     startup_record(tmp_path / "wave.txt", 40e-9, 200e-9)
     with pytest.raises(MeasureError, match="not settled"):
-        post.startup(tmp_path)
+        post.startup(tmp_path, KICKS)
 
 
 def test_trim_step_and_reach(tmp_path, capsys):
@@ -252,10 +278,91 @@ def test_trim_step_and_reach(tmp_path, capsys):
         base = 1.1e9 * 0.995 ** code * (0.997 if code >= 16 else 1.0)
         return base * (1 + 0.02 * (0.9 - vctrl))
 
-    records.trim(tmp_path / "wave.txt", freq_of)
+    print("trim figures of two decks split at code 16")
+    records.trim(tmp_path, freq_of)
     post.trim(tmp_path)
-    values = figures(capsys.readouterr().out)
+    out = capsys.readouterr().out
+    values = figures(out)
+    assert "codes 15 and 16" in out
     assert values["step_pct"] == pytest.approx(100 * (1 - 0.995 * 0.997), abs=0.01)
     assert values["f_highest_ghz"] == pytest.approx(1.1 * 1.012, rel=1e-4)
     assert values["f_lowest_ghz"] == pytest.approx(1.1 * 0.995 ** 31 * 0.997 * 0.988, rel=1e-4)
     assert values["f_code16_ghz"] == pytest.approx(1.1 * 0.995 ** 16 * 0.997, rel=1e-4)
+    assert values["code16_repeat_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("code, size", [(5, 0.009), (24, 0.0095)])
+def test_trim_largest_step_in_either_deck(tmp_path, capsys, code, size):
+    # one large step in the first or the second deck, beside a smaller one in the other
+    other = 29 if code < 16 else 3
+
+    def freq_of(point, vctrl):
+        factor = 0.995 ** point
+        factor *= (1 - size) if point > code else 1.0
+        factor *= (1 - 0.007) if point > other else 1.0
+        return 1.1e9 * factor
+
+    records.trim(tmp_path, freq_of)
+    post.trim(tmp_path)
+    out = capsys.readouterr().out
+    assert f"codes {code} and {code + 1}" in out
+    expected = 1 - 0.995 * (1 - size)
+    assert figures(out)["step_pct"] == pytest.approx(100 * expected, abs=0.01)
+
+
+def test_trim_needs_both_decks(tmp_path):
+    plans = {"high": records.TRIM_PLANS["high"]}
+    records.trim(tmp_path, lambda code, vctrl: 1e9 * 0.995 ** code, plans)
+    with pytest.raises(MeasureError, match="no waveform file"):
+        post.trim(tmp_path)
+
+
+def test_trim_without_the_reach_point_fails(tmp_path):
+    plans = dict(records.TRIM_PLANS)
+    plans["low"] = plans["low"][:-1]
+    records.trim(tmp_path, lambda code, vctrl: 1e9 * 0.995 ** code, plans)
+    with pytest.raises(MeasureError, match=r"reach point \(31, 1.5\)"):
+        post.trim(tmp_path)
+
+
+def test_trim_with_a_garbled_record_fails(tmp_path):
+    records.trim(tmp_path, lambda code, vctrl: 1e9 * 0.995 ** code)
+    path = tmp_path / "low" / "wave.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="low/wave.txt:41"):
+        post.trim(tmp_path)
+
+
+# Standby current
+
+def standby_record(path, early, late, en_high_at=None, stop=2e-6):
+    time = records.uneven_time(stop, 1e-9)
+    idd = np.where(time < 0.75 * stop, early, late)
+    en = np.zeros_like(time)
+    if en_high_at is not None:
+        en = np.where(time > en_high_at, records.VDD, 0.0)
+    records.write(path, {"time": time, "vdd": records.VDD * np.ones_like(time), "en": en,
+                         "idd": idd})
+
+
+@pytest.mark.parametrize("early, late", [(3e-6, 1.5e-6), (1.5e-6, 3e-6)])
+def test_standby_current_of_the_last_quarter(tmp_path, capsys, early, late):
+    print(f"standby record stepping from {early * 1e6} to {late * 1e6} uA")
+    standby_record(tmp_path / "wave.txt", early, late)
+    post.standby(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["idd_ua"] == pytest.approx(1e6 * late, rel=0.01)
+    assert values["idd_earlier_ua"] == pytest.approx(1e6 * early, rel=0.01)
+
+
+def test_standby_with_en_high_fails(tmp_path):
+    standby_record(tmp_path / "wave.txt", 1e-6, 1e-6, en_high_at=1e-6)
+    with pytest.raises(MeasureError, match="EN rose"):
+        post.standby(tmp_path)
+
+
+def test_standby_without_a_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no waveform file"):
+        post.standby(tmp_path)

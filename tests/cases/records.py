@@ -74,16 +74,23 @@ def staircase(levels, length, freq_of, stop=None, step=10e-12, amplitude=0.6, fi
             "level": level, "vdd": VDD * np.ones_like(time)}
 
 
-TRIM_PLAN = [(0, 0.3)] + [(code, 0.9) for code in range(32)] + [(31, 1.5)]
+TRIM_PLANS = {
+    "high": [(0, 0.3)] + [(code, 0.9) for code in range(17)],
+    "low": [(code, 0.9) for code in range(16, 32)] + [(31, 1.5)],
+}
+TRIM_PLAN = TRIM_PLANS["high"] + TRIM_PLANS["low"][1:]
 
 
-def trim(path, freq_of, plan=TRIM_PLAN, step=10e-12):
-    """Trim bench record: code 0 at 0.3 V, every code at 0.9 V, then code 31 at 1.5 V."""
-    wave = staircase(list(range(len(plan))), 72e-9, lambda k: freq_of(*plan[k]),
-                     first=300e-9, step=step)
-    index = wave.pop("level").astype(int)
-    codes = np.array([plan[k][0] for k in index])
-    for bit in range(5):
-        wave[f"trim{bit}"] = VDD * ((codes >> bit) & 1)
-    wave["vctrl"] = np.array([plan[k][1] for k in index])
-    write(path, wave)
+def trim(folder, freq_of, plans=TRIM_PLANS, step=10e-12):
+    """Trim bench records, one folder a deck: code 0 at 0.3 V and codes 0 to 16 at 0.9 V,
+    then codes 16 to 31 at 0.9 V and code 31 at 1.5 V."""
+    for half, plan in plans.items():
+        wave = staircase(list(range(len(plan))), 72e-9, lambda k: freq_of(*plan[k]),
+                         first=300e-9, step=step)
+        index = wave.pop("level").astype(int)
+        codes = np.array([plan[k][0] for k in index])
+        for bit in range(5):
+            wave[f"trim{bit}"] = VDD * ((codes >> bit) & 1)
+        wave["vctrl"] = np.array([plan[k][1] for k in index])
+        (folder / half).mkdir(parents=True, exist_ok=True)
+        write(folder / half / "wave.txt", wave)

@@ -1,0 +1,50 @@
+* pelosc bench lengths
+
+* Every bench holds its first plateau until the amplitude loop has settled
+* from the start-up, so these lengths follow the loop's last approach. Shorten
+* them here, and benches/make_trim.py reads the trim lengths from this file too.
+
+* enable edge of every bench
+.param enable = 1n
+
+* start-up imbalance, given when the pair has gain
+* The tail conducts about 70 ns after a first enable edge at every corner, and
+* about 50 ns after the startup bench's restart, whose bias nodes are still
+* charged.
+.param kick_delay = 72n
+.param restart_kick_delay = 49n
+
+* osc bench, two 60 ns windows at the end
+.param osc_stop = 440n
+
+* startup bench, on, off for 100 ns and on again
+.param startup_on = 450n
+.param startup_off = 100n
+.param startup_again = 450n
+
+* agc bench, VREF steps of 5% up and back down
+.param agc_first = 380n
+.param agc_step = 200n
+
+* tune bench, 0.2 V steps and the repeated point after the largest step
+.param tune_first = 380n
+.param tune_plateau = 150n
+.param tune_repeat = 250n
+
+* span bench on the core configuration, Vctrl at both ends
+.param span_first = 420n
+.param span_second = 340n
+
+* whole-circuit bench, START once the loop has settled
+.param top_start = 221n
+.param top_stop = 1010n
+
+* trim staircase, two decks split at code 16
+.param trim_first = 380n
+.param trim_vctrl = 120n
+.param trim_plateau = 72n
+.param trim_carry = 100n
+.param trim_reach = 120n
+
+* standby bench, EN low throughout
+.param standby_stop = 2u
