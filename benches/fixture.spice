@@ -14,8 +14,8 @@ XDUT vdd 0 en trim0 trim1 trim2 trim3 trim4 vctrl vref ibias clk div8 pelosc
 * test-logic input on the divided clock
 CDIV div8 0 3f
 
-* start-up from the thermal noise of the tank's parallel resistance, 4kT/754 ohm, held for 200 ps
-INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 200p 0 0.235u 0)
+* start-up from the thermal noise of the tank's parallel resistance, 4kT/754 ohm, each value held for noise_hold
+INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 {noise_hold} 0 0.235u 0)
 
 * start-up imbalance of 1 mV on the tank's differential capacitance
 * The charge is given kick_delay after the enable edge, once the tail conducts.

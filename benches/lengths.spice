@@ -4,8 +4,9 @@
 * from the start-up, so these lengths follow the loop's last approach. Shorten
 * them here, and benches/make_trim.py reads the trim lengths from this file too.
 
-* enable edge of every bench
+* enable edge of every bench, and the hold of each tank noise value
 .param enable = 1n
+.param noise_hold = 200p
 
 * start-up imbalance, given when the pair has gain
 * The tail conducts about 70 ns after a first enable edge at every corner, and
@@ -40,11 +41,14 @@
 .param top_stop = 1010n
 
 * trim staircase, two decks split at code 16
-.param trim_first = 380n
+.param trim_first = 260n
 .param trim_vctrl = 120n
 .param trim_plateau = 72n
 .param trim_carry = 100n
 .param trim_reach = 120n
 
 * standby bench, EN low throughout
+* The standby deck holds each noise value for 10 ns instead, because nothing
+* oscillates and every new value is a time point.
 .param standby_stop = 2u
+.param standby_noise_hold = 10n

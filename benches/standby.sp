@@ -3,6 +3,7 @@ pelosc standby bench
 .include benches/lengths.spice
 .param tank_cap = 2.53p
 .include benches/fixture.spice
+.param noise_hold = {standby_noise_hold}
 
 * EN held low throughout
 VEN ens 0 0

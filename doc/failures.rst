@@ -280,3 +280,37 @@ The last approach to the regulated amplitude takes about 150 ns at every corner 
 preset, so the osc bench's 440 ns and the other benches' first plateaus stay. A shorter run needs
 a faster amplitude loop with the same stability at ff. The item stays on the pending list with
 its best figure.
+
+Imbalance given before the pair has gain
+----------------------------------------
+
+The specification's start-up row names a 1 mV tank imbalance at the enable edge, and the benches
+had started from tank noise alone. Scratch runs of the osc deck with no imbalance (extracted
+core, single ngspice runs) showed where the pair gains: at ss the tail gate falls between 36
+and 56 ns after EN rises, the centre tap reaches its level near 76 ns, and the noise starts to
+grow at about 72 ns. At ff the growth starts near 60 ns but stays slow until about 100 ns, and
+at a restart after 100 ns with EN low it starts about 50 ns after EN at tt, because the bias
+nodes are still charged. A charge of 1 mV on the tank's differential capacitance is therefore
+given 72 ns after a first enable edge and 49 ns after the restart's. In the startup bench at ss
+the imbalance still arrives a little early and falls to about half before the tank grows (2.0 mV
+10 ns later, against 8.2 mV at tt), and at the ff restart the noise had already grown to
+0.33 mV when the imbalance came. Both stay inside the bench's check, which voids a run whose
+tank swings by more than 0.5 mV before the imbalance or less than 0.5 mV 8 to 12 ns after it.
+The delays sit beside the bench lengths and must follow any change of the enable timing.
+
+The first version of that check ended its quiet window at the enable crossing plus the delay,
+50 ps after the charge had begun to flow, and read 1.06 mV at tt (startup bench, tt). The
+window now ends 0.2 ns before the imbalance.
+
+Osc bench not shortened by the imbalance
+----------------------------------------
+
+With the 1 mV imbalance the first cycle of the osc bench comes at 83.9 ns at ss instead of
+89.4 ns from noise, but the amplitude's last approach sets the run. The two 60 ns windows agree
+within 0.3% from a stop of 340 ns at tt and of 400 ns at ss (0.244% at 400 ns and 0.311% at
+390 ns), and one of the ten mismatch samples at ss still differed by 0.31% at 400 ns in the
+earlier runs (osc bench, tt and ss, extracted core). The replica faults settle more slowly than
+that. The osc bench therefore keeps its 440 ns, and the agc, startup, span and tune benches
+keep their first plateaus, until the faster amplitude loop lands. The trim bench reads only
+frequency, whose two 25-cycle halves agree within 0.1% from 150 ns at ss, so its first plateau
+is cut from 380 to 260 ns.
