@@ -37,8 +37,9 @@
 .param span_second = 340n
 
 * whole-circuit bench, START once the loop has settled
+* READY is timed from TCK alone and falls 744 ns after START at every corner.
 .param top_start = 221n
-.param top_stop = 1010n
+.param top_stop = 975n
 
 * trim staircase, two decks split at code 16
 .param trim_first = 260n

@@ -220,3 +220,34 @@ and the design carries its fix. The last column names the test or run that cover
        refuses to write a strap with fewer vias.
      - The strap widths and via counts stated beside them in layout/pelosc_core.py, checked
        each time the GDS is built.
+   * - R25
+     - The core configuration listed the seven other leaves with no layout, so signoff failed
+       fine_span although the extracted core met it.
+     - serious
+     - The core configuration lists the drawn core alone, and the span deck includes the other
+       leaves' schematics itself.
+     - fine_span in signoff/pelosc_core.toml: 2.784, 2.161 and 3.459% at tt, ss and ff on the
+       extracted core (signoff run of the core configuration, commit 18895bf).
+   * - R28
+     - idd_off_ua is read 70 to 100 ns after EN falls, while the trim bank's off-state nodes
+       still recharge, so it is not the standby current.
+     - minor
+     - The standby bench holds EN low for 2 µs with nothing oscillating and averages the
+       supply current over the last quarter.
+     - standby.idd_ua at every corner, recorded by signoff and given in the datasheet.
+   * - R29
+     - The start-up row names a 1 mV imbalance that no bench applied.
+     - minor
+     - The bench fixture gives a charge of 1 mV on the tank 72 ns after the enable edge, when the
+       pair has gain, and the startup bench again 49 ns after its restart, with the seeded noise
+       on top. The startup bench voids a run whose tank swings before the imbalance or does
+       not grow after it.
+     - startup at every corner, and the unit tests of the imbalance check (tests/test_post.py).
+   * - R37
+     - The faster loop alone leaves CI at 230 to 270 CPU minutes, and the trim bench's 2.88 µs
+       run takes about 17 minutes.
+     - serious
+     - Every bench starts from the 1 mV imbalance, the bench lengths sit in one file, and the
+       trim staircase runs as two decks split at code 16, each read in one transient.
+     - The README's time column and planned CI total. Not met: the plan with the present loop
+       is about 335 CPU minutes, and it stays on the pending list.

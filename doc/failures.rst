@@ -314,3 +314,17 @@ that. The osc bench therefore keeps its 440 ns, and the agc, startup, span and t
 keep their first plateaus, until the faster amplitude loop lands. The trim bench reads only
 frequency, whose two 25-cycle halves agree within 0.1% from 150 ns at ss, so its first plateau
 is cut from 380 to 260 ns.
+
+Trim staircase over the run ceiling
+-----------------------------------
+
+The trim bench's single deck of 2.88 µs took about 18 minutes a run on the loaded machine,
+against the ceiling of 10 minutes for any run. The staircase now runs as two decks split at
+code 16, which the trim command bench writes and runs at once through the corner's header and
+netlist: code 0 at 0.3 V and codes 0 to 16 at 0.9 V (1560 ns), then codes 16 to 31 at 0.9 V and
+code 31 at 1.5 V (1460 ns). Each deck took 7.3 minutes of CPU at tt and 7.0 minutes at ss, 7.5
+minutes of wall time for both. The largest step is still the one across the major carry, read
+inside the first deck: 0.671% at tt and 0.704% at ss, against 0.67% and 0.71% from the single
+deck, and the reach points read 0.910 and 1.106 GHz at tt and 0.863 and 1.051 GHz at ss (trim
+bench, tt and ss, extracted core). Code 16 is read in both decks, 0.003% apart at tt and 0.021%
+at ss, far below a coarse step.

@@ -28,42 +28,50 @@ All figures below come from one `.ci/run` of commit 459fd08 in a fresh clone wit
 `signoff/pelosc.toml` and `signoff/pelosc_core.toml`). The transistor figures are the same as those of the runs of commits 74f6e11 and 95ab9e3 before it. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures for a user, with the pins, the tester procedure, the area and the main curves. The core (pair, tail and varactors) is
 simulated from its drawn layout's capacitance-only extraction in every bench, with its parallel
 fingers merged again, and the other blocks from their schematics with estimated wire loads
-outside the core. The time column is the wall time of one run at tt, from its deck to its waveform, with eight runs sharing eight cores, so it is close to the run's CPU time on a loaded machine.
+outside the core. The rows marked with an asterisk come from later single runs with the
+1 mV start-up imbalance (see "Starts and bench lengths" below), and the others from that CI run,
+which started every bench from tank noise. The time column is the CPU time of one run at tt,
+measured as described below.
 The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitors high) and ff
 (1.98 V, 85 °C, low).
 
-| Row | Limit | tt | ss | ff | Bench | Time a run |
+| Row | Limit | tt | ss | ff | Bench | CPU a run at tt |
 |---|---|---|---|---|---|---|
-| fine_span (%) | ≥ 2 | 2.78 | 2.15 | 3.49 | tune | 15.2 min |
-| fine_span on the drawn core (%), core configuration | ≥ 2 | 2.78 | 2.16 | 3.46 | span | about 6 min |
+| fine_span (%) | ≥ 2 | 2.78 | 2.15 | 3.49 | tune | 11.7 min |
+| fine_span on the drawn core (%), core configuration * | ≥ 2 | 2.78 | 2.16 | 3.46 | span | 5.9 min |
 | fine_monotonic (%) | ≥ 0 | 0.078 | 0.011 | 0.038 | tune | |
 | resolution of the repeated point (%) | | 0.0002 | 0.0008 | 0.0002 | tune | |
-| coarse_step (%) | ≤ 1 | 0.67 | 0.71 | 0.64 | trim | 17.9 min |
+| coarse_step (%) | ≤ 1 | 0.67 | 0.71 | 0.64 | trim | 14.6 min in two decks |
 | reach_low, code 31 at 1.5 V (GHz) | ≤ 1 | 0.910 | 0.863 | 0.960 | trim | |
 | reach_high, code 0 at 0.3 V (GHz) | ≥ 1 | 1.106 | 1.051 | 1.166 | trim | |
-| amplitude (%) | ±10 | +0.27 | -1.16 | +1.52 | osc | 4.3 min |
+| amplitude (%) | ±10 | +0.27 | -1.16 | +1.52 | osc | 3.3 min |
 | amplitude_mismatch, 10 seeds (%) | ±10 | -2.8 to +2.4 | -4.0 to +0.9 | -1.7 to +3.8 | osc | |
 | duty (%) | 47 to 53 | 49.38 | 49.98 | 49.44 | osc | |
 | duty_mismatch, 10 seeds (%) | 47 to 53 | 48.63 to 49.92 | 49.18 to 50.54 | 48.63 to 50.02 | osc | |
 | cm_dip_mv, common-mode dip at the line minima (mV) | | 1.62 | 1.85 | 1.41 | osc | |
-| startup, worse of the first start and the restart (ns) | ≤ 500 | 159 | 170 | 146 | startup | 7.8 min |
-| first start, restart after EN off for 100 ns (ns) | | 159, 128 | 170, 146 | 146, 109 | startup | |
-| idd_off_ua, supply current with EN low (µA) | | 1.46 | 1.25 | 2.28 | startup | |
-| preset level of the OTA output at the hand-over (V) | | 0.878 | 0.941 | 0.824 | startup | |
-| agc_stability (%) | ≤ 20 | 0.87 | 0.98 | 4.75 | agc | 7.1 min |
-| main_typical, main (GHz) | 0.9 to 1.1 | 0.9913 | 0.9473 | 1.0362 | top | 9.7 min |
+| startup, worse of the first start and the restart (ns) * | ≤ 500 | 150 | 168 | 145 | startup | 7.4 min |
+| first start, restart after EN off for 100 ns (ns) * | | 150, 135 | 168, 144 | 145, 110 | startup | |
+| tank 10 ns after the 1 mV imbalance, first start and restart (mV) * | ≥ 0.5 | 8.2, 65 | 2.0, 5.3 | 1.3, 123 | startup | |
+| idd_off_ua, supply current with EN low (µA) * | | 1.46 | 1.25 | 2.44 | startup | |
+| standby.idd_ua, supply current after 1.5 µs with EN low (µA) * | | 0.0024 | 0.0002 | 0.71 | standby | 0.4 min |
+| preset level of the OTA output at the hand-over (V) * | | 0.878 | 0.941 | 0.824 | startup | |
+| agc_stability (%) | ≤ 20 | 0.87 | 0.98 | 4.75 | agc | 5.8 min |
+| main_typical, main (GHz) | 0.9 to 1.1 | 0.9913 | 0.9473 | 1.0362 | top | 8.6 min |
 | count (counts) | ±1 | +0.35 | +0.11 | -0.45 | top | |
 | power (mW) | ≤ 8 at tt | 3.44 | 2.90 | 4.64 | top | |
-| logic_bench, logic_reset | 0 | 0, 0 | | | rtl | under 1 min |
-| flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 2.268 ns, 0.195 ns | | | flow | about 3 min |
+| logic_bench, logic_reset | 0 | 0, 0 | | | rtl | under 1 min (CI run) |
+| flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 2.268 ns, 0.195 ns | | | flow | about 3 min (CI run) |
 | crossing_slack_ns, the Gray bits and the gate across the clocks (ns) | | 5.433 (slow corner, the worse) | | | flow | |
-| model_agreement, model against the transistors at code 10, Vctrl 0.7 V (%) | ≤ 1 | 0.31 | 0.26 | 0.28 | model | 4.6 CPU min |
+| model_agreement, model against the transistors at code 10, Vctrl 0.7 V (%) | ≤ 1 | 0.31 | 0.26 | 0.28 | model | 4.6 min (CI run) |
 | phase_noise at 1 MHz, model estimate (dBc/Hz) | ≤ -112 at the worst corner | -124.1 | -125.6 | -122.9 | model | |
 | model amplitude error from the offsets of 10 seeds (%) | | -0.90 to +1.85 | -0.90 to +1.79 | -0.88 to +1.84 | model | |
 
 idd_off_ua is the mean over the last 30 ns of the 100 ns during which EN is low. It still holds
 the recovery of the trim bank's off-state nodes, which the weak pull-ups recharge over about a
-microsecond after the tank's common mode falls, so the leakage alone is lower. The drawn core
+microsecond after the tank's common mode falls. The standby bench gives the leakage alone. It
+holds EN low for 2 µs from an operating point found with EN low, so nothing oscillates, and
+averages the supply current over the last quarter of the run, which agrees with the quarter
+before it. The drawn core
 measures 75.15 × 57.02 µm (4285 µm², from LVS), and its own wiring adds 71.7 fF to TANKP and
 70.9 fF to TANKN. The core configuration's DRC reports no error in the kit's KLayout deck, and
 Magic's full rules mark each varactor gate under licon.16, which stays on the pending list as a
@@ -81,14 +89,73 @@ amplitude at ss has not settled within the 440 ns osc run (0.426% between the la
 the amplitude row has no value there and signoff counts no change from pass to fail. On
 `signoff/pelosc_core.toml` LVS, extraction and the layout fault passed, and two items stay open
 as tool rows. DRC shows no error in the kit's KLayout deck, but Magic's full rules mark each
-varactor gate under licon.16. fine_span is met on the extracted core at every corner (item
-fine_span/schematic, 2.16% at ss), but signoff fails the row itself because the span bench holds
-the other leaf blocks, which have no layout. The CI run is over its budget of about 180 CPU
-minutes, and the design failures note "CI run time over its budget" records three attempts to
-shorten it.
+varactor gate under licon.16. The CI run is over its budget of about 180 CPU minutes, and the
+design failures note "CI run time over its budget" records three attempts to shorten it.
+
+The core configuration now lists the drawn core alone, and the span deck includes the other
+leaves' schematics itself. `signoff run -j 2 signoff/pelosc_core.toml` on commit 18895bf ended SIGNOFF OPEN with LVS, extraction, the
+layout fault and both spec items passed, and only the licon.16 tool row open. fine_span reads
+2.784%, 2.161% and 3.459% at tt, ss and ff on the extracted core, and signoff notes the span
+deck's 289 kit devices that are in no layout. The run took 11.8 minutes and 17.6 CPU minutes.
 
 The rows that are not met, and the parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
+
+### Starts and bench lengths
+
+Every bench starts from the specification's 1 mV tank imbalance, with the fixture's seeded tank
+noise on top. The tail only conducts 40 to 60 ns after EN rises, and an imbalance given at the
+edge itself would decay with the tank's 3.8 ns before the pair had any gain. The bench fixture
+therefore puts a charge of 1 mV on the tank's differential capacitance 72 ns after the enable
+edge, when the tank starts to grow at ss, and the startup bench gives it again 49 ns after its
+restart. The startup bench voids a run in which the tank swings by more than 0.5 mV before the
+imbalance or by less than 0.5 mV about 10 ns after it, so a change of the enable timing cannot
+silently turn the start back into a start from noise. The rows marked with an asterisk come
+from this start. The first start at ss grows from about half of the 1 mV, because the
+imbalance arrives slightly before the pair has gain there (design failures, "Imbalance given
+before the pair has gain").
+
+Every bench's stop and plateau lengths are `.param` lines in `benches/lengths.spice`, which the
+decks include and the trim bench's generator reads. The amplitude loop's last approach still
+sets them. The osc bench's two windows agree within 0.3% from 340 ns at tt and 400 ns at ss, and
+its mismatch samples and faults need more, so it keeps 440 ns, as the agc, startup, span and tune
+benches keep their first plateaus. The trim bench reads frequency only, which settles within
+0.1% by 150 ns, so its first plateau is 260 ns. The trim staircase runs as two decks split at
+code 16, both written and run by the command bench `benches/trim.py` through the corner's header
+and netlist. The first deck ends on code 16, so the step across the major carry (codes 15 and
+16, where every bit flips) is read inside one transient, and code 16 is read in both decks as a
+check that they agree (code16_repeat_pct, 0.003% at tt).
+
+The CPU time of a run is the user time of `signoff sim signoff/pelosc.toml BENCH --corner tt
+--samples 0` on commit 18895bf, with up to eight ngspice runs of other work sharing the
+machine's eight cores. The span time is that of its run in the core configuration's
+`signoff run`, and the model, rtl and flow times are those of the CI run of commit 459fd08.
+
+| Bench | Simulated time | Runs in CI | CPU a run at tt | CPU in CI |
+|---|---|---|---|---|
+| osc | 440 ns | 3 + 30 mismatch + 6 for two faults | 3.3 min | 129 min |
+| tune | 1530 ns | 3 | 11.7 min | 35 min |
+| trim | 1560 ns and 1460 ns, two decks at once | 3 | 14.6 min (7.3 min a deck) | 44 min |
+| startup | 1001 ns | 3 | 7.4 min | 22 min |
+| agc | 780 ns | 3 | 5.8 min | 17 min |
+| top | 975 ns | 3 | 8.6 min at 1010 ns | 25 min |
+| standby | 2 µs, EN low | 3 | 0.4 min | 1.2 min |
+| model | block runs and a 450 ns transient | 3 + 3 for its fault | 4.6 min | 28 min |
+| span (core configuration) | 760 ns | 3 | 5.9 min | 18 min |
+| qual | 560 ns | 3 | about 4.1 min, estimated | 12 min |
+| rtl, flow | | 1 each | 1 and 3 min | 4 min |
+| total | | | | about 335 min |
+
+The planned whole run is therefore about 335 CPU minutes with the present amplitude loop,
+against the budget of 180, and the osc bench's 39 runs are 129 of them. The trim decks
+now stay under the 10-minute ceiling, but the tune bench's single run of 1530 ns still takes
+11.7 CPU minutes on the loaded machine, over it. The qualification bench's time is estimated from its deck's
+560 ns at the same rate as the other whole-circuit benches. Once the faster amplitude loop
+lands, the osc bench can end near 250 ns (about 1.9 minutes a run, 73 minutes in all) and the
+first plateaus of the tune, agc, startup, span and top benches can shrink by about 130 ns in
+`benches/lengths.spice`. The plan then comes to about 260 CPU minutes, still above 180. The rest
+of the gap lies in the osc bench's 30 mismatch runs, the tune and trim staircases' 50-cycle
+plateaus and the model bench, none of which a settledness check allows to be cut.
 
 ## Quick start
 

@@ -50,13 +50,14 @@ The figures below come from the CI run of commit 459fd08 (`signoff run signoff/p
 | amplitude error under mismatch (%) | 10 seeds | ±10 | -2.8 to +2.4 | -4.0 to +0.9 | -1.7 to +3.8 | osc bench |
 | duty cycle (%) | at the clock-tree input | 47 to 53 | 49.38 | 49.98 | 49.44 | osc bench |
 | duty cycle under mismatch (%) | 10 seeds | 47 to 53 | 48.63 to 49.92 | 49.18 to 50.54 | 48.63 to 50.02 | osc bench |
-| start-up (ns) | from EN to within 10% of the final amplitude, worse of first start and restart | ≤ 500 | 159 | 170 | 146 | startup bench |
+| start-up (ns) | from EN with a 1 mV tank imbalance to within 10% of the final amplitude, worse of first start and restart | ≤ 500 | 150 | 168 | 145 | startup bench |
 | amplitude loop overshoot (%) | VREF steps of ±5% | ≤ 20 | 0.87 | 0.98 | 4.75 | agc bench |
 | count error (counts) | 16-cycle gate, against the count implied by the period | ±1 | +0.35 | +0.11 | -0.45 | top bench |
 | power (mW) | regulated, code 16 | ≤ 8 at tt | 3.44 | 2.90 | 4.64 | top bench |
-| supply current with EN low (µA) | last 30 ns of 100 ns with EN low | | 1.46 | 1.25 | 2.28 | startup bench |
+| supply current with EN low (µA) | last 30 ns of 100 ns with EN low | | 1.46 | 1.25 | 2.44 | startup bench |
+| standby current (µA) | EN low, last 0.5 µs of 2 µs | | 0.0024 | 0.0002 | 0.71 | standby bench |
 
-The supply current with EN low still holds the recovery of the trim bank's off-state nodes, which settle over about a microsecond, so the leakage alone is lower.
+The start-up, both supply currents with EN low and the preset come from single runs of commit 18895bf that start from the specification's 1 mV imbalance, and the other transistor figures from the CI run, which started from tank noise. The supply current 100 ns after EN falls still holds the recovery of the trim bank's off-state nodes, which settle over about a microsecond. The standby current is the leakage alone, with EN held low for 2 µs.
 
 The same shortest benches were also run at five crossings of the supply, temperature and passive ranges (design document "Crossing runs"). Every row that applies at every corner is met there. The start-up time reaches 184 ns at fast transistors with high passives, and the count error +0.79 counts at the same crossing.
 
@@ -91,7 +92,7 @@ The MIM plates of the trim bank, the centre-tap decoupling and the loop can be p
 
 ## Using the oscillator
 
-Apply VDD, IBIAS and VREF, set TRIM and VCTRL, and raise EN. The bias forms first, the loop's output is preset from a replica of the V-to-I stage, and the loop takes over 55 to 86 ns after EN rises. The oscillation then grows from the tank's noise and comes within 10% of its final amplitude 146 to 170 ns after EN rises. CLK is held low while EN is low, and a restart after EN has been low for 100 ns takes 109 to 146 ns.
+Apply VDD, IBIAS and VREF, set TRIM and VCTRL, and raise EN. The bias forms first, the loop's output is preset from a replica of the V-to-I stage, and the loop takes over 55 to 86 ns after EN rises. The oscillation then grows and comes within 10% of its final amplitude 145 to 168 ns after EN rises, from a 1 mV imbalance of the tank lines. CLK is held low while EN is low, and a restart after EN has been low for 100 ns takes 110 to 144 ns.
 
 A higher VCTRL lowers the frequency. The trim code adds capacitance in binary steps of about 0.67% of f0, code 0 giving the highest frequency. Because a coarse step is at most half the fine span, every frequency between the lowest and the highest can be reached with VCTRL inside its range.
 
@@ -143,7 +144,7 @@ Frequency against trim code at VCTRL 0.9 V, with the reach points at code 0 (0.3
 
 ![Frequency against trim code](pelosc_trim.png)
 
-Start-up envelope with EN raised at 0 ns, lowered at 450 ns and raised again at 550 ns:
+Start-up envelope with EN raised at 0 ns, lowered at 450 ns and raised again at 550 ns, from the CI run's start from tank noise:
 
 ![Start-up envelope](pelosc_startup.png)
 
