@@ -328,3 +328,14 @@ inside the first deck: 0.671% at tt and 0.704% at ss, against 0.67% and 0.71% fr
 deck, and the reach points read 0.910 and 1.106 GHz at tt and 0.863 and 1.051 GHz at ss (trim
 bench, tt and ss, extracted core). Code 16 is read in both decks, 0.003% apart at tt and 0.021%
 at ss, far below a coarse step.
+
+Tune bench over the run ceiling
+-------------------------------
+
+The tune bench's single run of 1530 ns took 11.7 minutes of CPU at tt (tune bench, tt, extracted
+core, with other runs sharing the machine), over the ceiling of 10 minutes for any run. Its
+plateaus were not cut, because the worst step against the trend at ss is only 0.011% and a
+plateau read while the frequency still drifts could show a false reversal. The first plateau
+can lose about 130 ns once the faster amplitude loop lands, which brings the run near 10.7
+minutes. Below that, the staircase must be split into two decks as the trim staircase is, with
+the repeated 0.9 V point kept in the deck that holds the 0.9 V plateau. This stays open.

@@ -51,7 +51,7 @@ The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitor
 | cm_dip_mv, common-mode dip at the line minima (mV) | | 1.62 | 1.85 | 1.41 | osc | |
 | startup, worse of the first start and the restart (ns) * | ≤ 500 | 150 | 168 | 145 | startup | 7.4 min |
 | first start, restart after EN off for 100 ns (ns) * | | 150, 135 | 168, 144 | 145, 110 | startup | |
-| tank 10 ns after the 1 mV imbalance, first start and restart (mV) * | ≥ 0.5 | 8.2, 65 | 2.0, 5.3 | 1.3, 123 | startup | |
+| tank 10 ns after the 1 mV imbalance, first start and restart (mV) * | | 8.2, 65 | 2.0, 5.3 | 1.3, 123 | startup | |
 | idd_off_ua, supply current with EN low (µA) * | | 1.46 | 1.25 | 2.44 | startup | |
 | standby.idd_ua, supply current after 1.5 µs with EN low (µA) * | | 0.0024 | 0.0002 | 0.71 | standby | 0.4 min |
 | preset level of the OTA output at the hand-over (V) * | | 0.878 | 0.941 | 0.824 | startup | |
@@ -127,8 +127,9 @@ and netlist. The first deck ends on code 16, so the step across the major carry 
 check that they agree (code16_repeat_pct, 0.003% at tt).
 
 The CPU time of a run is the user time of `signoff sim signoff/pelosc.toml BENCH --corner tt
---samples 0` on commit 18895bf, with up to eight ngspice runs of other work sharing the
-machine's eight cores. The span time is that of its run in the core configuration's
+--samples 0` on commits f219f86 and 18895bf, whose decks differ only in the lengths named
+here, with up to eight ngspice runs of other work sharing the machine's eight cores. The top
+bench was timed at its earlier 1010 ns. The span time is that of its run in the core configuration's
 `signoff run`, and the model, rtl and flow times are those of the CI run of commit 459fd08.
 
 | Bench | Simulated time | Runs in CI | CPU a run at tt | CPU in CI |

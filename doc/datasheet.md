@@ -57,7 +57,7 @@ The figures below come from the CI run of commit 459fd08 (`signoff run signoff/p
 | supply current with EN low (µA) | last 30 ns of 100 ns with EN low | | 1.46 | 1.25 | 2.44 | startup bench |
 | standby current (µA) | EN low, last 0.5 µs of 2 µs | | 0.0024 | 0.0002 | 0.71 | standby bench |
 
-The start-up, both supply currents with EN low and the preset come from single runs of commit 18895bf that start from the specification's 1 mV imbalance, and the other transistor figures from the CI run, which started from tank noise. The supply current 100 ns after EN falls still holds the recovery of the trim bank's off-state nodes, which settle over about a microsecond. The standby current is the leakage alone, with EN held low for 2 µs.
+The start-up and the supply current 100 ns after EN falls come from single startup runs of commit f219f86, which start from the specification's 1 mV imbalance, the standby current from single runs of commit 18895bf, and the other transistor figures from the CI run, which started from tank noise. The supply current 100 ns after EN falls still holds the recovery of the trim bank's off-state nodes, which settle over about a microsecond. The standby current is the leakage alone, with EN held low for 2 µs.
 
 The same shortest benches were also run at five crossings of the supply, temperature and passive ranges (design document "Crossing runs"). Every row that applies at every corner is met there. The start-up time reaches 184 ns at fast transistors with high passives, and the count error +0.79 counts at the same crossing.
 
