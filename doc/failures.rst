@@ -322,12 +322,12 @@ The trim bench's single deck of 2.88 µs took about 18 minutes a run on the load
 against the ceiling of 10 minutes for any run. The staircase now runs as two decks split at
 code 16, which the trim command bench writes and runs at once through the corner's header and
 netlist: code 0 at 0.3 V and codes 0 to 16 at 0.9 V (1560 ns), then codes 16 to 31 at 0.9 V and
-code 31 at 1.5 V (1460 ns). Each deck took 7.3 minutes of CPU at tt and 7.0 minutes at ss, 7.5
-minutes of wall time for both. The largest step is still the one across the major carry, read
-inside the first deck: 0.671% at tt and 0.704% at ss, against 0.67% and 0.71% from the single
-deck, and the reach points read 0.910 and 1.106 GHz at tt and 0.863 and 1.051 GHz at ss (trim
-bench, tt and ss, extracted core). Code 16 is read in both decks, 0.003% apart at tt and 0.021%
-at ss, far below a coarse step.
+code 31 at 1.5 V (1460 ns). Each deck took 7.3 minutes of CPU at tt, 7.0 minutes at ss and
+7.6 minutes at ff. The largest step is still the one across the major carry, read inside the
+first deck: 0.671%, 0.704% and 0.641% at tt, ss and ff, against 0.67%, 0.71% and 0.64% from the
+single deck. The reach points read 0.910 and 1.106 GHz at tt, 0.863 and 1.051 GHz at ss, and
+0.960 and 1.166 GHz at ff (trim bench, extracted core). Code 16 is read in both decks, 0.003%,
+0.021% and 0.004% apart, far below a coarse step.
 
 Tune bench over the run ceiling
 -------------------------------

@@ -41,9 +41,9 @@ The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitor
 | fine_span on the drawn core (%), core configuration * | ≥ 2 | 2.78 | 2.16 | 3.46 | span | 5.9 min |
 | fine_monotonic (%) | ≥ 0 | 0.078 | 0.011 | 0.038 | tune | |
 | resolution of the repeated point (%) | | 0.0002 | 0.0008 | 0.0002 | tune | |
-| coarse_step (%) | ≤ 1 | 0.67 | 0.71 | 0.64 | trim | 14.6 min in two decks |
-| reach_low, code 31 at 1.5 V (GHz) | ≤ 1 | 0.910 | 0.863 | 0.960 | trim | |
-| reach_high, code 0 at 0.3 V (GHz) | ≥ 1 | 1.106 | 1.051 | 1.166 | trim | |
+| coarse_step (%) * | ≤ 1 | 0.67 | 0.70 | 0.64 | trim | 14.6 min in two decks |
+| reach_low, code 31 at 1.5 V (GHz) * | ≤ 1 | 0.910 | 0.863 | 0.960 | trim | |
+| reach_high, code 0 at 0.3 V (GHz) * | ≥ 1 | 1.106 | 1.051 | 1.166 | trim | |
 | amplitude (%) | ±10 | +0.27 | -1.16 | +1.52 | osc | 3.3 min |
 | amplitude_mismatch, 10 seeds (%) | ±10 | -2.8 to +2.4 | -4.0 to +0.9 | -1.7 to +3.8 | osc | |
 | duty (%) | 47 to 53 | 49.38 | 49.98 | 49.44 | osc | |
@@ -56,7 +56,7 @@ The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitor
 | standby.idd_ua, supply current after 1.5 µs with EN low (µA) * | | 0.0024 | 0.0002 | 0.71 | standby | 0.4 min |
 | preset level of the OTA output at the hand-over (V) * | | 0.878 | 0.941 | 0.824 | startup | |
 | agc_stability (%) | ≤ 20 | 0.87 | 0.98 | 4.75 | agc | 5.8 min |
-| main_typical, main (GHz) | 0.9 to 1.1 | 0.9913 | 0.9473 | 1.0362 | top | 8.6 min |
+| main_typical, main (GHz) | 0.9 to 1.1 | 0.9913 | 0.9473 | 1.0362 | top | 8.4 min |
 | count (counts) | ±1 | +0.35 | +0.11 | -0.45 | top | |
 | power (mW) | ≤ 8 at tt | 3.44 | 2.90 | 4.64 | top | |
 | logic_bench, logic_reset | 0 | 0, 0 | | | rtl | under 1 min (CI run) |
@@ -124,12 +124,11 @@ benches keep their first plateaus. The trim bench reads frequency only, which se
 code 16, both written and run by the command bench `benches/trim.py` through the corner's header
 and netlist. The first deck ends on code 16, so the step across the major carry (codes 15 and
 16, where every bit flips) is read inside one transient, and code 16 is read in both decks as a
-check that they agree (code16_repeat_pct, 0.003% at tt).
+check that they agree (code16_repeat_pct, 0.003%, 0.021% and 0.004% at tt, ss and ff).
 
 The CPU time of a run is the user time of `signoff sim signoff/pelosc.toml BENCH --corner tt
 --samples 0` on commits f219f86 and 18895bf, whose decks differ only in the lengths named
-here, with up to eight ngspice runs of other work sharing the machine's eight cores. The top
-bench was timed at its earlier 1010 ns. The span time is that of its run in the core configuration's
+here, with up to eight ngspice runs of other work sharing the machine's eight cores. The span time is that of its run in the core configuration's
 `signoff run`, and the model, rtl and flow times are those of the CI run of commit 459fd08.
 
 | Bench | Simulated time | Runs in CI | CPU a run at tt | CPU in CI |
@@ -139,7 +138,7 @@ bench was timed at its earlier 1010 ns. The span time is that of its run in the 
 | trim | 1560 ns and 1460 ns, two decks at once | 3 | 14.6 min (7.3 min a deck) | 44 min |
 | startup | 1001 ns | 3 | 7.4 min | 22 min |
 | agc | 780 ns | 3 | 5.8 min | 17 min |
-| top | 975 ns | 3 | 8.6 min at 1010 ns | 25 min |
+| top | 975 ns | 3 | 8.4 min | 25 min |
 | standby | 2 µs, EN low | 3 | 0.4 min | 1.2 min |
 | model | block runs and a 450 ns transient | 3 + 3 for its fault | 4.6 min | 28 min |
 | span (core configuration) | 760 ns | 3 | 5.9 min | 18 min |

@@ -43,7 +43,7 @@ The figures below come from the CI run of commit 459fd08 (`signoff run signoff/p
 | frequency (GHz) | code 16, VCTRL 0.9 V | 0.9 to 1.1 at tt | 0.9913 | 0.9473 | 1.0362 | top bench |
 | fine span (%) | code 31, VCTRL 0.3 to 1.5 V | ≥ 2 | 2.78 | 2.15 | 3.49 | tune bench, extracted core |
 | fine tuning, worst step against the trend (%) | code 31, 0.2 V steps | monotonic | 0.078 | 0.011 | 0.038 | tune bench, extracted core |
-| coarse step (%) | largest step of the 32 codes, VCTRL 0.9 V | ≤ half the span | 0.67 | 0.71 | 0.64 | trim bench, extracted core |
+| coarse step (%) | largest step of the 32 codes, VCTRL 0.9 V | ≤ half the span | 0.67 | 0.70 | 0.64 | trim bench, extracted core |
 | lowest frequency (GHz) | code 31, VCTRL 1.5 V | ≤ 1 | 0.910 | 0.863 | 0.960 | trim bench, extracted core |
 | highest frequency (GHz) | code 0, VCTRL 0.3 V | ≥ 1 | 1.106 | 1.051 | 1.166 | trim bench, extracted core |
 | amplitude error (%) | against 2·VREF, untrimmed | ±10 | +0.27 | -1.16 | +1.52 | osc bench |
@@ -57,7 +57,7 @@ The figures below come from the CI run of commit 459fd08 (`signoff run signoff/p
 | supply current with EN low (µA) | last 30 ns of 100 ns with EN low | | 1.46 | 1.25 | 2.44 | startup bench |
 | standby current (µA) | EN low, last 0.5 µs of 2 µs | | 0.0024 | 0.0002 | 0.71 | standby bench |
 
-The start-up and the supply current 100 ns after EN falls come from single startup runs of commit f219f86, which start from the specification's 1 mV imbalance, the standby current from single runs of commit 18895bf, and the other transistor figures from the CI run, which started from tank noise. The supply current 100 ns after EN falls still holds the recovery of the trim bank's off-state nodes, which settle over about a microsecond. The standby current is the leakage alone, with EN held low for 2 µs.
+The start-up and the supply current 100 ns after EN falls come from single startup runs of commit f219f86, which start from the specification's 1 mV imbalance, the trim figures and the standby current from single runs of commit 18895bf with the same start, and the other transistor figures from the CI run, which started from tank noise. The supply current 100 ns after EN falls still holds the recovery of the trim bank's off-state nodes, which settle over about a microsecond. The standby current is the leakage alone, with EN held low for 2 µs.
 
 The same shortest benches were also run at five crossings of the supply, temperature and passive ranges (design document "Crossing runs"). Every row that applies at every corner is met there. The start-up time reaches 184 ns at fast transistors with high passives, and the count error +0.79 counts at the same crossing.
 
