@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Trim bench decks with their code staircases"""
 import argparse
-import re
+import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-LENGTHS = ROOT / "benches" / "lengths.spice"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lengths  # noqa: E402
+from lengths import LengthError  # noqa: E402
+
 EDGE = 1e-9
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 # Two decks split at code 16, so that no ngspice run exceeds 10 minutes. Code 16
 # ends the first deck, so the step across the major carry is read in one transient.
@@ -54,45 +55,21 @@ wrdata wave.txt tankp tankn vctrl vdd trim0 trim1 trim2 trim3 trim4
 """
 
 
-class LengthError(Exception):
-    """A bench length that is missing or cannot be read."""
-
-
-def number(text):
-    """A SPICE number such as 72n or 2u, in SI units."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", text.strip().lower())
-    if not match:
-        raise LengthError(f"cannot read {text!r} as a number")
-    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
-
-
-def lengths(path=LENGTHS):
-    """The .param lines of the lengths file, by name, in seconds."""
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
-        if match:
-            values[match[1].lower()] = number(match[2])
-    return values
-
-
 def schedule(half, length):
     """Plateaus of one deck as (length, code, Vctrl)."""
-    try:
-        if half == "high":
-            # code 0 at the top of Vctrl, then codes 0 to 16 at 0.9 V
-            steps = [(length["trim_first"], 0, 0.3), (length["trim_vctrl"], 0, 0.9)]
-            steps += [(length["trim_plateau"], code, 0.9) for code in range(1, 16)]
-            steps.append((length["trim_carry"], 16, 0.9))
-        elif half == "low":
-            # codes 16 to 31 at 0.9 V, then code 31 at the bottom of Vctrl
-            steps = [(length["trim_first"], 16, 0.9)]
-            steps += [(length["trim_plateau"], code, 0.9) for code in range(17, 32)]
-            steps.append((length["trim_reach"], 31, 1.5))
-        else:
-            raise LengthError(f"no trim deck {half!r}")
-    except KeyError as missing:
-        raise LengthError(f"{missing} is not in the lengths file") from None
+    first, plateau = lengths.get(length, "trim_first"), lengths.get(length, "trim_plateau")
+    if half == "high":
+        # code 0 at the top of Vctrl, then codes 0 to 16 at 0.9 V
+        steps = [(first, 0, 0.3), (lengths.get(length, "trim_vctrl"), 0, 0.9)]
+        steps += [(plateau, code, 0.9) for code in range(1, 16)]
+        steps.append((lengths.get(length, "trim_carry"), 16, 0.9))
+    elif half == "low":
+        # codes 16 to 31 at 0.9 V, then code 31 at the bottom of Vctrl
+        steps = [(first, 16, 0.9)]
+        steps += [(plateau, code, 0.9) for code in range(17, 32)]
+        steps.append((lengths.get(length, "trim_reach"), 31, 1.5))
+    else:
+        raise LengthError(f"no trim deck {half!r}")
     return steps
 
 
@@ -122,7 +99,7 @@ def waveform(steps, level):
 
 def deck(half, includes, fixture, length=None):
     """Text of one trim deck, and its stop time in seconds."""
-    steps = schedule(half, length or lengths())
+    steps = schedule(half, length or lengths.read())
     sources = []
     for bit in range(5):
         points = waveform(steps, lambda code, vctrl, bit=bit: "{vdd}" if code >> bit & 1 else 0)

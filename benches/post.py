@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import make_trim  # noqa: E402
+import lengths  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -228,10 +228,10 @@ def enable_edges(wave):
 def kick_delays():
     """Delays of the start-up imbalance after the first and the second enable edge."""
     try:
-        length = make_trim.lengths()
-        return length["kick_delay"], length["restart_kick_delay"]
-    except (OSError, KeyError, make_trim.LengthError) as error:
-        raise MeasureError(f"no start-up imbalance delays in the lengths file: {error}") from None
+        values = lengths.read()
+        return lengths.get(values, "kick_delay"), lengths.get(values, "restart_kick_delay")
+    except (OSError, lengths.LengthError) as error:
+        raise MeasureError(f"no start-up imbalance delays: {error}") from None
 
 
 def seed(time, differential, kick):
