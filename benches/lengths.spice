@@ -1,8 +1,9 @@
 * pelosc bench lengths
 
 * Every bench holds its first plateau until the amplitude loop has settled
-* from the start-up, so these lengths follow the loop's last approach. Shorten
-* them here, and benches/make_trim.py reads the trim lengths from this file too.
+* from the start-up, so these lengths follow the loop's last approach. Only
+* plain values go here, because benches/lengths.py reads them for the trim decks
+* and the startup bench's imbalance check.
 
 * enable edge of every bench, and the hold of each tank noise value
 .param enable = 1n

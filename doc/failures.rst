@@ -285,18 +285,19 @@ Imbalance given before the pair has gain
 ----------------------------------------
 
 The specification's start-up row names a 1 mV tank imbalance at the enable edge, and the benches
-had started from tank noise alone. Scratch runs of the osc deck with no imbalance (extracted
-core, single ngspice runs) showed where the pair gains: at ss the tail gate falls between 36
+had started from tank noise alone. Scratch runs of the osc deck's first 150 ns with no imbalance
+(extracted core, tt, ss and ff) showed where the pair gains: at ss the tail gate falls between 36
 and 56 ns after EN rises, the centre tap reaches its level near 76 ns, and the noise starts to
-grow at about 72 ns. At ff the growth starts near 60 ns but stays slow until about 100 ns, and
-at a restart after 100 ns with EN low it starts about 50 ns after EN at tt, because the bias
-nodes are still charged. A charge of 1 mV on the tank's differential capacitance is therefore
-given 72 ns after a first enable edge and 49 ns after the restart's. In the startup bench at ss
-the imbalance still arrives a little early and falls to about half before the tank grows (2.0 mV
-10 ns later, against 8.2 mV at tt), and at the ff restart the noise had already grown to
-0.33 mV when the imbalance came. Both stay inside the bench's check, which voids a run whose
-tank swings by more than 0.5 mV before the imbalance or less than 0.5 mV 8 to 12 ns after it.
-The delays sit beside the bench lengths and must follow any change of the enable timing.
+grow at about 72 ns. At ff the growth starts near 60 ns but stays slow until about 100 ns. In the
+startup bench from noise (tt) the restart after 100 ns with EN low grows from about 50 ns after
+EN, because the bias nodes are still charged. A charge of 1 mV on the tank's differential
+capacitance is therefore given 72 ns after a first enable edge and 49 ns after the restart's.
+At ss the imbalance still arrives a little early and falls to about half before the tank grows
+(2.0 mV 10 ns later, against 8.2 mV at tt), and at the ff restart the noise had already grown
+to 0.33 mV when the imbalance came (startup bench, tt, ss and ff, extracted core). Both stay
+inside the bench's check, which voids a run whose tank swings by more than 0.5 mV before the
+imbalance or by less than 0.5 mV 8 to 12 ns after it. The delays sit beside the bench lengths
+and must follow any change of the enable timing.
 
 The first version of that check ended its quiet window at the enable crossing plus the delay,
 50 ps after the charge had begun to flow, and read 1.06 mV at tt (startup bench, tt). The
@@ -327,7 +328,8 @@ code 31 at 1.5 V (1460 ns). Each deck took 7.3 minutes of CPU at tt, 7.0 minutes
 first deck: 0.671%, 0.704% and 0.641% at tt, ss and ff, against 0.67%, 0.71% and 0.64% from the
 single deck. The reach points read 0.910 and 1.106 GHz at tt, 0.863 and 1.051 GHz at ss, and
 0.960 and 1.166 GHz at ff (trim bench, extracted core). Code 16 is read in both decks, 0.003%,
-0.021% and 0.004% apart, far below a coarse step.
+0.021% and 0.004% apart, far below a coarse step. A rerun at tt on commit e37c398, with the
+machine more heavily loaded, took 8.0 minutes of CPU a deck and gave the same figures.
 
 Tune bench over the run ceiling
 -------------------------------

@@ -116,7 +116,8 @@ imbalance arrives slightly before the pair has gain there (design failures, "Imb
 before the pair has gain").
 
 Every bench's stop and plateau lengths are `.param` lines in `benches/lengths.spice`, which the
-decks include and the trim bench's generator reads. The amplitude loop's last approach still
+decks include, and which the trim bench's generator and the startup bench's imbalance check
+read through `benches/lengths.py`. Shorten a bench there. The amplitude loop's last approach still
 sets them. The osc bench's two windows agree within 0.3% from 340 ns at tt and 400 ns at ss, and
 its mismatch samples and faults need more, so it keeps 440 ns, as the agc, startup, span and tune
 benches keep their first plateaus. The trim bench reads frequency only, which settles within
@@ -213,7 +214,7 @@ f0 = 8·count·f_TCK/(16·2^GATE_SEL), within one count.
 |---|---|
 | circuits/ | one block a file, and the top level `pelosc.spice` with its wire loads |
 | layout/ | the gdstk script that draws the core, and the script that plots it |
-| benches/ | ngspice decks, their figures (`post.py`, `measure.py`) and the gm/ID sweep |
+| benches/ | ngspice decks and their lengths (`lengths.spice`), the trim command bench, their figures (`post.py`, `measure.py`) and the gm/ID sweep |
 | rtl/, tb/ | the test-mode logic, its benches and the d_cosim wrapper |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script |
 | signoff/ | the configuration, the locked limits and the pending list |
