@@ -280,3 +280,64 @@ The last approach to the regulated amplitude takes about 150 ns at every corner 
 preset, so the osc bench's 440 ns and the other benches' first plateaus stay. A shorter run needs
 a faster amplitude loop with the same stability at ff. The item stays on the pending list with
 its best figure.
+
+Imbalance given before the pair has gain
+----------------------------------------
+
+The specification's start-up row names a 1 mV tank imbalance at the enable edge, and the benches
+had started from tank noise alone. Scratch runs of the osc deck's first 150 ns with no imbalance
+(extracted core, tt, ss and ff) showed where the pair gains: at ss the tail gate falls between 36
+and 56 ns after EN rises, the centre tap reaches its level near 76 ns, and the noise starts to
+grow at about 72 ns. At ff the growth starts near 60 ns but stays slow until about 100 ns. In the
+startup bench from noise (tt) the restart after 100 ns with EN low grows from about 50 ns after
+EN, because the bias nodes are still charged. A charge of 1 mV on the tank's differential
+capacitance is therefore given 72 ns after a first enable edge and 49 ns after the restart's.
+At ss the imbalance still arrives a little early and falls to about half before the tank grows
+(2.0 mV 10 ns later, against 8.2 mV at tt), and at the ff restart the noise had already grown
+to 0.33 mV when the imbalance came (startup bench, tt, ss and ff, extracted core). Both stay
+inside the bench's check, which voids a run whose tank swings by more than 0.5 mV before the
+imbalance or by less than 0.5 mV 8 to 12 ns after it. The delays sit beside the bench lengths
+and must follow any change of the enable timing.
+
+The first version of that check ended its quiet window at the enable crossing plus the delay,
+50 ps after the charge had begun to flow, and read 1.06 mV at tt (startup bench, tt). The
+window now ends 0.2 ns before the imbalance.
+
+Osc bench not shortened by the imbalance
+----------------------------------------
+
+With the 1 mV imbalance the first cycle of the osc bench comes at 83.9 ns at ss instead of
+89.4 ns from noise, but the amplitude's last approach sets the run. The two 60 ns windows agree
+within 0.3% from a stop of 340 ns at tt and of 400 ns at ss (0.244% at 400 ns and 0.311% at
+390 ns), and one of the ten mismatch samples at ss still differed by 0.31% at 400 ns in the
+earlier runs (osc bench, tt and ss, extracted core). The replica faults settle more slowly than
+that. The osc bench therefore keeps its 440 ns, and the agc, startup, span and tune benches
+keep their first plateaus, until the faster amplitude loop lands. The trim bench reads only
+frequency, whose two 25-cycle halves agree within 0.1% from 150 ns at ss, so its first plateau
+is cut from 380 to 260 ns.
+
+Trim staircase over the run ceiling
+-----------------------------------
+
+The trim bench's single deck of 2.88 µs took about 18 minutes a run on the loaded machine,
+against the ceiling of 10 minutes for any run. The staircase now runs as two decks split at
+code 16, which the trim command bench writes and runs at once through the corner's header and
+netlist: code 0 at 0.3 V and codes 0 to 16 at 0.9 V (1560 ns), then codes 16 to 31 at 0.9 V and
+code 31 at 1.5 V (1460 ns). Each deck took 7.3 minutes of CPU at tt, 7.0 minutes at ss and
+7.6 minutes at ff. The largest step is still the one across the major carry, read inside the
+first deck: 0.671%, 0.704% and 0.641% at tt, ss and ff, against 0.67%, 0.71% and 0.64% from the
+single deck. The reach points read 0.910 and 1.106 GHz at tt, 0.863 and 1.051 GHz at ss, and
+0.960 and 1.166 GHz at ff (trim bench, extracted core). Code 16 is read in both decks, 0.003%,
+0.021% and 0.004% apart, far below a coarse step. A rerun at tt on commit e37c398, with the
+machine more heavily loaded, took 8.0 minutes of CPU a deck and gave the same figures.
+
+Tune bench over the run ceiling
+-------------------------------
+
+The tune bench's single run of 1530 ns took 11.7 minutes of CPU at tt (tune bench, tt, extracted
+core, with other runs sharing the machine), over the ceiling of 10 minutes for any run. Its
+plateaus were not cut, because the worst step against the trend at ss is only 0.011% and a
+plateau read while the frequency still drifts could show a false reversal. The first plateau
+can lose about 130 ns once the faster amplitude loop lands, which brings the run near 10.7
+minutes. Below that, the staircase must be split into two decks as the trim staircase is, with
+the repeated 0.9 V point kept in the deck that holds the 0.9 V plateau. This stays open.
