@@ -21,10 +21,13 @@ VCT vcs 0 0.9
 RCT vcs vctrl 1k
 
 * VREF steps of 5% up and back down, each held for five loop time constants
-VRF vrs 0 pwl(0 0.3 380n 0.3 381n 0.315 580n 0.315 581n 0.3 780n 0.3)
+* Then a step to 0.24 V and one to 0.32 V start the loop 25% above and 25%
+* below its new level, and each is held for 160 ns to show the recovery.
+VRF vrs 0 pwl(0 0.3 380n 0.3 381n 0.315 580n 0.315 581n 0.3 780n 0.3 781n 0.24 940n 0.24
++ 941n 0.32 1100n 0.32)
 RRF vrs vref 1k
 
-.tran 10p 780n 0 10p
+.tran 10p 1100n 0 10p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(vref)
 run

@@ -12,6 +12,7 @@ class MeasureError(Exception):
 # settledness and search limits
 SETTLE_TOLERANCE = 0.003
 BAND = 0.10
+LOOP_BAND = 0.003
 MIN_CYCLES = 50
 STEP_TOLERANCE = 0.20
 # least swing below zero between two cycles of the tank, far above its noise
@@ -186,15 +187,21 @@ def common_mode_dip(time, positive, negative, start, stop):
     return float(mean_common - np.mean(at_minima))
 
 
+def check_step(before, after, expected):
+    """Measured step between two settled levels, refused unless near the expected one."""
+    step = after - before
+    if expected == 0 or abs(step - expected) > STEP_TOLERANCE * abs(expected):
+        raise MeasureError(f"measured step {step:.4g} against expected {expected:.4g}")
+    return step
+
+
 def step_overshoot(times, envelope, step_time, before, after, expected):
     """Overshoot of an envelope step as 100*max(0, excursion past final)/step.
 
     before and after are the settled levels on each side; the run is void unless
     the measured step lies within STEP_TOLERANCE of the expected one.
     """
-    step = after - before
-    if expected == 0 or abs(step - expected) > STEP_TOLERANCE * abs(expected):
-        raise MeasureError(f"measured step {step:.4g} against expected {expected:.4g}")
+    step = check_step(before, after, expected)
     later = envelope[times > step_time]
     if len(later) == 0:
         raise MeasureError("no envelope after the step")
@@ -220,6 +227,13 @@ def start_time(times, envelope, final, edge, band=BAND):
     if last + 1 >= len(times):
         raise MeasureError("the amplitude leaves the band at the end of the record")
     return float(times[last + 1] - edge)
+
+
+def recovery_time(times, envelope, step_time, before, after, expected, band=LOOP_BAND):
+    """Time from a step to the last exit from the band around the level after it."""
+    check_step(before, after, expected)
+    later = times > step_time
+    return start_time(times[later], envelope[later], after, step_time, band)
 
 
 def smooth(time, values, span):

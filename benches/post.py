@@ -23,6 +23,8 @@ INPUT_SMOOTHING = 4e-9
 FREQUENCY_TOLERANCE = 0.001
 # supply current with EN low is averaged over this window before EN rises
 OFF_WINDOW = 30e-9
+# the 5% steps up and down, then the steps of -20% and +33% of VREF
+AGC_PLATEAUS = 5
 GATE_CYCLES = 16
 TCK_DIVIDE = 8
 
@@ -192,19 +194,26 @@ def startup(folder):
     vdd = float(wave["vdd"][-1])
     rises, falls = enable_edges(wave)
 
-    # preset level when the OTA takes over
+    # hand-over from the preset to the OTA, once after each enable edge
     releases = measure.crossings(time, wave["presetting"], vdd / 2, rising=False)
-    released = releases[(releases > rises[0]) & (releases < falls[0])]
-    if len(released) != 1:
-        raise MeasureError(f"{len(released)} preset releases after the first enable, expected one")
-    emit("preset_v", float(np.interp(released[0], time, wave["preset"])))
-    emit("release_ns", 1e9 * (released[0] - rises[0]))
+    handovers = []
+    for begin, end in ((rises[0], falls[0]), (rises[1], time[-1])):
+        released = releases[(releases > begin) & (releases < end)]
+        if len(released) != 1:
+            raise MeasureError(f"{len(released)} preset releases after the enable edge at "
+                               f"{1e9 * begin:.1f} ns, expected one")
+        handovers.append(released[0])
+    emit("preset_v", float(np.interp(handovers[0], time, wave["preset"])))
+    emit("release_ns", 1e9 * (handovers[0] - rises[0]))
 
     # first start, settled before EN falls
     first = centres < falls[0]
     final = measure.settled_mean(centres[first], amplitudes[first], falls[0], WINDOW)
     first_ns = 1e9 * measure.start_time(centres[first], amplitudes[first], final, rises[0])
     emit("first_ns", first_ns)
+    first_settle_ns = 1e9 * measure.start_time(centres[first], amplitudes[first], final,
+                                               handovers[0], measure.LOOP_BAND)
+    emit("first_settle_ns", first_settle_ns)
 
     # supply current with EN low, over the last 30 ns before EN rises again
     emit("idd_off_ua", 1e6 * measure.mean_in(time, wave["idd"], rises[1] - OFF_WINDOW,
@@ -217,14 +226,18 @@ def startup(folder):
     restart_ns = 1e9 * measure.start_time(centres[again], amplitudes[again], final, rises[1])
     emit("restart_ns", restart_ns)
     emit("time_ns", max(first_ns, restart_ns))
+    restart_settle_ns = 1e9 * measure.start_time(centres[again], amplitudes[again], final,
+                                                 handovers[1], measure.LOOP_BAND)
+    emit("restart_settle_ns", restart_settle_ns)
+    emit("settle_ns", max(first_settle_ns, restart_settle_ns))
 
 
 def agc(folder):
     wave, centres, amplitudes = envelope(folder, ["vref"])
     time = wave["time"]
     spans = measure.plateaus(time, wave["vref"], 0.001, 2 * WINDOW)
-    if len(spans) != 3:
-        raise MeasureError(f"{len(spans)} VREF plateaus, expected three")
+    if len(spans) != AGC_PLATEAUS:
+        raise MeasureError(f"{len(spans)} VREF plateaus, expected {AGC_PLATEAUS}")
 
     # settled levels on each plateau, then each step's overshoot
     levels = [measure.settled_mean(centres, amplitudes, stop, WINDOW / 2)
@@ -239,6 +252,19 @@ def agc(folder):
               flush=True)
         worst = max(worst, value)
     emit("overshoot_pct", worst)
+
+    # recovery from the large steps, each starting about 25% away from its new level
+    worst = 0.0
+    for k in (3, 4):
+        expected = 2.0 * (spans[k][2] - spans[k - 1][2])
+        inside = (centres > spans[k][0]) & (centres <= spans[k][1])
+        value = 1e9 * measure.recovery_time(centres[inside], amplitudes[inside], spans[k][0],
+                                            levels[k - 1], levels[k], expected)
+        error = measure.percent(levels[k - 1], levels[k])
+        print(f"step {k}: {levels[k - 1]:.4f} to {levels[k]:.4f} V, from {error:+.1f}%, "
+              f"within 0.3% after {value:.1f} ns", flush=True)
+        worst = max(worst, value)
+    emit("recovery_ns", worst)
 
 
 def top(folder):

@@ -144,6 +144,35 @@ def test_step_of_wrong_size_voids_the_run(scale):
         measure.step_overshoot(times, envelope, 100e-9, before, after, scale * (after - before))
 
 
+# recovery from a large step
+
+@pytest.mark.parametrize("before, after", [(0.60, 0.48), (0.48, 0.64)])
+def test_recovery_time_to_the_loop_band(before, after):
+    times = np.linspace(0, 400e-9, 8001)
+    rise = times - 100e-9
+    envelope = np.where(rise < 0, before, after + (before - after) * np.exp(-rise / 20e-9))
+    value = measure.recovery_time(times, envelope, 100e-9, before, after, after - before)
+    # |before - after| exp(-x/20) = 0.003 after, a 25% start in both directions
+    expected = 20e-9 * np.log(abs(before - after) / (0.003 * after))
+    assert value == pytest.approx(expected, abs=0.1e-9)
+    assert 85e-9 < value < 90e-9
+
+
+def test_recovery_time_voids_a_wrong_step():
+    times = np.linspace(0, 400e-9, 4001)
+    envelope = np.where(times < 100e-9, 0.60, 0.48)
+    with pytest.raises(MeasureError):
+        measure.recovery_time(times, envelope, 100e-9, 0.60, 0.48, 0.12)
+
+
+def test_recovery_time_refuses_a_record_still_moving():
+    times = np.linspace(0, 400e-9, 4001)
+    rise = np.maximum(times - 100e-9, 0)
+    envelope = 0.48 + 0.12 * np.exp(-rise / 200e-9)
+    with pytest.raises(MeasureError):
+        measure.recovery_time(times, envelope, 100e-9, 0.60, 0.48, -0.12)
+
+
 # start-up time
 
 def test_start_time_is_the_last_exit():

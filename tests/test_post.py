@@ -165,15 +165,18 @@ def test_span_refuses_a_drifting_amplitude(tmp_path):
         post.span(tmp_path)
 
 
-def agc_record(path, levels, ring):
-    """Envelope steps that follow VREF, with a chosen ringing."""
+LARGE_STEPS = [0.24, 0.32]
+
+
+def agc_record(path, levels, ring, taus=(20e-9, 20e-9, 20e-9, 20e-9)):
+    """Envelope steps that follow VREF, with a chosen ringing and time constant a step."""
     wave = records.staircase(levels, 200e-9, lambda value: 1e9, first=300e-9)
     time, vref = wave["time"], wave["level"]
-    edges = [300e-9, 500e-9]
+    edges = 300e-9 + 200e-9 * np.arange(len(levels) - 1)
     amplitude = 2 * levels[0] * np.ones_like(time)
-    for edge, before, after in zip(edges, levels[:-1], levels[1:]):
+    for edge, before, after, tau in zip(edges, levels[:-1], levels[1:], taus):
         later = time >= edge
-        shape = 1 - np.exp(-(time[later] - edge) / 20e-9) * (
+        shape = 1 - np.exp(-(time[later] - edge) / tau) * (
             np.cos(2 * np.pi * (time[later] - edge) / 80e-9) if ring else 1)
         amplitude[later] += 2 * (after - before) * shape
     phase = 2 * np.pi * 1e9 * time
@@ -184,32 +187,52 @@ def agc_record(path, levels, ring):
 
 @pytest.mark.parametrize("levels", [[0.3, 0.315, 0.3], [0.3, 0.285, 0.3]])
 def test_agc_overdamped_steps(tmp_path, capsys, levels):
-    agc_record(tmp_path / "wave.txt", levels, ring=False)
+    agc_record(tmp_path / "wave.txt", levels + LARGE_STEPS, ring=False)
     post.agc(tmp_path)
-    assert figures(capsys.readouterr().out)["overshoot_pct"] < 1.0
+    values = figures(capsys.readouterr().out)
+    assert values["overshoot_pct"] < 1.0
+    # a 25% error decays as exp(-t/20 ns) to 0.3% in 20 ln(83.3) ns
+    assert values["recovery_ns"] == pytest.approx(20 * np.log(0.25 / 0.003), abs=1.0)
 
 
 @pytest.mark.parametrize("levels", [[0.3, 0.315, 0.3], [0.3, 0.285, 0.3]])
 def test_agc_ringing_steps(tmp_path, capsys, levels):
-    agc_record(tmp_path / "wave.txt", levels, ring=True)
+    agc_record(tmp_path / "wave.txt", levels + LARGE_STEPS, ring=True)
     post.agc(tmp_path)
     # 1 - exp(-t/20) cos(2 pi t/80) peaks 16.5% past the final level, near t = 33 ns
     assert figures(capsys.readouterr().out)["overshoot_pct"] == pytest.approx(16.5, abs=0.5)
 
 
-def startup_record(path, first_tau, restart_tau, enables=((0.0, 400e-9), (500e-9, 1.0))):
+@pytest.mark.parametrize("taus", [(18e-9, 22e-9), (22e-9, 18e-9)])
+def test_agc_recovery_is_the_slower_step(tmp_path, capsys, taus):
+    agc_record(tmp_path / "wave.txt", [0.3, 0.315, 0.3] + LARGE_STEPS, ring=False,
+               taus=(20e-9, 20e-9) + taus)
+    post.agc(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["recovery_ns"] == pytest.approx(22 * np.log(0.25 / 0.003), abs=1.0)
+
+
+def test_agc_without_the_large_steps(tmp_path):
+    agc_record(tmp_path / "wave.txt", [0.3, 0.315, 0.3], ring=False)
+    with pytest.raises(MeasureError, match="plateaus"):
+        post.agc(tmp_path)
+
+
+def startup_record(path, first_tau, restart_tau, enables=((0.0, 400e-9), (500e-9, 1.0)),
+                   presets=2):
     time = records.uneven_time(900e-9, 10e-12)
     envelope = np.full_like(time, 1e-4)
     en = np.zeros_like(time)
     presetting = np.zeros_like(time)
     preset = np.zeros_like(time)
-    for (on, off), tau in zip(enables, (first_tau, restart_tau)):
+    for number, ((on, off), tau) in enumerate(zip(enables, (first_tau, restart_tau))):
         # the tank grows 50 ns after each enable, presetting for 30 ns
         inside = (time >= on) & (time < off)
         growth = 0.6 * (1 - np.exp(-np.maximum(time - on - 50e-9, 0) / tau))
         envelope = np.where(inside, np.maximum(growth, 1e-4), envelope)
         en = np.where(inside & (time > on), records.VDD, en)
-        presetting = np.where(inside & (time < on + 30e-9), records.VDD, presetting)
+        if number < presets:
+            presetting = np.where(inside & (time < on + 30e-9), records.VDD, presetting)
         preset = np.where(inside, 0.9 * np.minimum((time - on) / 30e-9, 1.0) + 0.05, preset)
     differential = envelope * np.sin(2 * np.pi * 1e9 * time)
     idd = np.where(en > 0, 2e-3, 0.25e-6)
@@ -231,6 +254,25 @@ def test_startup_worst_of_both_starts(tmp_path, capsys, first_tau, restart_tau):
     assert values["first_ns"] == pytest.approx(50 + 1e9 * first_tau * np.log(10), abs=1.0)
     assert values["restart_ns"] == pytest.approx(50 + 1e9 * restart_tau * np.log(10), abs=1.0)
     assert values["time_ns"] == pytest.approx(50 + 40 * np.log(10), abs=1.0)
+
+
+@pytest.mark.parametrize("first_tau, restart_tau", [(30e-9, 25e-9), (25e-9, 30e-9)])
+def test_startup_loop_settling_from_each_handover(tmp_path, capsys, first_tau, restart_tau):
+    startup_record(tmp_path / "wave.txt", first_tau, restart_tau)
+    post.startup(tmp_path)
+    values = figures(capsys.readouterr().out)
+    # growth starts 20 ns after the hand-over and comes within 0.3% at tau ln(1/0.003)
+    assert values["first_settle_ns"] == pytest.approx(20 + 1e9 * first_tau * np.log(1 / 0.003),
+                                                      abs=1.0)
+    assert values["restart_settle_ns"] == pytest.approx(
+        20 + 1e9 * restart_tau * np.log(1 / 0.003), abs=1.0)
+    assert values["settle_ns"] == pytest.approx(20 + 30 * np.log(1 / 0.003), abs=1.0)
+
+
+def test_startup_needs_a_handover_after_the_restart(tmp_path):
+    startup_record(tmp_path / "wave.txt", 30e-9, 30e-9, presets=1)
+    with pytest.raises(MeasureError, match="preset releases"):
+        post.startup(tmp_path)
 
 
 def test_startup_needs_the_restart(tmp_path):
