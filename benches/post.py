@@ -235,9 +235,12 @@ def startup(folder):
 def agc(folder):
     wave, centres, amplitudes = envelope(folder, ["vref"])
     time = wave["time"]
-    spans = measure.plateaus(time, wave["vref"], 0.001, 2 * WINDOW)
+    # find the plateaus on a coarse grid, then take each level from the pin itself
+    spans = measure.plateaus(time, wave["vref"], 0.005, 2 * WINDOW)
     if len(spans) != AGC_PLATEAUS:
         raise MeasureError(f"{len(spans)} VREF plateaus, expected {AGC_PLATEAUS}")
+    spans = [(start, stop, measure.mean_in(time, wave["vref"], stop - WINDOW, stop, 10))
+             for start, stop, _ in spans]
 
     # settled levels on each plateau, then each step's overshoot
     levels = [measure.settled_mean(centres, amplitudes, stop, WINDOW / 2)

@@ -212,6 +212,20 @@ def test_agc_recovery_is_the_slower_step(tmp_path, capsys, taus):
     assert values["recovery_ns"] == pytest.approx(22 * np.log(0.25 / 0.003), abs=1.0)
 
 
+def test_agc_plateaus_with_the_pin_below_its_source(tmp_path, capsys):
+    # the pin sits 1.1 mV under each source level with a ripple of 0.3 mV, astride 0.3185 V
+    agc_record(tmp_path / "wave.txt", [0.3, 0.315, 0.3] + LARGE_STEPS, ring=False)
+    lines = (tmp_path / "wave.txt").read_text().splitlines()
+    names = lines[0].split()
+    data = np.loadtxt(tmp_path / "wave.txt", skiprows=1)
+    column = names.index("vref")
+    data[:, column] += -0.0011 + 0.0003 * np.sin(2 * np.pi * 2e9 * data[:, 0])
+    records.write(tmp_path / "wave.txt", {name: data[:, k] for k, name in enumerate(names)})
+    post.agc(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["recovery_ns"] == pytest.approx(20 * np.log(0.25 / 0.003), abs=1.0)
+
+
 def test_agc_without_the_large_steps(tmp_path):
     agc_record(tmp_path / "wave.txt", [0.3, 0.315, 0.3], ring=False)
     with pytest.raises(MeasureError, match="plateaus"):
