@@ -26,11 +26,12 @@ XLOADD2 MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 nf=1 ad=0.43
 XLOADO1 VG MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLOADO2 VG MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* Dominant pole and a zero near 13 MHz
-* The zero adds the phase that the hold node and the tank envelope take near
-* crossover, 5 MHz at ss to 8 MHz at ff.
-XCOMP VGZ VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
-XZERO VG VGZ VSS sky130_fd_pr__res_high_po_0p35 l=10
+* Dominant pole and a zero near 22 MHz
+* 0.47 pF takes the crossover to about 15 MHz, so a 25% amplitude error is
+* gone within 100 ns. The zero adds the phase that the hold node and the tank
+* envelope take near crossover, which is least at ff.
+XCOMP VGZ VSS sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
+XZERO VG VGZ VSS sky130_fd_pr__res_high_po_0p35 l=14
 
 * Degenerated V-to-I, two units
 * 50 uA a unit at 3.1 uA/um, gm/ID 15 on the L=0.5 table. 3.35 kohm gives
@@ -46,23 +47,27 @@ XVTOIEN TAILG EN VTOID VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2
 XTAILOFF TAILG EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Start-up preset
-* One V-to-I unit at 2.5 times IBIAS sets the gate that two units need for
-* 100 uA, the regulated current at tt.
+* One V-to-I unit at 2.75 times IBIAS sets the gate that two units need for
+* 110 uA. The regulated current is higher at ss and lower at ff, so this puts
+* the amplitude at hand-over about 12% low at ss and 13% high at ff.
 XPRESET IPRESET IPRESET PRESETS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XPRESETR PRESETS VSS VSS sky130_fd_pr__res_high_po_0p69 l=6
-XPRESETN VG PRESETTING IPRESET VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XPRESETP VG PRESETTINGB IPRESET IPRESET sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* The switch has 80 ns to charge VG, so it is small. The wide switch it
+* replaces injected enough charge to kick the amplitude by 7% at ss.
+XPRESETN VG PRESETTING IPRESET VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPRESETP VG PRESETTINGB IPRESET IPRESET sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Hand-over to the OTA
-* The replica's current only starts with EN, so the switch stays closed for a
-* delay after EN rises while the bias and the preset settle. At ss and 1.62 V a
-* plain transmission gate is off at the preset level of about 0.95 V, so the
+* The switch stays closed until the tank has grown under the preset, about
+* 95 ns (ff) to 135 ns (ss) after EN rises. An OTA that takes over earlier
+* sees a detector with no swing and winds its output up. At ss and 1.62 V a
+* plain transmission gate is off at the preset level of about 1 V, so the
 * PMOS side is a low-threshold device in its own well, tied to the replica side,
 * which removes its body effect. With EN low nothing in this block draws current
 * and VG rests near VSS.
 XENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XDELAYR EN ENSLOW VSS sky130_fd_pr__res_high_po_0p35 l=100
+XDELAYR EN ENSLOW VSS sky130_fd_pr__res_high_po_0p35 l=170
 XDELAYC ENSLOW VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XDELAYRESET ENSLOW ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPRESETTINGP PRESETTING ENSLOW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

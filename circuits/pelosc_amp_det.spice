@@ -21,8 +21,10 @@ XFOLLOWP1 VSS GATEP DET DET sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.
 XFOLLOWP2 VSS GATEP DET DET sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XFOLLOWN1 VSS GATEN DET DET sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XFOLLOWN2 VSS GATEN DET DET sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* Hold capacitor, about 4 mV of ripple together with the OTA input
-XHOLD DET VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Hold capacitor
+* Kept small so that the hold node's pole stays well above the loop's crossover
+* at ff, where the followers' n*Ut is largest. The ripple is 7 to 9 mV.
+XHOLD DET VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Replica with its gates at VREF/7
 * The followers' source-gate voltage grows with the amplitude, so a gate at VSS
@@ -46,6 +48,10 @@ XDIVTOP4 RDIV3 RDIV4 VSS sky130_fd_pr__res_high_po_0p35 l=44
 XDIVTOP5 RDIV4 RDIV5 VSS sky130_fd_pr__res_high_po_0p35 l=44
 XDIVTOP6 RDIV5 RTAP VSS sky130_fd_pr__res_high_po_0p35 l=44
 XDIVBOT RTAP VSS VSS sky130_fd_pr__res_high_po_0p35 l=44
+* Speed-up capacitor, a seventh of the tap's load
+* The divider and the replica's tap capacitors have a time constant of about
+* 36 ns, which left a slow tail on every VREF step.
+XDIVCAP VREF RTAP sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 
 * Pull-up mirror, 1 uA units
 * 0.67 uA/um at L=1, gm/ID 12 on the table

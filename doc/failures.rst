@@ -280,3 +280,36 @@ The last approach to the regulated amplitude takes about 150 ns at every corner 
 preset, so the osc bench's 440 ns and the other benches' first plateaus stay. A shorter run needs
 a faster amplitude loop with the same stability at ff. The item stays on the pending list with
 its best figure.
+
+Faster amplitude loop
+---------------------
+
+The loop had to come within 0.3% of its final amplitude within 100 ns of the hand-over from the
+preset, and within 100 ns of a VREF step that leaves the amplitude 25% above or below its new
+level. At the third review it took 190 ns after the hand-over at the first start and 151 ns at
+the restart (startup bench, tt, extracted core), and 182 ns at ss (scratch run), with a time
+constant of 26 to 37 ns in its last approach. Each
+attempt below was a scratch run of the whole circuit with the extracted core and the loop's
+blocks as schematics, with EN rising at 1 ns and VREF stepped from 0.3 V to 0.24 V at 300 ns and
+to 0.32 V at 430 ns.
+
+1. Half the compensation capacitor (0.57 pF), the zero resistor kept, which moved the zero to
+   about 26 MHz. At ss the loop settled 97 ns after the hand-over and 99 and 75 ns after the
+   two VREF steps (scratch run v1, ss). At ff it took 183, 128 and 128 ns, and the amplitude
+   rang 4.9% past its final level after start-up and 4.2% after the step up (scratch run v1,
+   ff). The hold node's pole is lowest at ff, where the followers' n·Ut is largest, and it took
+   the phase margin. The hand-over came 57 ns (ff) to 87 ns (ss) after EN rose, before the
+   tank swung, so the OTA read a detector with no swing and wound its output up.
+2. A compensation capacitor of 0.68 pF, half the hold capacitor, a preset of 60 µA and a
+   hand-over about 70% later. At ss the loop settled within 90, 93 and 96 ns (scratch run v2,
+   ss), but at ff it took 134, 128 and 128 ns (scratch run v2, ff). At ff the preset put the
+   amplitude 29% high before the hand-over (0.785 V at 80 ns). At ss the wide preset switch
+   injected enough charge at the hand-over to lift VG by 21 mV and kick the amplitude by 7%.
+3. A compensation capacitor of 0.47 pF with the 10.9 kΩ zero resistor, a quarter of the hold
+   capacitor, a preset of 55 µA and a preset switch a fifth as wide. At ss the loop settled
+   within 67 to 70 ns (scratch run v3, ss), but at ff it took 98, 98 and 93 ns with 3.2% of
+   overshoot after the step up (scratch run v3, ff), too close to the limit.
+
+The design keeps the third attempt with a zero resistor of about 15 kΩ, which moves the zero to
+about 22 MHz and adds phase at the ff crossover. In scratch runs (v4) it settles within 80, 93
+and 87 ns at tt and 90, 97 and 92 ns at ff. The benches' own figures are in the README.
