@@ -27,9 +27,9 @@ XLOADO1 VG MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 nf=1 ad=0.435 as
 XLOADO2 VG MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Dominant pole and a zero near 22 MHz
-* 0.47 pF takes the crossover to about 15 MHz, so a 25% amplitude error is
-* gone within 100 ns. The zero adds the phase that the hold node and the tank
-* envelope take near crossover, which is least at ff.
+* 0.47 pF puts the crossover near 9 MHz (ss) to 15 MHz (ff), so a 25%
+* amplitude error is gone within 100 ns. The zero adds the phase that the hold
+* node and the tank envelope take near crossover, which is least at ff.
 XCOMP VGZ VSS sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
 XZERO VG VGZ VSS sky130_fd_pr__res_high_po_0p35 l=14
 

@@ -133,8 +133,8 @@ and the design carries its fix. The last column names the test or run that cover
      - serious
      - Every mirror is switched off by EN and its diode node held at its rail, the divider runs
        from a local supply behind a header and holds DIV8 low, and the preset is handed to the
-       OTA about 55 to 85 ns after EN rises, with the detector and replica outputs joined until
-       then.
+       OTA after a delay, with the detector and replica outputs joined until then. The delay
+       is now about 90 to 135 ns, after the tank has grown (R24).
      - The startup bench switches EN on, off and on again at every corner, prints idd_off_ua
        over the last 30 ns of the 100 ns off phase, and takes the worse of the two starts for
        the startup row.
@@ -220,3 +220,19 @@ and the design carries its fix. The last column names the test or run that cover
        refuses to write a strap with fewer vias.
      - The strap widths and via counts stated beside them in layout/pelosc_core.py, checked
        each time the GDS is built.
+   * - R24
+     - The amplitude loop's last approach took about 150 ns at every corner, so every bench
+       waited on it. The start-up envelope overshot to 0.65 V and dipped to 0.39 V at tt, and
+       with the replica at two units the amplitude at ss was +20.5% and still creeping at
+       440 ns, so the planted fault replica_ratio was missed there.
+     - serious
+     - A compensation capacitor of 0.47 pF with a 15 kΩ zero resistor (crossover about 9 MHz
+       at ss, 12 MHz at tt and 15 MHz at ff, estimated from the rise of the 5% steps), a hold capacitor of
+       0.05 pF, which keeps the hold node's pole above the crossover at ff, a speed-up
+       capacitor across the replica's VREF divider, a preset of 55 µA through a small switch,
+       and a hand-over after the tank has grown under the preset. The loop comes within 0.3%
+       of its final amplitude within 100 ns of the hand-over and of a VREF step that leaves it
+       25% off.
+     - The rows loop_settling (startup bench, from each hand-over) and loop_recovery (agc bench,
+       VREF steps to 0.24 V and 0.32 V) of signoff/pelosc.toml at tt, ss and ff, agc_stability,
+       and the replica_ratio fault at every corner.

@@ -312,4 +312,7 @@ to 0.32 V at 430 ns.
 
 The design keeps the third attempt with a zero resistor of about 15 kΩ, which moves the zero to
 about 22 MHz and adds phase at the ff crossover. In scratch runs (v4) it settles within 80, 93
-and 87 ns at tt and 90, 97 and 92 ns at ff. The benches' own figures are in the README.
+and 87 ns at tt and 90, 97 and 92 ns at ff. In the startup and agc benches of commit 3d077d5
+(extracted core) it settles within 84, 88 and 90 ns of the hand-over and within 93, 71 and
+90 ns of the VREF steps at tt, ss and ff, with 11.0% of overshoot at ff on the 5% steps. The
+margin to 100 ns is smallest after the step to 0.24 V at tt and ff.

@@ -76,7 +76,7 @@ block runs of the same corner and whose transient is the whole circuit with the 
 The planted faults gray_shift (91 failures of the logic bench), coil_coupling (the coil's coupling
 entered as 0.05, model error 17.0%, 16.9% and 17.1% at tt, ss and ff) and replica_tap (the replica's gates tapped at two sevenths of VREF,
 amplitude -16.9%, -17.9% and -16.2% at tt, ss and ff) were caught. The planted fault replica_ratio
-stays a listed miss: it moves the amplitude to +28.7% at tt and +34.5% at ff, but its larger
+was a listed miss in that run: it moved the amplitude to +28.7% at tt and +34.5% at ff, but its larger
 amplitude at ss has not settled within the 440 ns osc run (0.426% between the last windows), so
 the amplitude row has no value there and signoff counts no change from pass to fail. On
 `signoff/pelosc_core.toml` LVS, extraction and the layout fault passed, and two items stay open
@@ -86,6 +86,35 @@ fine_span/schematic, 2.16% at ss), but signoff fails the row itself because the 
 the other leaf blocks, which have no layout. The CI run is over its budget of about 180 CPU
 minutes, and the design failures note "CI run time over its budget" records three attempts to
 shorten it.
+
+### Faster amplitude loop
+
+The amplitude loop was made faster after that CI run (commit 3d077d5), and the benches that it
+touches were run one at a time with `signoff sim signoff/pelosc.toml BENCH --corner C --samples 0`
+on that commit, with the extracted core. These runs are not yet a whole CI run, and the mismatch
+rows were not run with this loop.
+
+| Row or figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| loop_settling, hand-over to within 0.3%, worse of first start and restart (ns) | ≤ 100 | 84.0 | 87.6 | 90.0 | startup |
+| first start, restart (ns) | | 84.0, 64.8 | 87.6, 64.9 | 90.0, 76.0 | startup |
+| loop_recovery, VREF step to within 0.3%, worse of the two steps (ns) | ≤ 100 | 92.7 | 70.7 | 90.0 | agc |
+| step to 0.24 V, step to 0.32 V (ns) | | 92.7, 77.8 | 70.7, 64.6 | 90.0, 79.8 | agc |
+| agc_stability (%) | ≤ 20 | 3.26 | 0.89 | 11.01 | agc |
+| crossover from the 10% to 90% rise of the 5% steps (MHz) | | 12 | 9 | 15 | agc |
+| startup, worse of the first start and the restart (ns) | ≤ 500 | 87 | 150 | 102 | startup |
+| hand-over after EN rises (ns) | | 113 | 134 | 92 | startup |
+| preset level of the OTA output at the hand-over (V) | | 0.947 | 1.002 | 0.881 | startup |
+| idd_off_ua (µA) | | 1.44 | 1.22 | 3.10 | startup |
+| amplitude (%) | ±10 | +0.66 | -0.65 | +1.83 | osc |
+| duty (%) | 47 to 53 | 49.39 | 49.98 | 49.44 | osc |
+| replica_ratio fault, amplitude (%) | outside ±10 | +29.1 | +21.4 | +34.8 | osc, patched copy |
+
+The loop comes within 0.3% of its final amplitude at most 90 ns after it takes over from the
+preset, and within 93 ns of a VREF step that leaves the amplitude 25% away from its new level.
+The planted fault replica_ratio now settles inside the osc run at every corner and is caught. The
+loop's two rows, loop_settling and loop_recovery, are the project's own rows in
+`signoff/pelosc.toml`.
 
 The rows that are not met, and the parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.

@@ -91,7 +91,7 @@ The MIM plates of the trim bank, the centre-tap decoupling and the loop can be p
 
 ## Using the oscillator
 
-Apply VDD, IBIAS and VREF, set TRIM and VCTRL, and raise EN. The bias forms first, the loop's output is preset from a replica of the V-to-I stage, and the loop takes over 55 to 86 ns after EN rises. The oscillation then grows from the tank's noise and comes within 10% of its final amplitude 146 to 170 ns after EN rises. CLK is held low while EN is low, and a restart after EN has been low for 100 ns takes 109 to 146 ns.
+Apply VDD, IBIAS and VREF, set TRIM and VCTRL, and raise EN. The bias forms first, and the loop's output is preset from a replica of the V-to-I stage. The oscillation grows from the tank's noise under the preset, and the loop takes over 92 to 134 ns after EN rises, once the tank swings. The amplitude comes within 10% of its final value 87 to 150 ns after EN rises, and within 0.3% at most 90 ns after the loop takes over. CLK is held low while EN is low, and a restart after EN has been low for 100 ns takes 75 to 147 ns. These start-up times come from startup bench runs of commit 3d077d5, made after the CI run whose figures the performance table gives.
 
 A higher VCTRL lowers the frequency. The trim code adds capacitance in binary steps of about 0.67% of f0, code 0 giving the highest frequency. Because a coarse step is at most half the fine span, every frequency between the lowest and the highest can be reached with VCTRL inside its range.
 
