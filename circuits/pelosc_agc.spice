@@ -59,7 +59,7 @@ XPRESETP VG PRESETTINGB IPRESET IPRESET sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 n
 
 * Hand-over to the OTA
 * The switch stays closed until the tank has grown under the preset, about
-* 95 ns (ff) to 135 ns (ss) after EN rises. An OTA that takes over earlier
+* 90 ns (ff) to 135 ns (ss) after EN rises. An OTA that takes over earlier
 * sees a detector with no swing and winds its output up. At ss and 1.62 V a
 * plain transmission gate is off at the preset level of about 1 V, so the
 * PMOS side is a low-threshold device in its own well, tied to the replica side,
