@@ -91,8 +91,9 @@ shorten it.
 
 The amplitude loop was made faster after that CI run (commit 3d077d5), and the benches that it
 touches were run one at a time with `signoff sim signoff/pelosc.toml BENCH --corner C --samples 0`
-on that commit, with the extracted core. These runs are not yet a whole CI run, and the mismatch
-rows were not run with this loop.
+on that commit, with the extracted core. These runs are not yet a whole CI run. Only three of
+the ten mismatch seeds were run, at ss, and the trim, span and model benches were not run with
+this loop.
 
 | Row or figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -108,7 +109,11 @@ rows were not run with this loop.
 | idd_off_ua (µA) | | 1.44 | 1.22 | 3.10 | startup |
 | amplitude (%) | ±10 | +0.66 | -0.65 | +1.83 | osc |
 | duty (%) | 47 to 53 | 49.39 | 49.98 | 49.44 | osc |
+| amplitude_mismatch, seeds 1 to 3 (%) | ±10 | | -3.34 to -1.87 | | osc |
+| duty_mismatch, seeds 1 to 3 (%) | 47 to 53 | | 49.74 to 50.35 | | osc |
 | replica_ratio fault, amplitude (%) | outside ±10 | +29.1 | +21.4 | +34.8 | osc, patched copy |
+| main, count, power | | 0.9913 GHz, +0.35, 3.46 mW | | | top |
+| fine_span, fine_monotonic (%) | ≥ 2, ≥ 0 | | | 3.49, 0.038 | tune |
 
 The loop comes within 0.3% of its final amplitude at most 90 ns after it takes over from the
 preset, and within 93 ns of a VREF step that leaves the amplitude 25% away from its new level.
