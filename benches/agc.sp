@@ -23,11 +23,15 @@ VCT vcs 0 0.9
 RCT vcs vctrl 1k
 
 * VREF steps of 5% up and back down, each held for five loop time constants
+* Then a step to 0.24 V and one to 0.32 V start the loop 25% above and 25%
+* below its new level, and each is held to show the recovery.
 VRF vrs 0 pwl(0 0.3 {agc_first} 0.3 {agc_first+1n} 0.315 {agc_first+agc_step} 0.315
-+ {agc_first+agc_step+1n} 0.3 {agc_first+2*agc_step} 0.3)
++ {agc_first+agc_step+1n} 0.3 {agc_first+2*agc_step} 0.3
++ {agc_first+2*agc_step+1n} 0.24 {agc_first+2*agc_step+agc_large} 0.24
++ {agc_first+2*agc_step+agc_large+1n} 0.32 {agc_first+2*agc_step+2*agc_large} 0.32)
 RRF vrs vref 1k
 
-.tran 10p {agc_first+2*agc_step} 0 10p
+.tran 10p {agc_first+2*agc_step+2*agc_large} 0 10p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(vref)
 run

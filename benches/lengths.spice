@@ -27,6 +27,8 @@
 * agc bench, VREF steps of 5% up and back down
 .param agc_first = 380n
 .param agc_step = 200n
+* then VREF steps that start the loop 25% above and 25% below its new level
+.param agc_large = 160n
 
 * tune bench, 0.2 V steps and the repeated point after the largest step
 .param tune_first = 380n
