@@ -9,7 +9,7 @@ IBIAS 0 ibias 20u
 RBIAS ibias 0 10meg
 
 * device under test
-XDUT vdd 0 en trim0 trim1 trim2 trim3 trim4 vctrl vref ibias clk div8 pelosc
+XDUT vdd 0 en trim0 trim1 trim2 trim3 trim4 vctrl vref ibias clk div8 clk_ok pelosc
 
 * test-logic input on the divided clock
 CDIV div8 0 3f

@@ -278,3 +278,77 @@ def percent(value, reference):
     if reference == 0 or not math.isfinite(reference):
         raise MeasureError("a reference of zero")
     return 100.0 * (value / reference - 1.0)
+
+
+def pulses(time, signal, level):
+    """Whole high and low pulses between crossings of a level, as (start, width, high)."""
+    rises = crossings(time, signal, level, rising=True)
+    falls = crossings(time, signal, level, rising=False)
+    edges = sorted([(t, True) for t in rises] + [(t, False) for t in falls])
+    return [(first, last - first, high)
+            for (first, high), (last, _) in zip(edges[:-1], edges[1:])]
+
+
+def short_pulses(time, signal, level, shortest):
+    """Number of whole pulses, high or low, narrower than shortest."""
+    return sum(1 for _, width, _ in pulses(time, signal, level) if width < shortest)
+
+
+def longest_stay(time, signal, low, high):
+    """Longest time spent strictly between two levels, to the end of the record."""
+    if not low < high:
+        raise MeasureError(f"band {low:g} to {high:g} is empty")
+    events = np.sort(np.concatenate([crossings(time, signal, level, rising)
+                                     for level in (low, high) for rising in (True, False)]))
+    bounds = np.concatenate([[time[0]], events, [time[-1]]])
+
+    # judge each span between crossings at its middle, where the signal lies on one side of both
+    middles = np.interp(0.5 * (bounds[:-1] + bounds[1:]), time, signal)
+    spans = np.diff(bounds)[(middles > low) & (middles < high)]
+    return float(spans.max()) if len(spans) else 0.0
+
+
+def edge_time(time, signal, low, high, start, stop, min_edges=MIN_CYCLES // 5):
+    """Slower of the mean rising and mean falling transition between two levels."""
+    times = []
+    for rising in (True, False):
+        begin = crossings(time, signal, low if rising else high, rising)
+        end = crossings(time, signal, high if rising else low, rising)
+        end = end[(end >= start) & (end <= stop)]
+        spans = []
+        for last in end:
+            earlier = begin[begin < last]
+            if len(earlier):
+                spans.append(last - earlier[-1])
+        if len(spans) < min_edges:
+            raise MeasureError(f"{len(spans)} {'rising' if rising else 'falling'} edges "
+                               f"between {start:g} and {stop:g}, at least {min_edges} needed")
+        times.append(float(np.mean(spans)))
+    return max(times)
+
+
+def edge_delays(time, source, output, level, start, stop, min_edges=MIN_CYCLES // 5):
+    """Mean delay from each source crossing to the next output crossing, rising and falling."""
+    delays = []
+    for rising in (True, False):
+        causes = crossings(time, source, level, rising)
+        causes = causes[(causes >= start) & (causes <= stop)]
+        effects = crossings(time, output, level, rising)
+        spans = []
+        for cause, following in zip(causes, np.append(causes[1:], np.inf)):
+            later = effects[effects >= cause]
+            if len(later) == 0 or later[0] >= following:
+                raise MeasureError(f"no output edge after the source edge at {cause:g}")
+            spans.append(later[0] - cause)
+        if len(spans) < min_edges:
+            raise MeasureError(f"{len(spans)} {'rising' if rising else 'falling'} source edges "
+                               f"between {start:g} and {stop:g}, at least {min_edges} needed")
+        delays.append(float(np.mean(spans)))
+    return delays[0], delays[1]
+
+
+def edges_between(time, signal, level, start, stop):
+    """Number of crossings of a level, either way, inside [start, stop]."""
+    found = np.concatenate([crossings(time, signal, level, True),
+                            crossings(time, signal, level, False)])
+    return int(((found >= start) & (found <= stop)).sum())

@@ -36,6 +36,13 @@ SEED_GROWN = 0.5e-3
 SEED_BEFORE = 4e-9
 SEED_AFTER = (8e-9, 12e-9)
 TCK_DIVIDE = 8
+# clock qualification: a runt is narrower than 40% of the period, and a clock
+# edge spans 10% to 90% of VDD
+RUNT_SHARE = 0.4
+EDGE_LOW = 0.1
+EDGE_HIGH = 0.9
+STEADY_WINDOW = 30e-9
+STARTS = 3
 
 
 def emit(name, value):
@@ -401,8 +408,79 @@ def top(folder):
     emit("power_mw", 1e3 * power / (time[inside][-1] - time[inside][0]))
 
 
+def qualified_starts(time, en, clk_ok, vdd):
+    """EN rises and the CLK_OK rise that follows each, checked as three starts."""
+    en_rises = measure.crossings(time, en, vdd / 2, rising=True)
+    en_falls = measure.crossings(time, en, vdd / 2, rising=False)
+    ok_rises = measure.crossings(time, clk_ok, vdd / 2, rising=True)
+    ok_falls = measure.crossings(time, clk_ok, vdd / 2, rising=False)
+    if len(en_rises) != STARTS or len(en_falls) != STARTS - 1:
+        raise MeasureError(f"{len(en_rises)} rising and {len(en_falls)} falling enable edges, "
+                           f"expected {STARTS} starts")
+    if len(ok_rises) != STARTS or len(ok_falls) != STARTS - 1:
+        raise MeasureError(f"{len(ok_rises)} rising and {len(ok_falls)} falling CLK_OK edges, "
+                           f"expected one of each a start")
+
+    # each CLK_OK rise inside its own EN-high span, each fall after EN falls
+    ends = np.append(en_falls, time[-1])
+    for k in range(STARTS):
+        if not en_rises[k] < ok_rises[k] < ends[k]:
+            raise MeasureError(f"CLK_OK rises at {ok_rises[k]:g}, outside EN's span "
+                               f"{en_rises[k]:g} to {ends[k]:g}")
+        if k < STARTS - 1 and not en_falls[k] < ok_falls[k] < en_rises[k + 1]:
+            raise MeasureError(f"CLK_OK falls at {ok_falls[k]:g}, outside EN's low span")
+    return en_rises, ok_rises
+
+
+def qual(folder):
+    wave = measure.load(folder / "wave.txt",
+                        ["time", "en", "vdd", "conv", "clk", "clktree", "div8", "clk_ok"])
+    time = wave["time"]
+    vdd = float(np.median(wave["vdd"]))
+    en_rises, ok_rises = qualified_starts(time, wave["en"], wave["clk_ok"], vdd)
+
+    # steady period and edges at the end of the record
+    stop = time[-1]
+    steady = stop - STEADY_WINDOW
+    period = 1.0 / measure.frequency(time, wave["clk"] - vdd / 2, steady, stop, min_cycles=20)
+    emit("period_ps", 1e12 * period)
+
+    # runts and mid-rail stays at the clock-tree input and after its buffer
+    runts, ratios = [], []
+    for name in ("clk", "clktree"):
+        signal = wave[name]
+        count = measure.short_pulses(time, signal, vdd / 2, RUNT_SHARE * period)
+        edge = measure.edge_time(time, signal, EDGE_LOW * vdd, EDGE_HIGH * vdd, steady, stop)
+        stay = measure.longest_stay(time, signal, EDGE_LOW * vdd, EDGE_HIGH * vdd)
+        emit(f"{name}_runts", count)
+        emit(f"{name}_edge_ps", 1e12 * edge)
+        emit(f"{name}_stay_ratio", stay / edge)
+        runts.append(count)
+        ratios.append(stay / edge)
+    emit("runts", max(runts))
+    emit("stay_ratio", max(ratios))
+
+    # DIV8 edges from each EN rise to its CLK_OK rise
+    # The divider's last pulse, cut when CLK_OK falls, is left out.
+    false_edges = sum(measure.edges_between(time, wave["div8"], vdd / 2, first, last)
+                      for first, last in zip(en_rises, ok_rises))
+    emit("div8_false_edges", false_edges)
+
+    # enable to CLK_OK, the slowest start
+    delays = ok_rises - en_rises
+    for k, delay in enumerate(delays):
+        print(f"start {k + 1}: CLK_OK {1e9 * delay:.1f} ns after EN", flush=True)
+    emit("ok_delay_ns", 1e9 * float(delays.max()))
+
+    # gate delay from the converter output to CLK, rising less falling
+    rise, fall = measure.edge_delays(time, wave["conv"], wave["clk"], vdd / 2, steady, stop)
+    emit("gate_rise_ps", 1e12 * rise)
+    emit("gate_fall_ps", 1e12 * fall)
+    emit("gate_skew_ps", 1e12 * (rise - fall))
+
+
 BENCHES = {"osc": osc, "tune": tune, "span": span, "trim": trim, "startup": startup,
-           "agc": agc, "top": top, "standby": standby}
+           "agc": agc, "top": top, "standby": standby, "qual": qual}
 
 
 def main(argv):

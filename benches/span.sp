@@ -8,6 +8,7 @@ pelosc span bench
 .include circuits/pelosc_agc.spice
 .include circuits/pelosc_bias.spice
 .include circuits/pelosc_cml2cmos.spice
+.include circuits/pelosc_clkq.spice
 .include circuits/pelosc_div8.spice
 
 .include benches/lengths.spice

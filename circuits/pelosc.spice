@@ -1,6 +1,6 @@
 * pelosc top level
 
-.subckt pelosc VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VCTRL VREF IBIAS CLK DIV8
+.subckt pelosc VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VCTRL VREF IBIAS CLK DIV8 CLK_OK
 
 * Tank, outside and inside the drawn core
 XCOIL TANKP TANKN CT pelosc_coil
@@ -13,8 +13,11 @@ XAGC DET REP EN IOTA IPRESET TAILG VDD VSS pelosc_agc
 XBIAS IBIAS IBN IPRESET IOTA IDET EN VDD VSS pelosc_bias
 
 * Clock path
-XCONV TANKP TANKN EN IBN CLK VDD VSS pelosc_cml2cmos
-XDIV CLK EN DIV8 VDD VSS pelosc_div8
+* The converter stays on after EN falls until the gate has closed in a low phase.
+* The divider is held off until CLK_OK.
+XCONV TANKP TANKN CONV_EN IBN CONV VDD VSS pelosc_cml2cmos
+XQUAL CONV EN CLK CLK_OK CONV_EN VDD VSS pelosc_clkq
+XDIV CLK CLK_OK DIV8 VDD VSS pelosc_div8
 
 * Clock-tree input and the first branch it drives
 XTREE CLK VSS VSS VDD VDD CLKTREE sky130_fd_sc_hd__clkbuf_16
@@ -30,6 +33,7 @@ CWIRECT CT VSS 10f
 CWIRETAIL TAILG VSS 10f
 CWIRECLK CLK VSS 10f
 CWIREDIV DIV8 VSS 3f
+CWIREOK CLK_OK VSS 3f
 CWIREDET DET VSS 2f
 CWIREREP REP VSS 2f
 

@@ -376,3 +376,83 @@ and 87 ns at tt and 90, 97 and 92 ns at ff. In the startup and agc benches of co
 (extracted core) it settles within 84, 88 and 90 ns of the hand-over and within 93, 71 and
 90 ns of the VREF steps at tt, ss and ff, with 11.0% of overshoot at ff on the 5% steps. The
 margin to 100 ns is smallest after the step to 0.24 V at tt and ff.
+
+Clock gate latch too weak for its pass gates
+--------------------------------------------
+
+The first clock qualification drove the transmission gate, its hold-down device and the
+converter's enable NAND straight from the gate latch, which is a clocked inverter of minimum
+devices. About 25 fF on the latch node took three converter cycles to swing, so when EN fell the
+gate was half open through two high phases. The qual bench at tt on that draft (schematic) gave
+two runts at CLK (242 ps and 342 ps), three at CLKTREE and a longest mid-rail stay of 3.9 edge
+times at CLK, within 3 ns after each EN fall. The latch now drives one minimum inverter, and
+two sized inverters (GATEB and GATE) drive the pass gates, so the gate switches within about
+100 ps of the converter's falling edge.
+
+Cycle count taken from a mid-rail stay
+--------------------------------------
+
+With four count stages, the Schmitt input counted the converter's rise to mid-rail, about 42 ns
+after EN rose, as a cycle, and the gate opened after only three real cycles, before the converter
+output had reached its full swing. In the qual bench at tt
+(schematic), CLK stayed 909 ps and 821 ps between 10% and 90% of VDD in its first two cycles,
+5.3 times its steady 10-to-90% edge. The same run showed an 86 ps CLK pulse at the second EN fall,
+because VALID was then cleared asynchronously by EN and fell just before a converter rising edge,
+as the latch closed. The count now has eight stages, and its last stage takes the cleared count at
+the next converter edge, so VALID always falls shortly after a rising edge. A delayed reset holds
+that stage low once the gate has closed and at power-up. With eight stages the longest stay at ff
+was still 1.86 edge times, in the first cycles after CLK_OK, so the count was raised to twelve.
+
+A wider hysteresis was tried on the way: a Schmitt input of minimum devices with 0.84 µm feedback
+devices, whose thresholds lie at 74% and 26% of VDD at tt and 80% and 17% at ss on a slow ramp,
+never followed the 1 GHz output. Loaded with the count's clock phases as well, it gave no CLK_OK
+in the qual bench at tt. The Schmitt input now has 2 x minimum stacks and quarter or half-size
+feedback devices, and two inverters drive the count's clock phases.
+
+Pass gate rise stalls at ss
+---------------------------
+
+The transmission gate was first drawn with regular devices, 4 µm n and 8.8 µm p. In a scratch
+deck of the converter, the gate and the divider fed with a 0.6 V differential sine at 1 GHz, its
+rise-minus-fall delay was -1.5 ps at tt and -2.8 ps at ff but +14.9 ps at ss (62.6 ps rise against
+47.8 ps fall), three times the 5 ps line of the duty budget. At 1.62 V and -40 °C the n side stops
+conducting as CLK passes about 0.7 V, before the p side, with its body effect, has turned on, so
+CLK stalls for about 50 ps in mid-rail. Doubling both devices left the rise at 60.6 ps. With
+low-threshold devices on both sides (4 µm n, 13.2 µm p at L = 0.35 µm) the scratch deck gave
++2.4 ps at ss and -2.5 ps at tt, and the qual bench +2.43 ps at ss and -0.64 ps at ff (schematic).
+
+Gate closing on a rising edge at ss
+-----------------------------------
+
+At commit ae32444 the qual bench gave no runt at tt and ff but two at ss (schematic), CLK pulses
+of 40 ps and 37 ps about 2.7 ns after each EN fall. The last count stage was clocked through the
+Schmitt input and its buffers, so VALID fell about 0.7 ns after a converter rising edge at ss, and
+the gate latch and its drivers took another 0.45 ns, which together filled the 1.05 ns period: the
+gate closed just as the next rising edge passed. The reset of the first eleven stages, driven by
+a minimum inverter, also missed the first rising edge after EN fell. The last stage is now clocked
+from two inverters on the converter output, the latch and its drivers are sized for the 60 fF of
+pass, hold and NAND gates, and the EN inverter for the count's resets. In the scratch deck of the
+converter, the gate and the divider at ss, VALID then falls 0.33 ns after the first rising edge
+that follows EN, and the gate closes 110 ps before the next one.
+
+Duty cycle moved by the pass gate's load
+----------------------------------------
+
+With the clock gate in the path, single osc runs at commit aa9f82b (schematic) read a duty cycle
+of 51.35% at tt, 50.19% at ss and 51.12% at ff, against 49.38%, 49.98% and 49.44% in the CI run of
+commit 459fd08. The gate's own rise-minus-fall delay, -4.19 ps at tt, +0.23 ps at ss and -1.71 ps at ff in the
+qual bench at commit 716c9d3, accounts for only -0.02% to +0.42% of it.
+The rest comes from the converter's inverter, whose output (CONV) now also carries the pass
+devices' junctions, about 20 fF. At tt the 10-to-90% edge at CONV grew to 189 ps, and CONV's own
+duty cycle reads 51.0% at the end of the qual run. The inverter's P/N ratio of 2.2 was chosen for
+the load without the gate, so its falling edge now lags its rising one. The duty rows still hold
+at every corner, 1.65% inside the upper limit at tt, but the load line of the duty budget (0.3%)
+is exceeded. Rebalancing the inverter and its replica for the new load has not been done.
+
+Count clock running after qualification
+---------------------------------------
+
+The top bench at tt at commit ae32444 (schematic) read 3.88 mW against 3.44 mW in the CI run of
+commit 459fd08. The Schmitt input, its two clock buffers and the twelve count stages keep toggling
+at the converter's rate after VALID has risen, about 100 fF switched every cycle. The power row
+(8 mW at tt) still holds. Stopping the count's clock once VALID is set has not been done.

@@ -98,7 +98,7 @@ class Bench:
         return [
             "VSUP vsup 0 {vdd}", "RSUP vsup vdd 0.2",
             "IBIAS 0 ibias 20u", "RBIAS ibias 0 10meg",
-            "XDUT vdd 0 en trim0 trim1 trim2 trim3 trim4 vctrl vref ibias clk div8 pelosc",
+            "XDUT vdd 0 en trim0 trim1 trim2 trim3 trim4 vctrl vref ibias clk div8 clk_ok pelosc",
             "CDIV div8 0 3f",
             "VEN en 0 {vdd}",
             *bits, *(f"RT{bit} t{bit} trim{bit} 1k" for bit in range(BITS)),

@@ -246,3 +246,94 @@ def test_load_refuses_missing_and_garbled(tmp_path):
     path.write_text("\n".join(lines[:3]))
     with pytest.raises(MeasureError):
         measure.load(path, ["time", "tankp"])
+
+
+# clock qualification
+
+def clock(pulses, edge=40e-12, stop=60e-9, step=5e-12):
+    time = np.arange(0.0, stop, step)
+    return time, records.pulse_train(time, pulses, edge)
+
+
+def test_short_pulses_counts_a_runt_of_either_level():
+    # a 300 ps high pulse and, later, a 300 ps low gap between two whole pulses
+    pulses = [(k * 1e-9, (k + 0.5) * 1e-9) for k in range(5, 20)]
+    pulses += [(20e-9, 20.3e-9)]
+    pulses += [(k * 1e-9, (k + 0.5) * 1e-9) for k in range(21, 30)]
+    pulses += [(30e-9, 30.7e-9), (31e-9, 31.5e-9)]
+    time, signal = clock(pulses)
+    assert measure.short_pulses(time, signal, 0.9, 0.4e-9) == 2
+    assert measure.short_pulses(time, signal, 0.9, 0.25e-9) == 0
+
+
+def test_pulses_keep_their_level():
+    time, signal = clock([(5e-9, 5.6e-9), (6e-9, 6.5e-9)])
+    widths = [(round(width * 1e12), high) for _, width, high in measure.pulses(time, signal, 0.9)]
+    assert widths == [(600, True), (400, False), (500, True)]
+
+
+def test_longest_stay_of_a_mid_rail_plateau():
+    time = np.arange(0.0, 100e-9, 10e-12)
+    signal = np.interp(time, [0, 10e-9, 10.05e-9, 57e-9, 57.05e-9, 100e-9],
+                       [0, 0, 0.9, 0.9, 1.8, 1.8])
+    stay = measure.longest_stay(time, signal, 0.18, 1.62)
+    assert stay == pytest.approx(47.04e-9, abs=20e-12)
+
+
+def test_longest_stay_of_clean_edges_is_one_edge():
+    time, signal = clock([(k * 1e-9, (k + 0.5) * 1e-9) for k in range(5, 50)], edge=40e-12)
+    assert measure.longest_stay(time, signal, 0.18, 1.62) == pytest.approx(40e-12, abs=2e-12)
+
+
+def test_longest_stay_runs_to_the_end_of_the_record():
+    time = np.arange(0.0, 20e-9, 10e-12)
+    signal = np.where(time < 15e-9, 0.0, 1.0)
+    assert measure.longest_stay(time, signal, 0.18, 1.62) == pytest.approx(5e-9, abs=20e-12)
+
+
+def test_longest_stay_needs_a_band():
+    time, signal = clock([(5e-9, 5.5e-9)])
+    with pytest.raises(MeasureError):
+        measure.longest_stay(time, signal, 1.62, 0.18)
+
+
+def test_edge_time_takes_the_slower_edge_in_both_orders():
+    time = np.arange(0.0, 60e-9, 2e-12)
+    for rise, fall in ((40e-12, 80e-12), (80e-12, 40e-12)):
+        signal = np.zeros_like(time)
+        for start in np.arange(5e-9, 55e-9, 1e-9):
+            up = np.clip((time - start) / (rise / 0.8) + 0.5, 0, 1)
+            down = np.clip((time - start - 0.5e-9) / (fall / 0.8) + 0.5, 0, 1)
+            signal += up - down
+        edge = measure.edge_time(time, 1.8 * signal, 0.18, 1.62, 10e-9, 50e-9)
+        assert edge == pytest.approx(80e-12, abs=3e-12)
+
+
+def test_edge_time_without_edges_fails():
+    time = np.arange(0.0, 60e-9, 10e-12)
+    with pytest.raises(MeasureError):
+        measure.edge_time(time, np.zeros_like(time), 0.18, 1.62, 10e-9, 50e-9)
+
+
+def test_edge_delays_keep_their_sign():
+    pulses = [(k * 1e-9, (k + 0.5) * 1e-9) for k in range(5, 55)]
+    time, source = clock(pulses)
+    for rise, fall in ((20e-12, 12e-12), (12e-12, 20e-12)):
+        output = records.pulse_train(time, [(r + rise, f + fall) for r, f in pulses])
+        found = measure.edge_delays(time, source, output, 0.9, 10e-9, 50e-9)
+        assert found == pytest.approx((rise, fall), abs=1e-12)
+
+
+def test_edge_delays_with_a_missing_output_edge_fail():
+    pulses = [(k * 1e-9, (k + 0.5) * 1e-9) for k in range(5, 55)]
+    time, source = clock(pulses)
+    output = records.pulse_train(time, [(r + 20e-12, f + 20e-12) for r, f in pulses
+                                        if abs(r - 30e-9) > 1e-12])
+    with pytest.raises(MeasureError, match="no output edge"):
+        measure.edge_delays(time, source, output, 0.9, 10e-9, 50e-9)
+
+
+def test_edges_between_counts_both_ways():
+    time, signal = clock([(5e-9, 5.5e-9), (6e-9, 6.5e-9), (20e-9, 20.5e-9)])
+    assert measure.edges_between(time, signal, 0.9, 4e-9, 7e-9) == 4
+    assert measure.edges_between(time, signal, 0.9, 7e-9, 19e-9) == 0

@@ -422,3 +422,99 @@ def test_standby_with_en_high_fails(tmp_path):
 def test_standby_without_a_record_fails(tmp_path):
     with pytest.raises(MeasureError, match="no waveform file"):
         post.standby(tmp_path)
+
+
+# clock qualification
+
+QUAL_STARTS = [(1e-9, 120e-9), (220e-9, 330e-9), (350e-9, None)]
+
+
+def qual_record(path, **changes):
+    columns = records.qualified_clock(QUAL_STARTS, 460e-9)
+    columns.update(changes)
+    records.write(path, columns)
+    return columns
+
+
+def test_qual_figures_of_a_clean_record(tmp_path, capsys):
+    qual_record(tmp_path / "wave.txt")
+    post.qual(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["period_ps"] == pytest.approx(1000.0, rel=1e-3)
+    assert values["runts"] == 0
+    assert values["stay_ratio"] == pytest.approx(1.0, abs=0.1)
+    assert values["div8_false_edges"] == 0
+    # the first whole converter cycle 41 ns after EN, plus CLK_OK's own 80 ps
+    assert values["ok_delay_ns"] == pytest.approx(41.08, abs=0.05)
+    assert values["gate_skew_ps"] == pytest.approx(0.0, abs=1.0)
+
+
+def test_qual_finds_a_false_pulse_and_divider_edges(tmp_path, capsys):
+    columns = records.qualified_clock(QUAL_STARTS, 460e-9)
+    time = columns["time"]
+
+    # a 30 ns mid-rail stay and a 150 ps runt after the restart, a 2 ns DIV8 pulse before CLK_OK
+    plateau = np.where((time > 225e-9) & (time < 255e-9), 0.9, 0.0)
+    runt = records.pulse_train(time, [(236e-9, 236.15e-9)])
+    columns["clktree"] = np.maximum(columns["clktree"], plateau)
+    columns["clk"] = np.maximum(columns["clk"], runt)
+    # the divider's pulse at 300 ns runs after CLK_OK and is not counted
+    columns["div8"] = records.pulse_train(time, [(240e-9, 242e-9), (300e-9, 302e-9)])
+    records.write(tmp_path / "wave.txt", columns)
+    post.qual(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["clk_runts"] == 1
+    assert values["clktree_runts"] == 0
+    assert values["runts"] == 1
+    assert values["clktree_stay_ratio"] == pytest.approx(30e-9 / 40e-12, rel=0.02)
+    assert values["stay_ratio"] == values["clktree_stay_ratio"]
+    assert values["div8_false_edges"] == 2
+
+
+def test_qual_takes_the_worse_of_both_outputs_in_either_order(tmp_path, capsys):
+    for worse in ("clk", "clktree"):
+        columns = records.qualified_clock(QUAL_STARTS, 460e-9)
+        time = columns["time"]
+        columns[worse] = np.maximum(columns[worse],
+                                    records.pulse_train(time, [(236e-9, 236.15e-9)]))
+        records.write(tmp_path / "wave.txt", columns)
+        post.qual(tmp_path)
+        values = figures(capsys.readouterr().out)
+        assert values[f"{worse}_runts"] == 1
+        assert values["runts"] == 1
+
+
+def test_qual_gate_skew_has_the_sign_of_rise_less_fall(tmp_path, capsys):
+    for rise, fall in ((30e-12, 20e-12), (20e-12, 30e-12)):
+        records.write(tmp_path / "wave.txt", records.qualified_clock(
+            QUAL_STARTS, 460e-9, gate_rise=rise, gate_fall=fall))
+        post.qual(tmp_path)
+        values = figures(capsys.readouterr().out)
+        assert values["gate_rise_ps"] == pytest.approx(1e12 * rise, abs=1.0)
+        assert values["gate_skew_ps"] == pytest.approx(1e12 * (rise - fall), abs=1.0)
+
+
+def test_qual_with_a_start_that_never_qualifies_fails(tmp_path):
+    columns = records.qualified_clock(QUAL_STARTS, 460e-9)
+    time = columns["time"]
+    columns["clk_ok"] = np.where((time > 50e-9) & (time < 121e-9), records.VDD, 0.0)
+    records.write(tmp_path / "wave.txt", columns)
+    with pytest.raises(MeasureError, match="CLK_OK"):
+        post.qual(tmp_path)
+
+
+def test_qual_without_the_converter_output_fails(tmp_path):
+    columns = records.qualified_clock(QUAL_STARTS, 460e-9)
+    del columns["conv"]
+    records.write(tmp_path / "wave.txt", columns)
+    with pytest.raises(MeasureError, match="lacks conv"):
+        post.qual(tmp_path)
+
+
+def test_qual_with_a_garbled_line_fails(tmp_path):
+    qual_record(tmp_path / "wave.txt")
+    lines = (tmp_path / "wave.txt").read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    (tmp_path / "wave.txt").write_text("\n".join(lines))
+    with pytest.raises(MeasureError):
+        post.qual(tmp_path)

@@ -94,3 +94,47 @@ def trim(folder, freq_of, plans=TRIM_PLANS, step=10e-12):
         wave["vctrl"] = np.array([plan[k][1] for k in index])
         (folder / half).mkdir(parents=True, exist_ok=True)
         write(folder / half / "wave.txt", wave)
+
+
+def pulse_train(time, pulses, edge=40e-12, vdd=VDD):
+    """Clock of linear edges whose 10-to-90% time is edge, high over each (rise, fall) pair.
+
+    Each pair's times are the 50% crossings.
+    """
+    ramp = edge / 0.8
+    signal = np.zeros_like(time)
+    for rise, fall in pulses:
+        up = np.clip((time - rise) / ramp + 0.5, 0.0, 1.0)
+        down = np.clip((time - fall) / ramp + 0.5, 0.0, 1.0)
+        signal += up - down
+    return vdd * np.clip(signal, 0.0, 1.0)
+
+
+def qualified_clock(starts, stop, period=1e-9, duty=0.5, delay=40.5e-9, step=10e-12,
+                    gate_rise=10e-12, gate_fall=10e-12):
+    """Converter output, gated CLK, CLK_OK and EN of a clean qualification record.
+
+    starts holds (EN rise, EN fall) pairs; the last fall may be None. CLK passes whole
+    converter pulses from delay after each EN rise until the first falling edge after EN falls,
+    late by gate_rise and gate_fall.
+    """
+    time = np.arange(0.0, stop, step)
+    conv_pulses, clk_pulses, ok_pulses, en_pulses = [], [], [], []
+    for rise, fall in starts:
+        end = stop if fall is None else fall
+        en_pulses.append((rise, end if fall is not None else stop + 1e-9))
+        edges = np.arange(rise + 5e-9, end + period, period)
+        conv_pulses += [(t, t + duty * period) for t in edges if t + duty * period < stop]
+        first = edges[edges >= rise + delay][0]
+        gated = [(t, t + duty * period) for t in edges
+                 if first <= t < end and t + duty * period < stop]
+        clk_pulses += gated
+        ok_pulses.append((first, max(gated[-1][1], end) + 0.1e-9 if fall is not None else stop + 1e-9))
+    return {"time": time,
+            "en": pulse_train(time, en_pulses, 100e-12),
+            "vdd": VDD * np.ones_like(time),
+            "conv": pulse_train(time, conv_pulses),
+            "clk": pulse_train(time, [(r + gate_rise, f + gate_fall) for r, f in clk_pulses]),
+            "clktree": pulse_train(time, [(r + 60e-12, f + 60e-12) for r, f in clk_pulses]),
+            "div8": np.zeros_like(time),
+            "clk_ok": pulse_train(time, [(r + 80e-12, f) for r, f in ok_pulses], 100e-12)}

@@ -77,6 +77,19 @@ measures 75.15 × 57.02 µm (4285 µm², from LVS), and its own wiring adds 71.7
 Magic's full rules mark each varactor gate under licon.16, which stays on the pending list as a
 fault of the rule deck. LVS matches, and the planted layout fault is caught by LVS.
 
+The clock qualification is judged by the qual bench, which runs EN through a first start, a
+restart after 100 ns low and a restart after a 20 ns EN-low pulse. The figures below come from
+single runs of commit 716c9d3 (`signoff sim signoff/pelosc.toml qual --corner CORNER`), about
+9 CPU minutes each on the loaded machine, and are not yet part of a CI run.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| clock_runts, pulses under 40% of the period at CLK or CLKTREE | 0 | 0 | 0 | 0 |
+| clock_mid_rail, longest stay between 10% and 90% of VDD against the steady edge | ≤ 2 | 1.10 | 1.17 | 1.10 |
+| div8_false_edges, DIV8 edges before CLK_OK, three starts | 0 | 0 | 0 | 0 |
+| EN to CLK_OK, worst start (ns) | | 109.4 | 115.7 | 128.0 |
+| gate rise-minus-fall delay (ps) | | -4.19 | +0.23 | -1.71 |
+
 That CI run took 54 minutes on eight cores (3266 s of wall time and 322 CPU minutes) and ended
 SIGNOFF OPEN on both configurations, with exit status 0. On `signoff/pelosc.toml` all 22 spec rows
 passed. The model and phase-noise figures come from the model bench, whose parameters come from
@@ -224,8 +237,9 @@ temperature and passive ranges, outside CI, and renews the tables of `doc/crossi
 | VCTRL | input | 0.3 to 1.5 V | fine tuning, on the varactors' symmetry plane |
 | VREF | input | 0.30 V nominal | the differential peak amplitude is 2·VREF |
 | IBIAS | input | 20 µA into the pin | bias current |
-| CLK | output | CMOS | clock at the clock-tree input |
-| DIV8 | output | CMOS | CLK divided by 8, to the test logic |
+| CLK | output | CMOS | clock at the clock-tree input, low until the oscillation is valid, first pulse of full width |
+| DIV8 | output | CMOS | CLK divided by 8, to the test logic, low until CLK_OK |
+| CLK_OK | output | CMOS | high from the first CLK edge after qualification until EN falls |
 | TCK | input | CMOS | 50 MHz tester clock |
 | RST_N | input | CMOS | asynchronous reset of the test logic |
 | TEST_EN, START | input | CMOS | test mode, and a rising edge that starts one measurement |

@@ -95,6 +95,8 @@ The MIM plates of the trim bank, the centre-tap decoupling and the loop can be p
 
 Apply VDD, IBIAS and VREF, set TRIM and VCTRL, and raise EN. The bias forms first, and the loop's output is preset from a replica of the V-to-I stage. The oscillation grows from the tank's noise under the preset, and the loop takes over 92 to 134 ns after EN rises, once the tank swings. The amplitude comes within 10% of its final value 87 to 150 ns after EN rises, and within 0.3% at most 90 ns after the loop takes over. CLK is held low while EN is low, and a restart after EN has been low for 100 ns takes 75 to 147 ns. These start-up times come from startup bench runs of commit 3d077d5, made after the CI run whose figures the performance table gives.
 
+CLK stays low after EN rises until the converter has run twelve whole cycles, and it is then passed through a gate that opens in a low phase, so the first CLK pulse has full width. CLK_OK rises with that first edge, 109 ns (tt), 116 ns (ss) and 128 ns (ff) after EN rises in the worst of a first start, a restart after 100 ns low and a restart after a 20 ns EN-low pulse. DIV8 stays low until CLK_OK rises. When EN falls, the gate closes in the next low phase of the converter and CLK_OK falls, so the last CLK pulse has full width as well. You can take CLK_OK as the release of the clock domain that CLK feeds.
+
 A higher VCTRL lowers the frequency. The trim code adds capacitance in binary steps of about 0.67% of f0, code 0 giving the highest frequency. Because a coarse step is at most half the fine span, every frequency between the lowest and the highest can be reached with VCTRL inside its range.
 
 ## Tester procedure
