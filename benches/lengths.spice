@@ -1,7 +1,9 @@
 * pelosc bench lengths
 
 * Every bench holds its first plateau until the amplitude loop has settled
-* from the start-up, so these lengths follow the loop's last approach. Only
+* from the start-up, so these lengths follow the loop's last approach: the loop
+* comes within 0.3% of its final amplitude about 190 ns after a first enable edge at tt
+* and about 25 ns later at ss, and each figure is read over windows after that. Only
 * plain values go here, because benches/lengths.py reads them for the trim decks
 * and the startup bench's imbalance check.
 
@@ -10,33 +12,39 @@
 .param noise_hold = 200p
 
 * start-up imbalance, given when the pair has gain
-* The tail conducts about 70 ns after a first enable edge at every corner, and
-* about 50 ns after the startup bench's restart, whose bias nodes are still
-* charged.
-.param kick_delay = 72n
-.param restart_kick_delay = 49n
+* The pair gains at a time that depends on the corner. In runs of the startup deck with no
+* imbalance (extracted core), the tank noise starts to grow about 57, 68 and 51 ns after a
+* first enable edge at tt, ss and ff, and about 47, 53 and 44 ns after a restart, whose bias
+* nodes are still charged. The charge is given about 3 ns before each. The fixture takes the
+* corner's value by the supply, which tells the corners apart: 1.62 V ss, 1.8 V tt, 1.98 V ff.
+.param kick_delay_tt = 54n
+.param kick_delay_ss = 65n
+.param kick_delay_ff = 48n
+.param restart_kick_delay_tt = 44n
+.param restart_kick_delay_ss = 50n
+.param restart_kick_delay_ff = 41n
 
 * osc bench, two 60 ns windows at the end
-.param osc_stop = 440n
+.param osc_stop = 340n
 
 * startup bench, on, off for 100 ns and on again
-.param startup_on = 450n
+.param startup_on = 350n
 .param startup_off = 100n
-.param startup_again = 450n
+.param startup_again = 350n
 
 * agc bench, VREF steps of 5% up and back down
-.param agc_first = 380n
+.param agc_first = 300n
 .param agc_step = 200n
 * then VREF steps that start the loop 25% above and 25% below its new level
 .param agc_large = 160n
 
 * tune bench, 0.2 V steps and the repeated point after the largest step
-.param tune_first = 380n
+.param tune_first = 300n
 .param tune_plateau = 150n
 .param tune_repeat = 250n
 
 * span bench on the core configuration, Vctrl at both ends
-.param span_first = 420n
+.param span_first = 340n
 .param span_second = 340n
 
 * whole-circuit bench, START once the loop has settled

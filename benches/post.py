@@ -234,11 +234,10 @@ def enable_edges(wave):
     return rises, falls
 
 
-def kick_delays():
+def kick_delays(vdd):
     """Delays of the start-up imbalance after the first and the second enable edge."""
     try:
-        values = lengths.read()
-        return lengths.get(values, "kick_delay"), lengths.get(values, "restart_kick_delay")
+        return lengths.kick_delays(lengths.read(), vdd)
     except (OSError, lengths.LengthError) as error:
         raise MeasureError(f"no start-up imbalance delays: {error}") from None
 
@@ -266,7 +265,7 @@ def startup(folder, delays=None):
     rises, falls = enable_edges(wave)
 
     # the imbalance at each enable edge, before the pair has gain and then growing
-    delays = delays or kick_delays()
+    delays = delays or kick_delays(vdd)
     for name, edge, delay in (("first", rises[0], delays[0]), ("restart", rises[1], delays[1])):
         quiet, grown = seed(time, differential(wave), edge + delay)
         emit(f"{name}_quiet_mv", 1e3 * quiet)
@@ -473,7 +472,10 @@ def qual(folder):
     emit("ok_delay_ns", 1e9 * float(delays.max()))
 
     # gate delay from the converter output to CLK, rising less falling
-    rise, fall = measure.edge_delays(time, wave["conv"], wave["clk"], vdd / 2, steady, stop)
+    # The window ends a period before the record, so that a converter edge in its last
+    # picoseconds, whose CLK edge the run no longer holds, is not read as a missing one.
+    rise, fall = measure.edge_delays(time, wave["conv"], wave["clk"], vdd / 2, steady,
+                                     stop - period)
     emit("gate_rise_ps", 1e12 * rise)
     emit("gate_fall_ps", 1e12 * fall)
     emit("gate_skew_ps", 1e12 * (rise - fall))

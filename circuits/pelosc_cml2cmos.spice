@@ -55,18 +55,18 @@ Xinverter_bias INVERTER_IN REPLICA VSS sky130_fd_pr__res_high_po_0p35 l=20
 Xhold_low INVERTER_IN EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the gate high while EN is low
 
 * drive the clock, three units
-Xinverter_n1 CLK INVERTER_IN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 6.6 mV threshold sigma
-Xinverter_p1 CLK INVERTER_IN VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ P/N 2.2 evens the edge delays
-Xinverter_n2 CLK INVERTER_IN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 6.6 mV threshold sigma
-Xinverter_p2 CLK INVERTER_IN VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ P/N 2.2 evens the edge delays
-Xinverter_n3 CLK INVERTER_IN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 6.6 mV threshold sigma
-Xinverter_p3 CLK INVERTER_IN VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ P/N 2.2 evens the edge delays
+Xinverter_n1 CLK INVERTER_IN VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ unit, 6 mV threshold sigma, 1.2 x the first 2 um for the gate's load
+Xinverter_p1 CLK INVERTER_IN VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ P/N 1.83 evens the edge delays with the clock gate on the output
+Xinverter_n2 CLK INVERTER_IN VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ unit, 6 mV threshold sigma, 1.2 x the first 2 um for the gate's load
+Xinverter_p2 CLK INVERTER_IN VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ P/N 1.83 evens the edge delays with the clock gate on the output
+Xinverter_n3 CLK INVERTER_IN VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ unit, 6 mV threshold sigma, 1.2 x the first 2 um for the gate's load
+Xinverter_p3 CLK INVERTER_IN VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ P/N 1.83 evens the edge delays with the clock gate on the output
 
 * bias at the replica threshold, two units
 * The gate bias comes from here because a driven inverter with a feedback resistor settles at duty x VDD.
-Xreplica_n1 REPLICA REPLICA REPLICA_FOOT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter unit
+Xreplica_n1 REPLICA REPLICA REPLICA_FOOT VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ inverter unit
 Xreplica_p1 REPLICA REPLICA VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ inverter unit
-Xreplica_n2 REPLICA REPLICA REPLICA_FOOT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter unit
+Xreplica_n2 REPLICA REPLICA REPLICA_FOOT VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ inverter unit
 Xreplica_p2 REPLICA REPLICA VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ inverter unit
 Xreplica_foot REPLICA_FOOT EN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6 mV drop at ff, 3 mV shift
 Xreplica_decap REPLICA VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan of pelosc was reviewed by reading before any design work, and again by a second
-reading of the plan and the specification. Each finding below was worked as a concrete case,
+The plan of pelosc was reviewed by reading before any design work, again by a second
+reading of the plan and the specification, and a third time once the core was drawn and the
+whole circuit had been run over corners and mismatch. Each finding below was worked as a concrete case,
 and the design carries its fix. The last column names the test or run that covers it.
 
 .. list-table::
@@ -220,6 +221,19 @@ and the design carries its fix. The last column names the test or run that cover
        refuses to write a strap with fewer vias.
      - The strap widths and via counts stated beside them in layout/pelosc_core.py, checked
        each time the GDS is built.
+   * - R23
+     - Before the tank swings, the converter output sits near mid-rail for about 30 ns, so the
+       clock-tree buffer gives a false pulse of up to 47 ns and pulses of 114 to 208 ps, and the
+       divider gives 38 to 109 false DIV8 edges, at every start and restart.
+     - serious
+     - The clock qualification holds CLK low from EN until the converter has run twelve whole
+       cycles through a Schmitt input, then opens a transmission gate in a low phase of the
+       converter output, so the first pulse has full width. CLK_OK rises with the first CLK
+       edge and releases the divider from reset. When EN falls the gate closes in the next low
+       phase and CLK_OK falls.
+     - clock_runts, clock_mid_rail and div8_false_edges of signoff/pelosc.toml at tt, ss and
+       ff (qual bench, first start, restart after 100 ns low and restart after a 20 ns EN-low
+       pulse), with QUALFIGS.
    * - R24
      - The amplitude loop's last approach took about 150 ns at every corner, so every bench
        waited on it. The start-up envelope overshot to 0.65 V and dipped to 0.39 V at tt, and
@@ -244,6 +258,23 @@ and the design carries its fix. The last column names the test or run that cover
        leaves' schematics itself.
      - fine_span in signoff/pelosc_core.toml: 2.784, 2.161 and 3.459% at tt, ss and ff on the
        extracted core (signoff run of the core configuration, commit 18895bf).
+   * - R26
+     - The model's amplitude error from offsets spans about half of the transistors' spread
+       (2.7 points against 4.9 at ss), because its follower offset comes from an operating
+       point with the lines at one DC level.
+     - serious
+     - Open. Each seed's offset is to come from a transient with the lines at the regulated
+       swing, core included, with the model's spread recorded beside amplitude_mismatch. It
+       is planned with the frequency-locked trim search, which needs the same model runs.
+     - Not yet covered; listed on the pending list.
+   * - R27
+     - The phase-noise estimate leaves out the FM noise of VCTRL (Kv up to about 85 MHz/V) and
+       of the amplitude loop, and the datasheet gives VCTRL a range only.
+     - serious
+     - Open. Kv and the frequency's sensitivity to the amplitude are to be measured, both FM
+       terms added to Leeson's equation with the loop's .noise, and the VCTRL source noise and
+       impedance stated for which the phase-noise figures hold.
+     - Not yet covered; listed on the pending list.
    * - R28
      - idd_off_ua is read 70 to 100 ns after EN falls, while the trim bank's off-state nodes
        still recharge, so it is not the standby current.
@@ -259,6 +290,64 @@ and the design carries its fix. The last column names the test or run that cover
        on top. The startup bench voids a run whose tank swings before the imbalance or does
        not grow after it.
      - startup at every corner, and the unit tests of the imbalance check (tests/test_post.py).
+   * - R30
+     - The DRC 'tool:' row was true, but its wording was not what was seen.
+     - minor
+     - The row now says that Magic's full rules mark all 32 varactor gates under licon.16, that
+       the rule grows from the tap layers and never looks at licon, that the kit's tech file
+       counts the varactor layer among the n taps, that the kit generator's own varactor gets
+       the same mark with or without a trip through GDS, and that a plain uncontacted n+ tap
+       gets none.
+     - The licon.16 row of signoff/pending, the only open item of signoff/pelosc_core.toml.
+   * - R31
+     - The datasheet listed TANKP, TANKN and CT as pins, gave the largest coarse step as the
+       binary step, left code 0 out of the trim search by hand, and named a machine's folder
+       under each plot.
+     - minor
+     - The pin table holds the IP's own pins only, the largest coarse step and the least
+       significant one are given apart, the search by hand reaches code 0, and each plot names
+       the commit of its run.
+     - The datasheet.
+   * - R32
+     - The varactor rows have no dummy fingers, while the pair and the tail have end dummies.
+     - minor
+     - No dummies: P and N swap sides from row to row, so each line owns one group on each
+       side of the axis and both see the same outer fingers. An end finger's shift moves both
+       lines alike, which the trim absorbs, and skews neither amplitude nor duty cycle.
+     - The note beside the varactor rows in layout/pelosc_core.py, and LVS of the core.
+   * - R33
+     - A kit clock gate passes a rising edge in 202 ps and a falling one in 273 ps at ss,
+       7% of the period, and an and2 14%, against 0.7% of spare duty under mismatch.
+     - serious
+     - Both edges pass through one transmission gate of low-threshold devices (4 µm n, 13.2 µm
+       p at 0.35 µm), switched only in a low phase, whose rise and fall delays match within a
+       few ps at every corner.
+     - gate_skew_ps of the qual bench (GATESKEW), and duty and duty_mismatch at every corner
+       with the gate in the path (DUTYFIGS).
+   * - R34
+     - The plan's TARGET formula for the frequency-locked trim search was 64 times too large,
+       so every bit would be kept and the search would land on code 31.
+     - serious
+     - Open. The count is f·N/(8·f_TCK), 320 at 1 GHz and GATE_SEL 3; the search's bench is to
+       take its targets from frequencies, not from the logic's formula.
+     - Not yet covered: the trim search is not built, and it is listed on the pending list.
+   * - R35
+     - The trim search could not see an oscillator that stopped during a trial, and would end
+       about 6% high with a plausible count and no flag.
+     - serious
+     - Open. CLK_OK is to be synchronised into TCK, each gate opened only after CLK_OK and the
+       loop's resettling time, and a status bit set in the SO word when CLK_OK falls during a
+       search. CLK_OK itself is built (R23).
+     - Not yet covered: the trim search is not built, and it is listed on the pending list.
+   * - R36
+     - A level comparison of the detector's hold node against the replica reads valid at once
+       after a 20 ns EN-low pulse, because the hold node keeps its regulated level.
+     - serious
+     - Validity is a count of whole converter cycles, not a level. EN low clears the first
+       eleven stages at once and the last one at the next converter edge, so a restart counts
+       twelve new cycles from a cleared state whatever the tank still holds.
+     - The 20 ns EN-low pulse of the qual bench at tt, ss and ff, whose restart must show no
+       runt, no mid-rail stay and no false DIV8 edge (RESTARTFIGS).
    * - R37
      - The faster loop alone leaves CI at 230 to 270 CPU minutes, and the trim bench's 2.88 µs
        run takes about 17 minutes.

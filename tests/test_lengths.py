@@ -27,7 +27,9 @@ def test_garbled_number_fails(text):
 def test_lengths_file_holds_every_bench_length():
     print("reading the bench lengths")
     values = lengths.read()
-    for name in ("osc_stop", "kick_delay", "restart_kick_delay", "trim_first", "trim_plateau",
+    for name in ("osc_stop", "kick_delay_tt", "kick_delay_ss", "kick_delay_ff",
+                 "restart_kick_delay_tt", "restart_kick_delay_ss", "restart_kick_delay_ff",
+                 "trim_first", "trim_plateau",
                  "trim_carry", "trim_reach", "trim_vctrl", "standby_stop"):
         assert 0 < values[name] < 3e-6, name
 
@@ -51,3 +53,27 @@ def test_trim_decks_split_at_code_16():
     assert high[0][1:] == (0, 0.3) and low[-1][1:] == (31, 1.5)
     assert sum(length for length, _, _ in high) == pytest.approx(200e-9 + 100e-9 + 15 * 70e-9 + 90e-9)
     assert sum(length for length, _, _ in low) == pytest.approx(200e-9 + 15 * 70e-9 + 110e-9)
+
+
+@pytest.mark.parametrize("vdd, corner", [(1.62, "ss"), (1.8, "tt"), (1.98, "ff"),
+                                         (1.7996, "tt"), (1.6195, "ss")])
+def test_corner_of_the_supply(vdd, corner):
+    assert lengths.corner_of(vdd) == corner
+
+
+def test_kick_delays_take_the_corner_value(tmp_path):
+    path = tmp_path / "lengths.spice"
+    path.write_text("".join(f".param {kind}_{corner} = {value}n\n"
+                            for kind, base in (("kick_delay", 60), ("restart_kick_delay", 40))
+                            for corner, value in (("tt", base), ("ss", base + 10),
+                                                  ("ff", base - 5))))
+    values = lengths.read(path)
+    assert lengths.kick_delays(values, 1.62) == pytest.approx((70e-9, 50e-9))
+    assert lengths.kick_delays(values, 1.98) == pytest.approx((55e-9, 35e-9))
+
+
+def test_kick_delays_of_a_missing_corner_fail(tmp_path):
+    path = tmp_path / "lengths.spice"
+    path.write_text(".param kick_delay_tt = 54n\n.param restart_kick_delay_tt = 44n\n")
+    with pytest.raises(LengthError, match="kick_delay_ss"):
+        lengths.kick_delays(lengths.read(path), 1.62)

@@ -317,8 +317,22 @@ def test_startup_from_noise_fails(tmp_path, kicks):
 
 def test_startup_reads_the_imbalance_delays():
     print("reading the imbalance delays from the lengths file")
-    first, restart = post.kick_delays()
-    assert 20e-9 < restart <= first < 150e-9
+    for vdd in (1.62, 1.8, 1.98):
+        first, restart = post.kick_delays(vdd)
+        assert 20e-9 < restart <= first < 150e-9
+
+
+def test_startup_imbalance_delays_follow_the_corner_both_ways():
+    # the slow corner's pair gains last and the fast corner's first, on both sides of tt
+    slow, typical, fast = (post.kick_delays(vdd) for vdd in (1.62, 1.8, 1.98))
+    assert slow[0] > typical[0] > fast[0]
+    assert slow[1] > typical[1] > fast[1]
+
+
+@pytest.mark.parametrize("vdd", [0.0, 1.2, 3.3])
+def test_startup_imbalance_delays_of_no_corner_fail(vdd):
+    with pytest.raises(MeasureError, match="no corner"):
+        post.kick_delays(vdd)
 
 
 def test_startup_restart_must_settle(tmp_path):
@@ -492,6 +506,19 @@ def test_qual_gate_skew_has_the_sign_of_rise_less_fall(tmp_path, capsys):
         values = figures(capsys.readouterr().out)
         assert values["gate_rise_ps"] == pytest.approx(1e12 * rise, abs=1.0)
         assert values["gate_skew_ps"] == pytest.approx(1e12 * (rise - fall), abs=1.0)
+
+
+def test_qual_leaves_out_a_converter_edge_at_the_end_of_the_record(tmp_path, capsys):
+    stop = 460e-9
+    columns = records.qualified_clock(QUAL_STARTS, stop, gate_rise=30e-12, gate_fall=20e-12)
+    time = columns["time"]
+    # a converter edge 40 ps before the record ends, whose CLK edge would come after it
+    columns["conv"] = np.maximum(columns["conv"],
+                                 records.pulse_train(time, [(stop - 40e-12, stop + 1e-9)]))
+    records.write(tmp_path / "wave.txt", columns)
+    post.qual(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["gate_skew_ps"] == pytest.approx(10.0, abs=1.0)
 
 
 def test_qual_with_a_start_that_never_qualifies_fails(tmp_path):
