@@ -25,7 +25,7 @@
 .param restart_kick_delay_ff = 41n
 
 * osc bench, two 60 ns windows at the end
-.param osc_stop = 340n
+.param osc_stop = 360n
 
 * startup bench, on, off for 100 ns and on again
 .param startup_on = 350n

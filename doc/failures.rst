@@ -447,7 +447,16 @@ devices' junctions, about 20 fF. At tt the 10-to-90% edge at CONV grew to 189 ps
 duty cycle reads 51.0% at the end of the qual run. The inverter's P/N ratio of 2.2 was chosen for
 the load without the gate, so its falling edge now lags its rising one. The duty rows still hold
 at every corner, 1.65% inside the upper limit at tt, but the load line of the duty budget (0.3%)
-is exceeded. Rebalancing the inverter and its replica for the new load has not been done.
+is exceeded. Single osc runs at commit c05eaad (tt, extracted core) read 51.53% with mismatch
+samples from 51.17% to 52.07%, which missed the stretch row's 51.5% at tt.
+
+The converter's three inverter units and the two replica units now have 2.4 µm n devices in place
+of 2 µm (P/N 1.83), so the falling edge again keeps up with the rising one under the gate's load,
+and the replica still sets the bias at the inverter's own threshold. In a scratch deck of the
+converter, the gate and the clock-tree buffer fed with a 0.6 V differential sine, the change moved
+CLK's duty cycle by -0.9% at tt and -0.65% at ff. The osc bench at commit edffba4 (extracted core)
+then read 50.54% at tt with samples from 50.25% to 50.95%, and 48.88% at ss with samples from
+48.26% to 49.22%, and the qual bench at tt gave a gate skew of -3.8 ps.
 
 Count clock running after qualification
 ---------------------------------------
@@ -455,4 +464,42 @@ Count clock running after qualification
 The top bench at tt at commit ae32444 (schematic) read 3.88 mW against 3.44 mW in the CI run of
 commit 459fd08. The Schmitt input, its two clock buffers and the twelve count stages keep toggling
 at the converter's rate after VALID has risen, about 100 fF switched every cycle. The power row
-(8 mW at tt) still holds. Stopping the count's clock once VALID is set has not been done.
+(8 mW at tt) still holds. The count's two clock phases now come from a NOR of the Schmitt output and a buffered VALID, so
+they stop low once VALID is set. The first eleven stages then hold their ones, which only EN low
+clears, and the last stage, clocked from the converter itself, keeps VALID. The qual bench at tt
+(commit edffba4's circuit, schematic) gave the same figures as before: no runt, a longest stay of
+1.057 edge times and CLK_OK 83.5 ns after EN. The stopped count does not make the simulation
+faster: the qual run took 580 CPU seconds at tt against 579 s without it, because ngspice still
+evaluates every device at every time point.
+
+Start-up imbalance given after the pair had gain
+------------------------------------------------
+
+With the faster amplitude loop and its larger preset, the startup bench at tt at commit c05eaad
+voided its run: the tank had swung 12.2 mV before the imbalance at 73.1 ns, so the start came from
+noise. Runs of the startup deck with no imbalance (extracted core, scratch) showed that the tank
+noise now starts to grow about 57, 68 and 51 ns after a first enable edge at tt, ss and ff, and
+about 47, 53 and 44 ns after a restart, against about 72 and 50 ns at ss before. No single delay
+suits every corner: given at 51 ns, the charge would decay at ss for about 15 ns before the pair
+gained. The delays are now set for each corner, about 3 ns before its growth begins, and the
+fixture and the startup bench's check both pick them by the supply, which tells the three corners
+apart. The check itself, which voids a run that swings by 0.5 mV before the imbalance or grows to
+less than 0.5 mV 8 to 12 ns after it, is unchanged.
+
+Converter edge at the end of the qualification record
+-----------------------------------------------------
+
+The qual bench at tt with the stopped count clock gave no figure: the gate-delay measure read every
+converter edge in the last 30 ns, and the last one came 2 ps before the record ended, so its CLK
+edge was not in the record and the measure reported a missing output edge. The earlier run had
+ended at another phase of the clock. The gate delays are now read over a window that ends one
+period before the record, and a missing CLK edge inside the window still fails the run.
+
+Trim decks without the clock qualification
+------------------------------------------
+
+The trim bench at tt at commit edffba4 gave no figure: ngspice stopped on an unknown subcircuit,
+pelosc_clkq, in both decks. The trim bench is a command bench whose decks include the top level,
+and its list of cells, which sets the netlist that signoff writes for it, had not been given the
+new leaf when the clock qualification landed, while the span deck and the model bench's list
+had. The leaf is now in the trim bench's list in both configurations that run it.

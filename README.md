@@ -151,28 +151,30 @@ The rows that are not met, and the parts not built yet, are listed with their re
 ### Starts and bench lengths
 
 Every bench starts from the specification's 1 mV tank imbalance, with the fixture's seeded tank
-noise on top. The tail only conducts 40 to 60 ns after EN rises, and an imbalance given at the
+noise on top. The tail only conducts some 50 ns after EN rises, and an imbalance given at the
 edge itself would decay with the tank's 3.8 ns before the pair had any gain. The bench fixture
-therefore puts a charge of 1 mV on the tank's differential capacitance 72 ns after the enable
-edge, when the tank starts to grow at ss, and the startup bench gives it again 49 ns after its
-restart. The startup bench voids a run in which the tank swings by more than 0.5 mV before the
-imbalance or by less than 0.5 mV about 10 ns after it, so a change of the enable timing cannot
-silently turn the start back into a start from noise. The rows marked with an asterisk come
-from this start. The first start at ss grows from about half of the 1 mV, because the
-imbalance arrives slightly before the pair has gain there (design failures, "Imbalance given
-before the pair has gain").
+therefore puts a charge of 1 mV on the tank's differential capacitance just before the tank
+starts to grow, which depends on the corner: 54, 65 and 48 ns after a first enable edge at tt,
+ss and ff, and 44, 50 and 41 ns after a restart, whose bias nodes are still charged. The fixture
+and the startup bench's check pick the corner's delays by the supply, which tells the three
+corners apart. The startup bench voids a run in which the tank swings by more than 0.5 mV before
+the imbalance or by less than 0.5 mV about 10 ns after it, so a change of the enable timing
+cannot silently turn the start back into a start from noise (design failures, "Imbalance given
+before the pair has gain" and "Start-up imbalance given after the pair had gain").
 
 Every bench's stop and plateau lengths are `.param` lines in `benches/lengths.spice`, which the
 decks include, and which the trim bench's generator and the startup bench's imbalance check
-read through `benches/lengths.py`. Shorten a bench there. The amplitude loop's last approach still
-sets them. The osc bench's two windows agree within 0.3% from 340 ns at tt and 400 ns at ss, and
-its mismatch samples and faults need more, so it keeps 440 ns, as the agc, startup, span and tune
-benches keep their first plateaus. The trim bench reads frequency only, which settles within
-0.1% by 150 ns, so its first plateau is 260 ns. The trim staircase runs as two decks split at
-code 16, both written and run by the command bench `benches/trim.py` through the corner's header
-and netlist. The first deck ends on code 16, so the step across the major carry (codes 15 and
-16, where every bit flips) is read inside one transient, and code 16 is read in both decks as a
-check that they agree (code16_repeat_pct, 0.003%, 0.021% and 0.004% at tt, ss and ff).
+read through `benches/lengths.py`. Shorten a bench there. With the faster amplitude loop the
+amplitude comes within 0.3% of its final level about 190 ns after EN rises at tt and about 25 ns
+later at ss, so the first plateaus of the agc, tune and span benches were cut by 80 ns and the
+startup bench's two phases by 100 ns each. The osc bench ends at 360 ns: its two 60 ns windows
+agree within 0.3% from 320 ns at ss in every mismatch sample, and the planted fault
+replica_ratio, whose amplitude at ss is 21% high, needs 340 ns. The trim bench reads frequency
+only, which settles within 0.1% by 150 ns, so its first plateau is 260 ns. The trim staircase
+runs as two decks split at code 16, both written and run by the command bench `benches/trim.py`
+through the corner's header and netlist. The first deck ends on code 16, so the step across the
+major carry (codes 15 and 16, where every bit flips) is read inside one transient, and code 16 is
+read in both decks as a check that they agree (code16_repeat_pct).
 
 The CPU time of a run is the user time of `signoff sim signoff/pelosc.toml BENCH --corner tt
 --samples 0` on commits f219f86 and 18895bf, whose decks differ only in the lengths named
