@@ -503,3 +503,14 @@ pelosc_clkq, in both decks. The trim bench is a command bench whose decks includ
 and its list of cells, which sets the netlist that signoff writes for it, had not been given the
 new leaf when the clock qualification landed, while the span deck and the model bench's list
 had. The leaf is now in the trim bench's list in both configurations that run it.
+
+Model comparison deck without the bench lengths
+-----------------------------------------------
+
+The model bench at tt at commit 35f68a3 gave no figure: its whole-circuit comparison deck includes
+the bench fixture, which since the 1 mV imbalance was added reads noise_hold, the enable time and
+the imbalance delays from the bench lengths and the tank capacitance from the deck, and the
+comparison deck defined none of them, so ngspice stopped on undefined parameters. The deck now
+includes the bench lengths and sets the tank capacitance for its code from the benches' values
+(2.53 pF at code 16, 2.92 pF at code 31). The model bench at tt then read a model error of 0.30%
+and -124.1 dBc/Hz (single run, extracted core).

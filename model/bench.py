@@ -419,7 +419,12 @@ class Bench:
         lines = [
             "pelosc model comparison transient",
             f'.include "{self.header}"', f'.include "{self.netlist}"',
-            f'.include "{ROOT}/circuits/pelosc.spice"', f'.include "{ROOT}/benches/fixture.spice"',
+            f'.include "{ROOT}/circuits/pelosc.spice"',
+            f'.include "{ROOT}/benches/lengths.spice"',
+            # the fixture's 1 mV imbalance on the tank's differential capacitance at this code:
+            # 2.53 pF at code 16 and 2.92 pF at code 31 in the benches, about 26 fF a code
+            f".param tank_cap = {2.53e-12 + (code - 16) * 26e-15:.4g}",
+            f'.include "{ROOT}/benches/fixture.spice"',
             "VEN ens 0 pulse(0 {vdd} 1n 100p 100p 1 2)", "REN ens en 50",
             *bits, *(f"RT{bit} t{bit} trim{bit} 1k" for bit in range(BITS)),
             f"VCT vcs 0 {vctrl}", "RCT vcs vctrl 1k",
