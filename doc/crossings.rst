@@ -128,7 +128,8 @@ The tables above hold the runs of 23 December 2026 at commit ``1135c6b53330``, t
 second milestone with the closed amplitude loop, the power-down and the drawn core, on the
 schematic (the core from its merged extraction, as in every bench of the signoff configuration).
 They were made with ``make crossings CROSSING_JOBS=6``: all 15 runs gave figures, in 116.8 CPU
-minutes.
+minutes. They predate the faster amplitude loop, the clock qualification and the converter's
+wider n devices, and have not been repeated with them.
 
 Every block works at every crossing, and every row that applies at every corner is met:
 

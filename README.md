@@ -6,8 +6,10 @@ bank and 16 back-to-back varactor units. The varactors' control nodes join on th
 plane, where the differential signal sees a virtual ground, so Vctrl is fed directly with no
 choke, and the tuning follows Δf/f = -½·ΔCv/(C + Cv). A peak detector against a matched replica
 regulates the amplitude through a five-transistor OTA that sets the pfet_01v8 tail. A CML-to-CMOS
-converter drives the clock-tree input, and a TSPC divide-by-8 feeds a test-mode counter that
-reports the frequency to the tester over a serial pin.
+converter drives the clock-tree input through a clock qualification, which holds CLK low from EN
+until the converter has run twelve whole cycles, opens its gate in a low phase and raises CLK_OK
+with the first edge. A TSPC divide-by-8, held in reset until CLK_OK, feeds a test-mode counter
+that reports the frequency to the tester over a serial pin.
 
 ```
    EN --> [agc: OTA -> degenerated V-to-I -> tail mirror] <-- [amp_det: detector | replica] <-- VREF
@@ -15,9 +17,11 @@ reports the frequency to the tester over a serial pin.
         [core: pfet_01v8 tail] -- CT -- [coil 10 nH, Q 12]       |
         [core: NMOS pair, 16 varactor units] <-- VCTRL    TANKP / TANKN ------+
         [tank_caps: fixed MIM, 5-bit bank, CT decoupling] <-- TRIM[4:0]       |
-        [bias] <-- IBIAS                                                [cml2cmos] --> CLK (clock-tree input)
+        [bias] <-- IBIAS                                                [cml2cmos]
+                                                                              | CONV
+                                                                [clkq: count 12, gate] --> CLK (clock-tree input), CLK_OK
                                                                               |
-                                                                          [div8 TSPC]
+                                                                          [div8 TSPC, reset until CLK_OK]
                                                                               | f0/8
    TCK, RST_N, TEST_EN, START, GATE_SEL[2:0] --------------------------> [freq_meter] --> SO, READY
 ```

@@ -60,7 +60,7 @@ The figures below come from the CI run of commit 459fd08 (`signoff run signoff/p
 
 The start-up and the supply current 100 ns after EN falls come from single startup runs of commit f219f86, which start from the specification's 1 mV imbalance, the trim figures and the standby current from single runs of commit 18895bf with the same start, and the other transistor figures from the CI run, which started from tank noise. The supply current 100 ns after EN falls still holds the recovery of the trim bank's off-state nodes, which settle over about a microsecond. The standby current is the leakage alone, with EN held low for 2 µs.
 
-The same shortest benches were also run at five crossings of the supply, temperature and passive ranges (design document "Crossing runs"). Every row that applies at every corner is met there. The start-up time reaches 184 ns at fast transistors with high passives, and the count error +0.79 counts at the same crossing.
+The same shortest benches were also run at five crossings of the supply, temperature and passive ranges (design document "Crossing runs"), with the design of commit 1135c6b, before the faster amplitude loop and the clock qualification. Every row that applies at every corner was met there. These crossing runs have not been repeated with the present design. The start-up time reaches 184 ns at fast transistors with high passives, and the count error +0.79 counts at the same crossing.
 
 ## Model and phase noise
 
