@@ -203,9 +203,10 @@ and the design carries its fix. The last column names the test or run that cover
        and the layout fault costs no simulation. The later start of R13 made the osc, agc,
        startup, span, tune and trim benches longer again than the loop alone allowed.
      - The CPU time of every bench and of the whole run in the README. Not met: the CI run of
-       commit 459fd08 took 322 CPU minutes and 54 minutes on eight cores, and the trim bench
-       about 18 minutes a run on the loaded machine. It stays on the pending list with three
-       recorded attempts (Design failures, "CI run time over its budget").
+       commit 8e68eaa had used 640 CPU minutes after 80 minutes on eight cores, before its
+       faults and the core configuration. It stays on the
+       pending list with its recorded attempts (Design failures, "CI run time over its budget"
+       and "CI run time with the faster loop").
    * - R21
      - The model's amplitude error was half the real one.
      - minor
@@ -233,7 +234,7 @@ and the design carries its fix. The last column names the test or run that cover
        phase and CLK_OK falls.
      - clock_runts, clock_mid_rail and div8_false_edges of signoff/pelosc.toml at tt, ss and
        ff (qual bench, first start, restart after 100 ns low and restart after a 20 ns EN-low
-       pulse), with QUALFIGS.
+       pulse), with no runt, a longest mid-rail stay of 1.06, 1.12, 1.02 edge times and no false DIV8 edge at tt, ss and ff, and CLK_OK 81.7, 96.5, 71.7 ns after EN in the worst start (CI run of commit 10429e0).
    * - R24
      - The amplitude loop's last approach took about 150 ns at every corner, so every bench
        waited on it. The start-up envelope overshot to 0.65 V and dipped to 0.39 V at tt, and
@@ -322,8 +323,8 @@ and the design carries its fix. The last column names the test or run that cover
      - Both edges pass through one transmission gate of low-threshold devices (4 µm n, 13.2 µm
        p at 0.35 µm), switched only in a low phase, whose rise and fall delays match within a
        few ps at every corner.
-     - gate_skew_ps of the qual bench (GATESKEW), and duty and duty_mismatch at every corner
-       with the gate in the path (DUTYFIGS).
+     - gate_skew_ps of the qual bench (-3.80, +1.41, -1.71 ps at tt, ss and ff in the CI run of commit 10429e0), and duty and duty_mismatch at every corner
+       with the gate in the path (50.54, 48.88, 50.55% at tt, ss and ff, and 50.18 to 51.03, 48.27 to 49.22, 50.13 to 51.14% over 10 seeds, in the same run).
    * - R34
      - The plan's TARGET formula for the frequency-locked trim search was 64 times too large,
        so every bit would be kept and the search would land on code 31.
@@ -347,12 +348,13 @@ and the design carries its fix. The last column names the test or run that cover
        eleven stages at once and the last one at the next converter edge, so a restart counts
        twelve new cycles from a cleared state whatever the tank still holds.
      - The 20 ns EN-low pulse of the qual bench at tt, ss and ff, whose restart must show no
-       runt, no mid-rail stay and no false DIV8 edge (RESTARTFIGS).
+       runt, no mid-rail stay and no false DIV8 edge (CLK_OK 64.9, 75.3 and 60.0 ns after EN rises again at the end of the 20 ns pulse, at tt, ss and ff, in the CI run of commit 10429e0).
    * - R37
      - The faster loop alone leaves CI at 230 to 270 CPU minutes, and the trim bench's 2.88 µs
        run takes about 17 minutes.
      - serious
      - Every bench starts from the 1 mV imbalance, the bench lengths sit in one file, and the
        trim staircase runs as two decks split at code 16, each read in one transient.
-     - The README's time column and planned CI total. Not met: the plan with the present loop
-       is about 335 CPU minutes, and it stays on the pending list.
+     - The README's time column and planned CI total. Not met: the CI run of commit
+       8e68eaa had used 640 CPU minutes before its faults, and the tune, trim, startup, agc and top runs each take
+       more than 10 CPU minutes with every core busy; it stays on the pending list.

@@ -514,3 +514,21 @@ comparison deck defined none of them, so ngspice stopped on undefined parameters
 includes the bench lengths and sets the tank capacitance for its code from the benches' values
 (2.53 pF at code 16, 2.92 pF at code 31). The model bench at tt then read a model error of 0.30%
 and -124.1 dBc/Hz (single run, extracted core).
+
+CI run time with the faster loop
+--------------------------------
+
+With the faster amplitude loop the benches were shortened as far as their settledness checks
+allow: the osc bench from 440 to 360 ns, the first plateaus of the agc, tune and span benches by
+80 ns, and the startup bench's two phases by 100 ns each. The count's clock was also stopped
+once the clock is qualified, in case the quiet stages simulated faster; they did not. The CI run
+of commit 8e68eaa (`time bash .ci/run` in a fresh clone with an empty HOME) had used 640 CPU
+minutes, user and system of its processes, after 80 minutes on eight cores, with its fault
+runs and the core configuration still to come, against 322 CPU minutes for the whole run of
+commit 459fd08, because the clock qualification's 345 devices cost more than the shorter runs save.
+The first CI run of this design, at commit 10429e0, stopped the trim bench after 20 minutes with
+every core busy and found that the standby bench ran in no signoff run, since a goal alone runs
+no bench; both were repaired before the run above. The 180-minute budget is not reached, and
+ci_cpu_time stays on the pending list with this figure as its best. What is left would need a
+cheaper whole-circuit simulation (a compact clock qualification, or fewer whole-circuit runs for
+the mismatch rows), which no settledness check allows the benches themselves to give.

@@ -28,126 +28,94 @@ that reports the frequency to the tester over a serial pin.
 
 ## Results
 
-All figures below come from one `.ci/run` of commit 459fd08 in a fresh clone with an empty HOME (`signoff run` of
-`signoff/pelosc.toml` and `signoff/pelosc_core.toml`). The transistor figures are the same as those of the runs of commits 74f6e11 and 95ab9e3 before it. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures for a user, with the pins, the tester procedure, the area and the main curves. The core (pair, tail and varactors) is
-simulated from its drawn layout's capacitance-only extraction in every bench, with its parallel
-fingers merged again, and the other blocks from their schematics with estimated wire loads
-outside the core. The rows marked with an asterisk come from later single runs with the
-1 mV start-up imbalance (see "Starts and bench lengths" below), and the others from that CI run,
-which started every bench from tank noise. The time column is the CPU time of one run at tt,
-measured as described below.
+The figures below come from two CI runs (`.ci/run` in a fresh clone with an empty HOME, `signoff
+run` of `signoff/pelosc.toml`) of the same circuit and decks. The run of commit 10429e0 gave
+every figure but the trim bench's, whose two decks it stopped after 20 minutes with every core
+busy, and the standby bench's, which no signoff run ran because only a goal named it; commit
+8e68eaa changed nothing but those two settings. Its run gave the trim figures, and the osc, tune,
+startup and agc figures of both runs agree to the last printed digit. The standby figures come from
+single standby runs of the same circuit (`signoff sim ... standby --corner C`), and the span on the
+drawn core at ss from a single span run; the core configuration's whole run with this circuit
+was not finished when these figures were written. The run of commit 8e68eaa was still running
+then, so its verdict and CPU time are given below only as far as it had come.
+The datasheet,
+[doc/datasheet.md](doc/datasheet.md), gives the same figures for a user, with the pins, the tester
+procedure, the area and the main curves. The core (pair, tail and varactors) is simulated from
+its drawn layout's capacitance-only extraction in every bench, with its parallel fingers merged
+again, and the other blocks from their schematics with estimated wire loads outside the core.
 The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitors high) and ff
-(1.98 V, 85 °C, low).
+(1.98 V, 85 °C, low). Mismatch figures span 10 fixed seeds at each corner.
 
-| Row | Limit | tt | ss | ff | Bench | CPU a run at tt |
-|---|---|---|---|---|---|---|
-| fine_span (%) | ≥ 2 | 2.78 | 2.15 | 3.49 | tune | 11.7 min |
-| fine_span on the drawn core (%), core configuration * | ≥ 2 | 2.78 | 2.16 | 3.46 | span | 5.9 min |
-| fine_monotonic (%) | ≥ 0 | 0.078 | 0.011 | 0.038 | tune | |
-| resolution of the repeated point (%) | | 0.0002 | 0.0008 | 0.0002 | tune | |
-| coarse_step (%) * | ≤ 1 | 0.67 | 0.70 | 0.64 | trim | 14.6 min in two decks |
-| reach_low, code 31 at 1.5 V (GHz) * | ≤ 1 | 0.910 | 0.863 | 0.960 | trim | |
-| reach_high, code 0 at 0.3 V (GHz) * | ≥ 1 | 1.106 | 1.051 | 1.166 | trim | |
-| amplitude (%) | ±10 | +0.27 | -1.16 | +1.52 | osc | 3.3 min |
-| amplitude_mismatch, 10 seeds (%) | ±10 | -2.8 to +2.4 | -4.0 to +0.9 | -1.7 to +3.8 | osc | |
-| duty (%) | 47 to 53 | 49.38 | 49.98 | 49.44 | osc | |
-| duty_mismatch, 10 seeds (%) | 47 to 53 | 48.63 to 49.92 | 49.18 to 50.54 | 48.63 to 50.02 | osc | |
-| cm_dip_mv, common-mode dip at the line minima (mV) | | 1.62 | 1.85 | 1.41 | osc | |
-| startup, worse of the first start and the restart (ns) * | ≤ 500 | 150 | 168 | 145 | startup | 7.4 min |
-| first start, restart after EN off for 100 ns (ns) * | | 150, 135 | 168, 144 | 145, 110 | startup | |
-| tank 10 ns after the 1 mV imbalance, first start and restart (mV) * | | 8.2, 65 | 2.0, 5.3 | 1.3, 123 | startup | |
-| idd_off_ua, supply current with EN low (µA) * | | 1.46 | 1.25 | 2.44 | startup | |
-| standby.idd_ua, supply current after 1.5 µs with EN low (µA) * | | 0.0024 | 0.0002 | 0.71 | standby | 0.4 min |
-| preset level of the OTA output at the hand-over (V) * | | 0.878 | 0.941 | 0.824 | startup | |
-| agc_stability (%) | ≤ 20 | 0.87 | 0.98 | 4.75 | agc | 5.8 min |
-| main_typical, main (GHz) | 0.9 to 1.1 | 0.9913 | 0.9473 | 1.0362 | top | 8.4 min |
-| count (counts) | ±1 | +0.35 | +0.11 | -0.45 | top | |
-| power (mW) | ≤ 8 at tt | 3.44 | 2.90 | 4.64 | top | |
-| logic_bench, logic_reset | 0 | 0, 0 | | | rtl | under 1 min (CI run) |
-| flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 2.268 ns, 0.195 ns | | | flow | about 3 min (CI run) |
-| crossing_slack_ns, the Gray bits and the gate across the clocks (ns) | | 5.433 (slow corner, the worse) | | | flow | |
-| model_agreement, model against the transistors at code 10, Vctrl 0.7 V (%) | ≤ 1 | 0.31 | 0.26 | 0.28 | model | 4.6 min (CI run) |
-| phase_noise at 1 MHz, model estimate (dBc/Hz) | ≤ -112 at the worst corner | -124.1 | -125.6 | -122.9 | model | |
-| model amplitude error from the offsets of 10 seeds (%) | | -0.90 to +1.85 | -0.90 to +1.79 | -0.88 to +1.84 | model | |
-
-idd_off_ua is the mean over the last 30 ns of the 100 ns during which EN is low. It still holds
-the recovery of the trim bank's off-state nodes, which the weak pull-ups recharge over about a
-microsecond after the tank's common mode falls. The standby bench gives the leakage alone. It
-holds EN low for 2 µs from an operating point found with EN low, so nothing oscillates, and
-averages the supply current over the last quarter of the run, which agrees with the quarter
-before it. The drawn core
-measures 75.15 × 57.02 µm (4285 µm², from LVS), and its own wiring adds 71.7 fF to TANKP and
-70.9 fF to TANKN. The core configuration's DRC reports no error in the kit's KLayout deck, and
-Magic's full rules mark each varactor gate under licon.16, which stays on the pending list as a
-fault of the rule deck. LVS matches, and the planted layout fault is caught by LVS.
-
-The clock qualification is judged by the qual bench, which runs EN through a first start, a
-restart after 100 ns low and a restart after a 20 ns EN-low pulse. The figures below come from
-single runs of commit 716c9d3 (`signoff sim signoff/pelosc.toml qual --corner CORNER`), about
-9 CPU minutes each on the loaded machine, and are not yet part of a CI run.
-
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| clock_runts, pulses under 40% of the period at CLK or CLKTREE | 0 | 0 | 0 | 0 |
-| clock_mid_rail, longest stay between 10% and 90% of VDD against the steady edge | ≤ 2 | 1.10 | 1.17 | 1.10 |
-| div8_false_edges, DIV8 edges before CLK_OK, three starts | 0 | 0 | 0 | 0 |
-| EN to CLK_OK, worst start (ns) | | 109.4 | 115.7 | 128.0 |
-| gate rise-minus-fall delay (ps) | | -4.19 | +0.23 | -1.71 |
-
-That CI run took 54 minutes on eight cores (3266 s of wall time and 322 CPU minutes) and ended
-SIGNOFF OPEN on both configurations, with exit status 0. On `signoff/pelosc.toml` all 22 spec rows
-passed. The model and phase-noise figures come from the model bench, whose parameters come from
-block runs of the same corner and whose transient is the whole circuit with the extracted core.
-The planted faults gray_shift (91 failures of the logic bench), coil_coupling (the coil's coupling
-entered as 0.05, model error 17.0%, 16.9% and 17.1% at tt, ss and ff) and replica_tap (the replica's gates tapped at two sevenths of VREF,
-amplitude -16.9%, -17.9% and -16.2% at tt, ss and ff) were caught. The planted fault replica_ratio
-was a listed miss in that run: it moved the amplitude to +28.7% at tt and +34.5% at ff, but its larger
-amplitude at ss has not settled within the 440 ns osc run (0.426% between the last windows), so
-the amplitude row has no value there and signoff counts no change from pass to fail. On
-`signoff/pelosc_core.toml` LVS, extraction and the layout fault passed, and two items stay open
-as tool rows. DRC shows no error in the kit's KLayout deck, but Magic's full rules mark each
-varactor gate under licon.16. The CI run is over its budget of about 180 CPU minutes, and the
-design failures note "CI run time over its budget" records three attempts to shorten it.
-
-The core configuration now lists the drawn core alone, and the span deck includes the other
-leaves' schematics itself. `signoff run -j 2 signoff/pelosc_core.toml` on commit 18895bf ended SIGNOFF OPEN with LVS, extraction, the
-layout fault and both spec items passed, and only the licon.16 tool row open. fine_span reads
-2.784%, 2.161% and 3.459% at tt, ss and ff on the extracted core, and signoff notes the span
-deck's 289 kit devices that are in no layout. The run took 11.8 minutes and 17.6 CPU minutes.
-
-### Faster amplitude loop
-
-The amplitude loop was made faster after that CI run (commit 3d077d5), and the benches that it
-touches were run one at a time with `signoff sim signoff/pelosc.toml BENCH --corner C --samples 0`
-on that commit, with the extracted core. These runs are not yet a whole CI run. Only three of
-the ten mismatch seeds were run, at ss, and the trim, span and model benches were not run with
-this loop.
-
-| Row or figure | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| loop_settling, hand-over to within 0.3%, worse of first start and restart (ns) | ≤ 100 | 84.0 | 87.6 | 90.0 | startup |
-| first start, restart (ns) | | 84.0, 64.8 | 87.6, 64.9 | 90.0, 76.0 | startup |
-| loop_recovery, VREF step to within 0.3%, worse of the two steps (ns) | ≤ 100 | 92.7 | 70.7 | 90.0 | agc |
-| step to 0.24 V, step to 0.32 V (ns) | | 92.7, 77.8 | 70.7, 64.6 | 90.0, 79.8 | agc |
-| agc_stability (%) | ≤ 20 | 3.26 | 0.89 | 11.01 | agc |
-| crossover from the 10% to 90% rise of the 5% steps (MHz) | | 12 | 9 | 15 | agc |
-| startup, worse of the first start and the restart (ns) | ≤ 500 | 87 | 150 | 102 | startup |
+| fine_span (%) | ≥ 2 | 2.78 | 2.15 | 3.49 | tune |
+| fine_span on the drawn core (%), core configuration | ≥ 2 | not run | 2.16 | not run | span, single run at ss |
+| fine_monotonic (%) | ≥ 0 | 0.079 | 0.012 | 0.038 | tune |
+| resolution of the repeated point (%) | | 0.00011 | 0.00018 | 0.00025 | tune |
+| coarse_step, the largest step, across codes 15 and 16 (%) | ≤ 1 | 0.67 | 0.71 | 0.64 | trim |
+| least significant step, codes 2k to 2k+1 (%) | | 0.42 to 0.59 | 0.46 to 0.64 | 0.38 to 0.51 | trim |
+| reach_low, code 31 at 1.5 V (GHz) | ≤ 1 | 0.910 | 0.863 | 0.960 | trim |
+| reach_high, code 0 at 0.3 V (GHz) | ≥ 1 | 1.106 | 1.051 | 1.166 | trim |
+| amplitude (%) | ±10 | +0.65 | -0.67 | +1.83 | osc |
+| amplitude_mismatch, 10 seeds (%) | ±10 | -2.1 to +5.6 | -3.4 to +4.0 | -1.0 to +6.9 | osc |
+| duty, with the clock gate in the path (%) | 47 to 53 | 50.54 | 48.88 | 50.55 | osc |
+| duty_mismatch, 10 seeds (%) | 47 to 53 | 50.18 to 51.03 | 48.27 to 49.22 | 50.13 to 51.14 | osc |
+| cm_dip_mv, common-mode dip at the line minima (mV) | | 1.63 | 1.86 | 1.43 | osc |
+| startup, worse of the first start and the restart (ns) | ≤ 500 | 84 | 150 | 102 | startup |
+| first start, restart after EN off for 100 ns (ns) | | 84, 68 | 150, 141 | 97, 102 | startup |
+| loop_settling, hand-over to within 0.3%, worse of the two starts (ns) | ≤ 100 | 82.1 | 81.4 | 89.8 | startup |
+| first start, restart (ns) | | 82.1, 66.1 | 81.4, 63.2 | 89.8, 76.0 | startup |
+| tank about 10 ns after the 1 mV imbalance, first start and restart (mV) | | 5.12, 72.8 | 9.65, 22.6 | 19.3, 164 | startup |
 | hand-over after EN rises (ns) | | 113 | 134 | 92 | startup |
-| preset level of the OTA output at the hand-over (V) | | 0.947 | 1.002 | 0.881 | startup |
-| idd_off_ua (µA) | | 1.44 | 1.22 | 3.10 | startup |
-| amplitude (%) | ±10 | +0.66 | -0.65 | +1.83 | osc |
-| duty (%) | 47 to 53 | 49.39 | 49.98 | 49.44 | osc |
-| amplitude_mismatch, seeds 1 to 3 (%) | ±10 | | -3.34 to -1.87 | | osc |
-| duty_mismatch, seeds 1 to 3 (%) | 47 to 53 | | 49.74 to 50.35 | | osc |
-| replica_ratio fault, amplitude (%) | outside ±10 | +29.1 | +21.4 | +34.8 | osc, patched copy |
-| main, count, power | | 0.9913 GHz, +0.35, 3.46 mW | | | top |
-| fine_span, fine_monotonic (%) | ≥ 2, ≥ 0 | | | 3.49, 0.038 | tune |
+| preset level of the OTA output at the hand-over (V) | | 0.947 | 1.002 | 0.879 | startup |
+| idd_off_ua, supply current 70 to 100 ns after EN falls (µA) | | 1.46 | 1.19 | 3.38 | startup |
+| standby.idd_ua, supply current after 1.5 µs with EN low (µA) | | 0.0062 | 0.00041 | 1.6 | standby |
+| agc_stability (%) | ≤ 20 | 3.35 | 0.90 | 10.65 | agc |
+| loop_recovery, VREF step that leaves the loop 25% off, to within 0.3% (ns) | ≤ 100 | 91.0 | 69.4 | 89.5 | agc |
+| main_typical, main (GHz) | 0.9 to 1.1 | 0.9913 | 0.9472 | 1.0362 | top |
+| count (counts) | ±1 | +0.35 | +0.11 | +0.55 | top |
+| power (mW) | ≤ 8 at tt | 3.77 | 3.11 | 5.11 | top |
+| clock_runts, pulses under 40% of the period at CLK or after the clock-tree buffer | 0 | 0 | 0 | 0 | qual |
+| clock_mid_rail, longest stay between 10% and 90% of VDD against the steady edge | ≤ 2 | 1.06 | 1.12 | 1.02 | qual |
+| div8_false_edges, DIV8 edges before CLK_OK, three starts | 0 | 0 | 0 | 0 | qual |
+| EN to CLK_OK, worst of the three starts (ns) | | 81.7 | 96.5 | 71.7 | qual |
+| gate rise-minus-fall delay (ps) | | -3.80 | +1.41 | -1.71 | qual |
+| model_agreement, model against the transistors at code 10, Vctrl 0.7 V (%) | ≤ 1 | 0.30 | 0.26 | 0.28 | model |
+| phase_noise at 1 MHz, model estimate (dBc/Hz) | ≤ -112 at the worst corner | -124.1 | -125.6 | -122.9 | model |
+| model amplitude error from the offsets of 10 seeds (%) | | -2.73 to +2.09 | -2.62 to +2.00 | -2.75 to +2.10 | model |
+| logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | rtl |
+| flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 2.268 ns, 0.195 ns | | | flow |
+| crossing_slack_ns, the Gray bits and the gate across the clocks, slow corner (ns) | | 5.433 | | | flow |
 
-The loop comes within 0.3% of its final amplitude at most 90 ns after it takes over from the
-preset, and within 93 ns of a VREF step that leaves the amplitude 25% away from its new level.
-The planted fault replica_ratio now settles inside the osc run at every corner and is caught. The
-loop's two rows, loop_settling and loop_recovery, are the project's own rows in
-`signoff/pelosc.toml`.
+The qualification rows come from the qual bench, which runs EN through a first start, a restart
+after 100 ns low and a restart after a 20 ns EN-low pulse, and counts at the clock-tree input and
+after its buffer. The duty rows hold with the gate in the clock path: the converter's n devices
+were widened for the gate's load (design failures, "Duty cycle moved by the pass gate's load"),
+and the gate's own rise-minus-fall delay stays within a few picoseconds. idd_off_ua is the mean
+over the last 30 ns of the 100 ns during which EN is low, while the trim bank's off-state nodes
+still recover; the standby bench gives the leakage alone, with EN low for 2 µs from an operating
+point found with EN low. At ff the clock qualification's 345 devices add to it, so it is now
+1.58 µA there, against 0.71 µA before.
+
+The drawn core measures 75.15 × 57.02 µm (4285 µm², from LVS), and its own wiring adds 71.7 fF to
+TANKP and 70.9 fF to TANKN. The core configuration lists the drawn core alone, and the span deck
+includes the other leaves' schematics itself. Its DRC reports no error in the kit's KLayout deck,
+and Magic's full rules mark each varactor gate under licon.16, which stays on the pending list as
+a fault of the rule deck. LVS matches, and the planted layout fault is caught by LVS.
+
+The run of commit 10429e0 ended its spec check with 24 of 27 rows passed: the three trim rows
+gave no value after the 20-minute time-out, and the goal on the standby current had no figure.
+Every qualification, loop, duty, amplitude, start-up, frequency, count, power, model and logic
+row passed at every corner where it applies. The run was ended during its fault runs, so that
+the repaired commit's run could start, and so its faults and the core configuration gave no
+verdict. The run of commit 8e68eaa had
+given the osc (with its mismatch samples), tune, trim, startup, agc and standby figures, and some
+of the top and model runs, when these figures were written, with the qual bench, its faults and
+the core configuration still to come. Neither run
+has printed a last line, so no SIGNOFF verdict stands for this circuit yet. With the previous
+circuit the core configuration ended SIGNOFF OPEN on the licon.16 row alone (commit 18895bf), and
+the planted fault replica_ratio settled and was caught at ss in a single osc run of the patched
+copy (+21.4% at 440 ns, settled from 340 ns).
 
 The rows that are not met, and the parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -180,36 +148,35 @@ through the corner's header and netlist. The first deck ends on code 16, so the 
 major carry (codes 15 and 16, where every bit flips) is read inside one transient, and code 16 is
 read in both decks as a check that they agree (code16_repeat_pct).
 
-The CPU time of a run is the user time of `signoff sim signoff/pelosc.toml BENCH --corner tt
---samples 0` on commits f219f86 and 18895bf, whose decks differ only in the lengths named
-here, with up to eight ngspice runs of other work sharing the machine's eight cores. The span time is that of its run in the core configuration's
-`signoff run`, and the model, rtl and flow times are those of the CI run of commit 459fd08.
+The CPU time of a run below is the user time of `signoff sim signoff/pelosc.toml BENCH --corner
+C --samples 0` on commits edffba4 to bdd306a, whose decks differ from the CI run's only in the
+osc bench's stop (340 ns there), with 8 to 11 ngspice runs sharing the machine's eight cores; the
+model time is the one that the model bench itself printed in the CI run. The times grew against
+earlier runs for two reasons: the clock qualification adds 345 devices to a whole circuit of
+about 700 elements, which ngspice evaluates at every time point whether they switch or not (design
+failures, "Count clock running after qualification"), and a run's CPU time grows when every core
+is busy.
 
-| Bench | Simulated time | Runs in CI | CPU a run at tt | CPU in CI |
-|---|---|---|---|---|
-| osc | 440 ns | 3 + 30 mismatch + 6 for two faults | 3.3 min | 129 min |
-| tune | 1530 ns | 3 | 11.7 min | 35 min |
-| trim | 1560 ns and 1460 ns, two decks at once | 3 | 14.6 min (7.3 min a deck) | 44 min |
-| startup | 1001 ns | 3 | 7.4 min | 22 min |
-| agc | 780 ns | 3 | 5.8 min | 17 min |
-| top | 975 ns | 3 | 8.4 min | 25 min |
-| standby | 2 µs, EN low | 3 | 0.4 min | 1.2 min |
-| model | block runs and a 450 ns transient | 3 + 3 for its fault | 4.6 min | 28 min |
-| span (core configuration) | 760 ns | 3 | 5.9 min | 18 min |
-| qual | 560 ns | 3 | about 4.1 min, estimated | 12 min |
-| rtl, flow | | 1 each | 1 and 3 min | 4 min |
-| total | | | | about 335 min |
+| Bench | Simulated time | Runs in CI | CPU a run |
+|---|---|---|---|
+| osc | 360 ns | 3 + 30 mismatch + 6 for two faults | 5.8 min at tt (340 ns) |
+| tune | 1450 ns | 3 | 22.4 min at tt |
+| trim | 1560 ns and 1460 ns, two decks at once | 3 | 28.7 min at tt (14.4 min a deck) |
+| startup | 801 ns | 3 | 14.2 min at tt |
+| agc | 700 ns | 3 | 15.9 min at ss |
+| top | 975 ns | 3 | 14.8 min at tt |
+| standby | 2 µs, EN low | 3 | 0.8 min at tt |
+| qual | 560 ns | 3 | 8.2 min at tt |
+| model | block runs and a 450 ns transient | 3 + 3 for its fault | 9.5 min at tt |
+| span (core configuration) | 680 ns | 3 | 10.4 min at ss |
+| rtl, flow | | 1 each | about 1 and 3 min |
 
-The planned whole run is therefore about 335 CPU minutes with the present amplitude loop,
-against the budget of 180, and the osc bench's 39 runs are 129 of them. The trim decks
-now stay under the 10-minute ceiling, but the tune bench's single run of 1530 ns still takes
-11.7 CPU minutes on the loaded machine, over it. The qualification bench's time is estimated from its deck's
-560 ns at the same rate as the other whole-circuit benches. Once the faster amplitude loop
-lands, the osc bench can end near 250 ns (about 1.9 minutes a run, 73 minutes in all) and the
-first plateaus of the tune, agc, startup, span and top benches can shrink by about 130 ns in
-`benches/lengths.spice`. The plan then comes to about 260 CPU minutes, still above 180. The rest
-of the gap lies in the osc bench's 30 mismatch runs, the tune and trim staircases' 50-cycle
-plateaus and the model bench, none of which a settledness check allows to be cut.
+The whole run is planned at 180 CPU minutes, and is far from it. The run of commit 8e68eaa had
+used 604 CPU minutes (user and system of the CI shell's processes) after 77 minutes on eight
+cores, with its faults and the core configuration still to run, against 322 CPU minutes for the
+whole run of commit 459fd08. The clock qualification's devices cost more than the shorter benches
+saved, and every run's CPU time grows when all cores are busy. ci_cpu_time stays on the pending
+list (design failures, "CI run time over its budget" and "CI run time with the faster loop").
 
 ## Quick start
 
