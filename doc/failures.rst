@@ -532,3 +532,11 @@ no bench; both were repaired before the run above. The 180-minute budget is not 
 ci_cpu_time stays on the pending list with this figure as its best. What is left would need a
 cheaper whole-circuit simulation (a compact clock qualification, or fewer whole-circuit runs for
 the mismatch rows), which no settledness check allows the benches themselves to give.
+
+Standby goal named by its bench figure
+--------------------------------------
+
+In the CI run of commit 8e68eaa the spec check passed all 28 rows, the new standby_current row
+among them, but the goals check failed: the goal named standby.idd_ua, and a signoff run names
+its figures by row, spec.standby_current. The goal is removed, because the row records the same
+figure at every corner.

@@ -108,11 +108,12 @@ gave no value after the 20-minute time-out, and the goal on the standby current 
 Every qualification, loop, duty, amplitude, start-up, frequency, count, power, model and logic
 row passed at every corner where it applies. The run was ended during its fault runs, so that
 the repaired commit's run could start, and so its faults and the core configuration gave no
-verdict. The run of commit 8e68eaa had
-given the osc (with its mismatch samples), tune, trim, startup, agc and standby figures, and some
-of the top and model runs, when these figures were written, with the qual bench, its faults and
-the core configuration still to come. Neither run
-has printed a last line, so no SIGNOFF verdict stands for this circuit yet. With the previous
+verdict. In the run of commit 8e68eaa the spec check passed all 28 rows at every
+corner, the trim and standby rows among them (5137 s), but the goals check failed: the goal named
+the figure standby.idd_ua, while that run names its figures by row (spec.standby_current). The
+goal was removed afterwards, since the row records the same figure, and that change has had no
+CI run. The fault runs and the core configuration of that run had not ended when these figures
+were written, so no SIGNOFF verdict stands for this circuit yet. With the previous
 circuit the core configuration ended SIGNOFF OPEN on the licon.16 row alone (commit 18895bf), and
 the planted fault replica_ratio settled and was caught at ss in a single osc run of the patched
 copy (+21.4% at 440 ns, settled from 340 ns).
