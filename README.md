@@ -112,8 +112,11 @@ verdict. In the run of commit 8e68eaa the spec check passed all 28 rows at every
 corner, the trim and standby rows among them (5137 s), but the goals check failed: the goal named
 the figure standby.idd_ua, while that run names its figures by row (spec.standby_current). The
 goal was removed afterwards, since the row records the same figure, and that change has had no
-CI run. The fault runs and the core configuration of that run had not ended when these figures
-were written, so no SIGNOFF verdict stands for this circuit yet. With the previous
+CI run. That run then ended SIGNOFF FAIL on `signoff/pelosc.toml`
+after 99 minutes: the planted faults gray_shift, replica_ratio and coil_coupling were caught, but
+replica_tap gave no value at ss, where its amplitude had not settled within the osc bench's
+360 ns (0.399% between the last windows), and it is now a listed miss on the pending list. The
+core configuration did not run, because make stops at the first failed configuration. With the previous
 circuit the core configuration ended SIGNOFF OPEN on the licon.16 row alone (commit 18895bf), and
 the planted fault replica_ratio settled and was caught at ss in a single osc run of the patched
 copy (+21.4% at 440 ns, settled from 340 ns).
@@ -172,9 +175,8 @@ is busy.
 | span (core configuration) | 680 ns | 3 | 10.4 min at ss |
 | rtl, flow | | 1 each | about 1 and 3 min |
 
-The whole run is planned at 180 CPU minutes, and is far from it. The run of commit 8e68eaa had
-used 604 CPU minutes (user and system of the CI shell's processes) after 77 minutes on eight
-cores, with its faults and the core configuration still to run, against 322 CPU minutes for the
+The whole run is planned at 180 CPU minutes, and is far from it. The run of commit 8e68eaa took 710 CPU minutes
+(user 708.3 and system 2.2 minutes) and 99 minutes on eight cores without the core configuration, against 322 CPU minutes for the
 whole run of commit 459fd08. The clock qualification's devices cost more than the shorter benches
 saved, and every run's CPU time grows when all cores are busy. ci_cpu_time stays on the pending
 list (design failures, "CI run time over its budget" and "CI run time with the faster loop").
