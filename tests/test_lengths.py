@@ -77,3 +77,13 @@ def test_kick_delays_of_a_missing_corner_fail(tmp_path):
     path.write_text(".param kick_delay_tt = 54n\n.param restart_kick_delay_tt = 44n\n")
     with pytest.raises(LengthError, match="kick_delay_ss"):
         lengths.kick_delays(lengths.read(path), 1.62)
+
+
+def test_fixture_picks_the_corner_at_the_same_supplies():
+    # the fixture's .param expressions and the startup check must split the corners alike
+    text = (ROOT / "benches" / "fixture.spice").read_text()
+    for name in ("kick_delay", "restart_kick_delay"):
+        line = next(l for l in text.splitlines() if l.startswith(f".param {name} ="))
+        assert f"vdd < {lengths.SUPPLY_SS:g} ? {name}_ss" in line, line
+        assert f"vdd > {lengths.SUPPLY_FF:g} ? {name}_ff" in line, line
+        assert line.rstrip().endswith(f": {name}_tt)}}"), line
