@@ -294,6 +294,14 @@ def short_pulses(time, signal, level, shortest):
     return sum(1 for _, width, _ in pulses(time, signal, level) if width < shortest)
 
 
+def pulses_within(time, signal, level, start, stop):
+    """Whole pulses that begin at or after start and end at or before stop."""
+    if stop <= start:
+        raise MeasureError(f"empty span {start:g} to {stop:g}")
+    return [(first, width, high) for first, width, high in pulses(time, signal, level)
+            if first >= start and first + width <= stop]
+
+
 def longest_stay(time, signal, low, high):
     """Longest time spent strictly between two levels, to the end of the record."""
     if not low < high:

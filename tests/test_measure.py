@@ -272,6 +272,19 @@ def test_pulses_keep_their_level():
     assert widths == [(600, True), (400, False), (500, True)]
 
 
+def test_pulses_within_leave_out_pulses_cut_by_either_end():
+    time, signal = clock([(5e-9, 9e-9), (13e-9, 17e-9), (21e-9, 25e-9)])
+    found = measure.pulses_within(time, signal, 0.9, 6e-9, 23e-9)
+    widths = [(round(first * 1e9), round(width * 1e9), high) for first, width, high in found]
+    assert widths == [(9, 4, False), (13, 4, True), (17, 4, False)]
+
+
+def test_pulses_within_an_empty_span_fail():
+    time, signal = clock([(5e-9, 9e-9)])
+    with pytest.raises(MeasureError, match="empty span"):
+        measure.pulses_within(time, signal, 0.9, 8e-9, 8e-9)
+
+
 def test_longest_stay_of_a_mid_rail_plateau():
     time = np.arange(0.0, 100e-9, 10e-12)
     signal = np.interp(time, [0, 10e-9, 10.05e-9, 57e-9, 57.05e-9, 100e-9],
