@@ -14,10 +14,10 @@ XBIAS IBIAS IBN IPRESET IOTA IDET EN VDD VSS pelosc_bias
 
 * Clock path
 * The converter stays on after EN falls until the gate has closed in a low phase.
-* The divider is held off until CLK_OK.
+* The divider is held while the gate is closed, and so released in a low phase of CLK.
 XCONV TANKP TANKN CONV_EN IBN CONV VDD VSS pelosc_cml2cmos
-XQUAL CONV EN CLK CLK_OK CONV_EN VDD VSS pelosc_clkq
-XDIV CLK CLK_OK DIV8 VDD VSS pelosc_div8
+XQUAL CONV EN CLK CLK_OK CONV_EN DIV_HOLD VDD VSS pelosc_clkq
+XDIV CLK DIV_HOLD DIV8 VDD VSS pelosc_div8
 
 * Clock-tree input and the first branch it drives
 XTREE CLK VSS VSS VDD VDD CLKTREE sky130_fd_sc_hd__clkbuf_16
@@ -34,6 +34,7 @@ CWIRETAIL TAILG VSS 10f
 CWIRECLK CLK VSS 10f
 CWIREDIV DIV8 VSS 3f
 CWIREOK CLK_OK VSS 3f
+CWIREHOLD DIV_HOLD VSS 2f
 CWIREDET DET VSS 2f
 CWIREREP REP VSS 2f
 
