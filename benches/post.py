@@ -43,6 +43,8 @@ EDGE_LOW = 0.1
 EDGE_HIGH = 0.9
 STEADY_WINDOW = 30e-9
 STARTS = 3
+# whole DIV8 cycles that set its own period in the longest start
+DIV8_CYCLES = 4
 
 
 def emit(name, value):
@@ -408,27 +410,35 @@ def top(folder):
 
 
 def qualified_starts(time, en, clk_ok, vdd):
-    """EN rises and the CLK_OK rise that follows each, checked as three starts."""
+    """EN's spans and the CLK_OK rise in each, checked as three starts and one ended early."""
     en_rises = measure.crossings(time, en, vdd / 2, rising=True)
     en_falls = measure.crossings(time, en, vdd / 2, rising=False)
     ok_rises = measure.crossings(time, clk_ok, vdd / 2, rising=True)
     ok_falls = measure.crossings(time, clk_ok, vdd / 2, rising=False)
-    if len(en_rises) != STARTS or len(en_falls) != STARTS - 1:
+    if len(en_rises) != STARTS + 1 or len(en_falls) != STARTS + 1:
         raise MeasureError(f"{len(en_rises)} rising and {len(en_falls)} falling enable edges, "
-                           f"expected {STARTS} starts")
-    if len(ok_rises) != STARTS or len(ok_falls) != STARTS - 1:
+                           f"expected {STARTS} starts and one that EN ends early")
+    if len(ok_rises) != STARTS or len(ok_falls) != STARTS:
         raise MeasureError(f"{len(ok_rises)} rising and {len(ok_falls)} falling CLK_OK edges, "
-                           f"expected one of each a start")
+                           f"expected one of each in each of the first {STARTS} starts")
 
-    # each CLK_OK rise inside its own EN-high span, each fall after EN falls
-    ends = np.append(en_falls, time[-1])
+    # each CLK_OK rise inside its own EN-high span, each fall in the EN-low span after it
     for k in range(STARTS):
-        if not en_rises[k] < ok_rises[k] < ends[k]:
+        if not en_rises[k] < ok_rises[k] < en_falls[k]:
             raise MeasureError(f"CLK_OK rises at {ok_rises[k]:g}, outside EN's span "
-                               f"{en_rises[k]:g} to {ends[k]:g}")
-        if k < STARTS - 1 and not en_falls[k] < ok_falls[k] < en_rises[k + 1]:
+                               f"{en_rises[k]:g} to {en_falls[k]:g}")
+        if not en_falls[k] < ok_falls[k] < en_rises[k + 1]:
             raise MeasureError(f"CLK_OK falls at {ok_falls[k]:g}, outside EN's low span")
-    return en_rises, ok_rises
+    return en_rises, en_falls, ok_rises
+
+
+def early_fall(time, wave, start, vdd):
+    """Check that nothing moves at CLK, the buffer, CLK_OK or DIV8 from the early start on."""
+    for name in ("clk", "clktree", "clk_ok", "div8"):
+        edges = measure.edges_between(time, wave[name], vdd / 2, start, time[-1])
+        if edges:
+            raise MeasureError(f"{edges} {name} edges after {start:g}, in the start that EN "
+                               f"ends before CLK_OK")
 
 
 def qual(folder):
@@ -436,11 +446,16 @@ def qual(folder):
                         ["time", "en", "vdd", "conv", "clk", "clktree", "div8", "clk_ok"])
     time = wave["time"]
     vdd = float(np.median(wave["vdd"]))
-    en_rises, ok_rises = qualified_starts(time, wave["en"], wave["clk_ok"], vdd)
+    en_rises, en_falls, ok_rises = qualified_starts(time, wave["en"], wave["clk_ok"], vdd)
 
-    # steady period and edges at the end of the record
-    stop = time[-1]
+    # steady period and edges before the EN fall of the longest running start
+    # The gate passes a cycle or two after EN falls, so the window may end at the fall.
+    longest = int(np.argmax(en_falls[:STARTS] - ok_rises))
+    stop = en_falls[longest]
     steady = stop - STEADY_WINDOW
+    if steady < ok_rises[longest]:
+        raise MeasureError(f"start {longest + 1} runs for less than {STEADY_WINDOW:g} "
+                           f"after CLK_OK")
     period = 1.0 / measure.frequency(time, wave["clk"] - vdd / 2, steady, stop, min_cycles=20)
     emit("period_ps", 1e12 * period)
 
@@ -460,20 +475,42 @@ def qual(folder):
     emit("stay_ratio", max(ratios))
 
     # DIV8 edges from each EN rise to its CLK_OK rise
-    # The divider's last pulse, cut when CLK_OK falls, is left out.
     false_edges = sum(measure.edges_between(time, wave["div8"], vdd / 2, first, last)
                       for first, last in zip(en_rises, ok_rises))
     emit("div8_false_edges", false_edges)
 
-    # enable to CLK_OK, the slowest start
-    delays = ok_rises - en_rises
+    # DIV8 pulses from each CLK_OK rise to the EN fall that ends its start
+    # The gate passes a cycle or two after EN falls and the hold then cuts the divider's
+    # pulse in progress, so that last pulse is left out.
+    div8_period = 1.0 / measure.frequency(time, wave["div8"] - vdd / 2, ok_rises[longest],
+                                          stop, min_cycles=DIV8_CYCLES)
+    emit("div8_period_ps", 1e12 * div8_period)
+    div8_runts, first_edges = 0, []
+    for k in range(STARTS):
+        found = measure.pulses_within(time, wave["div8"], vdd / 2, ok_rises[k], en_falls[k])
+        div8_runts += sum(1 for _, width, _ in found if width < RUNT_SHARE * div8_period)
+        if not found:
+            raise MeasureError(f"no whole DIV8 pulse between CLK_OK at {ok_rises[k]:g} and "
+                               f"EN's fall at {en_falls[k]:g}")
+        first_edges.append((found[0][0] - ok_rises[k]) / period)
+    emit("div8_runts", div8_runts)
+
+    # enable to CLK_OK and CLK_OK to the first DIV8 edge, the slowest and the soonest start
+    delays = ok_rises - en_rises[:STARTS]
     for k, delay in enumerate(delays):
-        print(f"start {k + 1}: CLK_OK {1e9 * delay:.1f} ns after EN", flush=True)
+        print(f"start {k + 1}: CLK_OK {1e9 * delay:.1f} ns after EN, the first DIV8 edge "
+              f"{first_edges[k]:.2f} CLK periods after CLK_OK", flush=True)
     emit("ok_delay_ns", 1e9 * float(delays.max()))
+    emit("div8_first_periods", min(first_edges))
+
+    # the start that EN ends before CLK_OK
+    early_fall(time, wave, en_rises[STARTS], vdd)
+    print(f"start {STARTS + 1}: EN falls {1e9 * (en_falls[STARTS] - en_rises[STARTS]):.1f} ns "
+          f"after it rises, with no CLK, CLK_OK or DIV8 edge to the end of the record", flush=True)
 
     # gate delay from the converter output to CLK, rising less falling
-    # The window ends a period before the record, so that a converter edge in its last
-    # picoseconds, whose CLK edge the run no longer holds, is not read as a missing one.
+    # The window ends a period before EN falls, so that a converter edge in the gate's last
+    # picoseconds, whose CLK edge may be held, is not read as a missing one.
     rise, fall = measure.edge_delays(time, wave["conv"], wave["clk"], vdd / 2, steady,
                                      stop - period)
     emit("gate_rise_ps", 1e12 * rise)

@@ -5,8 +5,14 @@ pelosc clock qualification bench
 .include benches/fixture.spice
 
 * first start at 1 ns, a restart after 100 ns low and one after a 20 ns EN-low pulse
+* A fourth start after another 20 ns low is ended 16 ns after its imbalance, while the cycle
+* count runs and before CLK_OK can rise.
+.param third_end = 515n
+.param fourth_start = {third_end + 20.1n}
+.param fourth_end = {fourth_start + restart_kick_delay + 16n}
 VEN ens 0 pwl(0 0 {enable} 0 {enable+100p} {vdd} 160n {vdd} 160.1n 0 260n 0 260.1n {vdd}
-+ 400n {vdd} 400.1n 0 420n 0 420.1n {vdd})
++ 400n {vdd} 400.1n 0 420n 0 420.1n {vdd} {third_end} {vdd} {third_end+100p} 0
++ {fourth_start-100p} 0 {fourth_start} {vdd} {fourth_end} {vdd} {fourth_end+100p} 0)
 REN ens en 50
 
 * the same imbalance at each restart, whose bias nodes are still charged
@@ -32,7 +38,10 @@ RRF vrs vref 1k
 * tester input load on CLK_OK
 COK clk_ok 0 5f
 
-.tran 10p 560n 0 10p
+* the same imbalance at the start that EN ends early
+IKICK4 xdut.tankn xdut.tankp pulse(0 {tank_cap*1m/40p} {fourth_start+restart_kick_delay} 10p 10p 30p 1)
+
+.tran 10p 610n 0 10p
 .control
 save v(en) v(vdd) v(xdut.conv) v(clk) v(xdut.clktree) v(div8) v(clk_ok)
 run

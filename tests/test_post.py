@@ -440,11 +440,17 @@ def test_standby_without_a_record_fails(tmp_path):
 
 # clock qualification
 
-QUAL_STARTS = [(1e-9, 120e-9), (220e-9, 330e-9), (350e-9, None)]
+QUAL_STARTS = [(1e-9, 120e-9), (220e-9, 330e-9), (350e-9, 430e-9)]
+QUAL_EARLY = (450e-9, 480e-9)
+QUAL_STOP = 500e-9
+
+
+def qual_columns(**options):
+    return records.qualified_clock(QUAL_STARTS, QUAL_STOP, early=QUAL_EARLY, **options)
 
 
 def qual_record(path, **changes):
-    columns = records.qualified_clock(QUAL_STARTS, 460e-9)
+    columns = qual_columns()
     columns.update(changes)
     records.write(path, columns)
     return columns
@@ -453,18 +459,24 @@ def qual_record(path, **changes):
 def test_qual_figures_of_a_clean_record(tmp_path, capsys):
     qual_record(tmp_path / "wave.txt")
     post.qual(tmp_path)
-    values = figures(capsys.readouterr().out)
+    output = capsys.readouterr().out
+    values = figures(output)
     assert values["period_ps"] == pytest.approx(1000.0, rel=1e-3)
     assert values["runts"] == 0
     assert values["stay_ratio"] == pytest.approx(1.0, abs=0.1)
     assert values["div8_false_edges"] == 0
+    assert values["div8_runts"] == 0
+    assert values["div8_period_ps"] == pytest.approx(8000.0, rel=1e-3)
+    # the fourth CLK rise after the one that raises CLK_OK, less CLK_OK's own 80 ps
+    assert values["div8_first_periods"] == pytest.approx(3.22, abs=0.01)
     # the first whole converter cycle 41 ns after EN, plus CLK_OK's own 80 ps
     assert values["ok_delay_ns"] == pytest.approx(41.08, abs=0.05)
     assert values["gate_skew_ps"] == pytest.approx(0.0, abs=1.0)
+    assert "start 4: EN falls 30.0 ns after it rises" in output
 
 
 def test_qual_finds_a_false_pulse_and_divider_edges(tmp_path, capsys):
-    columns = records.qualified_clock(QUAL_STARTS, 460e-9)
+    columns = qual_columns()
     time = columns["time"]
 
     # a 30 ns mid-rail stay and a 150 ps runt after the restart, a 2 ns DIV8 pulse before CLK_OK
@@ -472,8 +484,8 @@ def test_qual_finds_a_false_pulse_and_divider_edges(tmp_path, capsys):
     runt = records.pulse_train(time, [(236e-9, 236.15e-9)])
     columns["clktree"] = np.maximum(columns["clktree"], plateau)
     columns["clk"] = np.maximum(columns["clk"], runt)
-    # the divider's pulse at 300 ns runs after CLK_OK and is not counted
-    columns["div8"] = records.pulse_train(time, [(240e-9, 242e-9), (300e-9, 302e-9)])
+    columns["div8"] = np.maximum(columns["div8"],
+                                 records.pulse_train(time, [(240e-9, 242e-9)]))
     records.write(tmp_path / "wave.txt", columns)
     post.qual(tmp_path)
     values = figures(capsys.readouterr().out)
@@ -483,11 +495,69 @@ def test_qual_finds_a_false_pulse_and_divider_edges(tmp_path, capsys):
     assert values["clktree_stay_ratio"] == pytest.approx(30e-9 / 40e-12, rel=0.02)
     assert values["stay_ratio"] == values["clktree_stay_ratio"]
     assert values["div8_false_edges"] == 2
+    assert values["div8_runts"] == 0
+
+
+def test_qual_counts_divider_runts_against_its_own_period(tmp_path, capsys):
+    # CLK_OK rises at 262.08 ns; DIV8 pulses of 3.5 ns (44%) and 3.0 ns (37.5%) of 8 ns
+    columns = qual_columns()
+    time = columns["time"]
+    pulses = [(264.3e-9, 267.8e-9), (272.3e-9, 275.3e-9)]
+    pulses += [(t, t + 4e-9) for t in np.arange(280.3e-9, 325e-9, 8e-9)]
+    columns["div8"] = np.maximum(
+        np.where((time < 250e-9) | (time > 330e-9), columns["div8"], 0.0),
+        records.pulse_train(time, pulses))
+    records.write(tmp_path / "wave.txt", columns)
+    post.qual(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["div8_runts"] == 1
+    assert values["div8_false_edges"] == 0
+
+
+def test_qual_counts_a_divider_runt_right_after_clk_ok(tmp_path, capsys):
+    # a 300 ps pulse 20 ps after CLK_OK, as an unreset divider gives, and the 2.9 ns low
+    # time that it leaves before the divider's first edge
+    columns = qual_columns()
+    time = columns["time"]
+    columns["div8"] = np.maximum(columns["div8"],
+                                 records.pulse_train(time, [(42.1e-9, 42.4e-9)]))
+    records.write(tmp_path / "wave.txt", columns)
+    post.qual(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["div8_runts"] == 2
+    assert values["div8_first_periods"] == pytest.approx(0.02, abs=0.01)
+
+
+def test_qual_leaves_out_the_divider_pulse_cut_at_the_enable_fall(tmp_path, capsys):
+    # DIV8 rises 1 ns before EN falls and is cut as the gate closes
+    columns = qual_columns()
+    time = columns["time"]
+    columns["div8"] = np.maximum(columns["div8"],
+                                 records.pulse_train(time, [(329e-9, 330.9e-9)]))
+    records.write(tmp_path / "wave.txt", columns)
+    post.qual(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["div8_runts"] == 0
+
+
+def test_qual_takes_the_soonest_first_divider_edge_in_either_order(tmp_path, capsys):
+    # one start's DIV8 toggles from the third CLK rise after CLK_OK instead of the fourth
+    for soon in (0, 1):
+        columns = qual_columns()
+        other = records.qualified_clock(QUAL_STARTS, QUAL_STOP, early=QUAL_EARLY,
+                                        div8_delay=-0.7e-9)
+        rise, fall = QUAL_STARTS[soon]
+        span = (columns["time"] > rise) & (columns["time"] < fall + 10e-9)
+        columns["div8"] = np.where(span, other["div8"], columns["div8"])
+        records.write(tmp_path / "wave.txt", columns)
+        post.qual(tmp_path)
+        values = figures(capsys.readouterr().out)
+        assert values["div8_first_periods"] == pytest.approx(2.22, abs=0.01)
 
 
 def test_qual_takes_the_worse_of_both_outputs_in_either_order(tmp_path, capsys):
     for worse in ("clk", "clktree"):
-        columns = records.qualified_clock(QUAL_STARTS, 460e-9)
+        columns = qual_columns()
         time = columns["time"]
         columns[worse] = np.maximum(columns[worse],
                                     records.pulse_train(time, [(236e-9, 236.15e-9)]))
@@ -500,29 +570,29 @@ def test_qual_takes_the_worse_of_both_outputs_in_either_order(tmp_path, capsys):
 
 def test_qual_gate_skew_has_the_sign_of_rise_less_fall(tmp_path, capsys):
     for rise, fall in ((30e-12, 20e-12), (20e-12, 30e-12)):
-        records.write(tmp_path / "wave.txt", records.qualified_clock(
-            QUAL_STARTS, 460e-9, gate_rise=rise, gate_fall=fall))
+        records.write(tmp_path / "wave.txt", qual_columns(gate_rise=rise, gate_fall=fall))
         post.qual(tmp_path)
         values = figures(capsys.readouterr().out)
         assert values["gate_rise_ps"] == pytest.approx(1e12 * rise, abs=1.0)
         assert values["gate_skew_ps"] == pytest.approx(1e12 * (rise - fall), abs=1.0)
 
 
-def test_qual_leaves_out_a_converter_edge_at_the_end_of_the_record(tmp_path, capsys):
-    stop = 460e-9
-    columns = records.qualified_clock(QUAL_STARTS, stop, gate_rise=30e-12, gate_fall=20e-12)
-    time = columns["time"]
-    # a converter edge 40 ps before the record ends, whose CLK edge would come after it
-    columns["conv"] = np.maximum(columns["conv"],
-                                 records.pulse_train(time, [(stop - 40e-12, stop + 1e-9)]))
+def test_qual_reads_the_steady_clock_before_the_longest_start_ends(tmp_path, capsys):
+    # the first start runs 79 ns after CLK_OK, the second 68 ns; a slower clock in the first
+    columns = records.qualified_clock(QUAL_STARTS, QUAL_STOP, early=QUAL_EARLY)
+    slow = records.qualified_clock([(1e-9, 120e-9)], QUAL_STOP, period=1.25e-9, delay=32.5e-9)
+    first = columns["time"] < 200e-9
+    for name in ("conv", "clk", "clktree", "div8", "clk_ok"):
+        columns[name] = np.where(first, slow[name], columns[name])
     records.write(tmp_path / "wave.txt", columns)
     post.qual(tmp_path)
     values = figures(capsys.readouterr().out)
-    assert values["gate_skew_ps"] == pytest.approx(10.0, abs=1.0)
+    assert values["period_ps"] == pytest.approx(1250.0, rel=1e-3)
+    assert values["div8_period_ps"] == pytest.approx(10000.0, rel=1e-3)
 
 
 def test_qual_with_a_start_that_never_qualifies_fails(tmp_path):
-    columns = records.qualified_clock(QUAL_STARTS, 460e-9)
+    columns = qual_columns()
     time = columns["time"]
     columns["clk_ok"] = np.where((time > 50e-9) & (time < 121e-9), records.VDD, 0.0)
     records.write(tmp_path / "wave.txt", columns)
@@ -530,8 +600,35 @@ def test_qual_with_a_start_that_never_qualifies_fails(tmp_path):
         post.qual(tmp_path)
 
 
+def test_qual_without_the_early_start_fails(tmp_path):
+    records.write(tmp_path / "wave.txt", records.qualified_clock(QUAL_STARTS, QUAL_STOP))
+    with pytest.raises(MeasureError, match="ends early"):
+        post.qual(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["clk", "clktree", "div8"])
+def test_qual_with_a_pulse_in_the_early_start_fails(tmp_path, name):
+    columns = qual_columns()
+    time = columns["time"]
+    columns[name] = np.maximum(columns[name], records.pulse_train(time, [(470e-9, 470.5e-9)]))
+    records.write(tmp_path / "wave.txt", columns)
+    with pytest.raises(MeasureError, match=f"2 {name} edges"):
+        post.qual(tmp_path)
+
+
+def test_qual_with_clk_ok_in_the_early_start_fails(tmp_path):
+    # EN falls after CLK_OK, so the start is a fourth qualified one
+    columns = qual_columns()
+    time = columns["time"]
+    columns["clk_ok"] = np.maximum(columns["clk_ok"],
+                                   np.where((time > 470e-9) & (time < 481e-9), records.VDD, 0.0))
+    records.write(tmp_path / "wave.txt", columns)
+    with pytest.raises(MeasureError, match="CLK_OK"):
+        post.qual(tmp_path)
+
+
 def test_qual_without_the_converter_output_fails(tmp_path):
-    columns = records.qualified_clock(QUAL_STARTS, 460e-9)
+    columns = qual_columns()
     del columns["conv"]
     records.write(tmp_path / "wave.txt", columns)
     with pytest.raises(MeasureError, match="lacks conv"):

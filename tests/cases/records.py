@@ -111,30 +111,40 @@ def pulse_train(time, pulses, edge=40e-12, vdd=VDD):
 
 
 def qualified_clock(starts, stop, period=1e-9, duty=0.5, delay=40.5e-9, step=10e-12,
-                    gate_rise=10e-12, gate_fall=10e-12):
-    """Converter output, gated CLK, CLK_OK and EN of a clean qualification record.
+                    gate_rise=10e-12, gate_fall=10e-12, early=None, div8_delay=0.3e-9):
+    """Converter output, gated CLK, CLK_OK, DIV8 and EN of a clean qualification record.
 
     starts holds (EN rise, EN fall) pairs; the last fall may be None. CLK passes whole
-    converter pulses from delay after each EN rise until the first falling edge after EN falls,
-    late by gate_rise and gate_fall.
+    converter pulses from delay after each EN rise to the one that starts a period after EN
+    falls, late by gate_rise and gate_fall. DIV8 toggles div8_delay after every fourth CLK rise from
+    the fourth on, and is pulled low as the gate closes. early is an (EN rise, EN fall) pair
+    of a start that EN ends before the gate opens, whose converter runs with CLK held low.
     """
     time = np.arange(0.0, stop, step)
-    conv_pulses, clk_pulses, ok_pulses, en_pulses = [], [], [], []
+    conv_pulses, clk_pulses, ok_pulses, en_pulses, div8_pulses = [], [], [], [], []
     for rise, fall in starts:
         end = stop if fall is None else fall
         en_pulses.append((rise, end if fall is not None else stop + 1e-9))
-        edges = np.arange(rise + 5e-9, end + period, period)
+        edges = np.arange(rise + 5e-9, end + 2 * period, period)
         conv_pulses += [(t, t + duty * period) for t in edges if t + duty * period < stop]
         first = edges[edges >= rise + delay][0]
         gated = [(t, t + duty * period) for t in edges
-                 if first <= t < end and t + duty * period < stop]
+                 if first <= t < end + period and t + duty * period < stop]
         clk_pulses += gated
         ok_pulses.append((first, max(gated[-1][1], end) + 0.1e-9 if fall is not None else stop + 1e-9))
+        toggles = [gated[k][0] + div8_delay for k in range(3, len(gated), 4)]
+        if len(toggles) % 2:
+            toggles.append(gated[-1][1] + 0.2e-9 if fall is not None else stop + 1e-9)
+        div8_pulses += list(zip(toggles[0::2], toggles[1::2]))
+    if early is not None:
+        en_pulses.append(early)
+        edges = np.arange(early[0] + 5e-9, early[1] + 2e-9, period)
+        conv_pulses += [(t, t + duty * period) for t in edges if t + duty * period < stop]
     return {"time": time,
             "en": pulse_train(time, en_pulses, 100e-12),
             "vdd": VDD * np.ones_like(time),
             "conv": pulse_train(time, conv_pulses),
             "clk": pulse_train(time, [(r + gate_rise, f + gate_fall) for r, f in clk_pulses]),
             "clktree": pulse_train(time, [(r + 60e-12, f + 60e-12) for r, f in clk_pulses]),
-            "div8": np.zeros_like(time),
+            "div8": pulse_train(time, div8_pulses),
             "clk_ok": pulse_train(time, [(r + 80e-12, f) for r, f in ok_pulses], 100e-12)}
