@@ -540,3 +540,85 @@ In the CI run of commit 8e68eaa the spec check passed all 28 rows, the new stand
 among them, but the goals check failed: the goal named standby.idd_ua, and a signoff run names
 its figures by row, spec.standby_current. The goal is removed, because the row records the same
 figure at every corner.
+
+Count of toggle stages drifting at rest
+---------------------------------------
+
+The first compact clock qualification counted twelve converter cycles with four TSPC toggle
+stages, 79 MOS devices in all. In the qual bench at ff on that draft (schematic), the fourth
+stage's latch node, which ended the count, rose at 51 ns and again at 59 ns, while the converter
+output still crept towards mid-rail and the tank had not started. The gate stayed closed only
+because the converter gave no edge to retime the request on. A scratch deck of the four stages
+at ff showed the cause: once their clock rests, a TSPC stage always has a floating node, and at
+85 °C a 1 fF node drifts to a threshold within 30 to 60 ns, so a resting count reached its end
+after about 100 ns with no clock edge at all. The count is now a charge-step count, which has no
+floating logic node and whose resting level decays away from the end of the count.
+
+Master latch held through the gate latch
+----------------------------------------
+
+A draft with a two-latch gate held the master node through a resistor from GATEB. While the
+gate latch passed a new state, the resistor still pulled the master towards the old one, so at
+ss the pair settled slowly and the gate stayed half open for about 1 ns after EN fell. In a
+scratch deck of the converter, the clock qualification and the divider at ss, CLK stayed 868 ps
+between 10% and 90% of VDD, about three edge times. Each latch before the gate latch now has its
+own clocked feedback, and only the gate latch is held from the gate drivers.
+
+Request passed late in a low phase
+----------------------------------
+
+With the request sampled by a latch open while the converter output is high and passed to the
+gate by one open while it is low, a request that changed late in a high phase reached the gate
+late in the next low phase. In the same scratch deck at ss, EN fell 100 ps before a falling edge
+and the gate closed about 400 ps after that edge, 50 ps before the next rising one. The request
+is now retimed on the rising edge by two latches, and the gate latch opens half a period later
+with a settled input, as in the first clock qualification.
+
+Sampling latch too strong at ss
+-------------------------------
+
+Latches with an always-on feedback inverter of 0.42/1 µm were tried to save four devices. At ss
+the request gate could not overwrite the sampling latch through its pass gate, so the gate never
+closed after EN fell, and in the scratch deck at ss CLK_OK stayed high to the end of the record.
+The feedback inverters are now clocked, so a write never fights them.
+
+Charge-step count leaking towards its end
+-----------------------------------------
+
+The charge-step count first filled its node from VSS upwards through a transmission gate, with a
+low-threshold n device as the clear. At ff and 85 °C a resting count rose from 0.36 V to 1.27 V
+in 0.5 µs, past the request threshold, in a scratch deck of the clock qualification alone. An
+operating point of single devices at ff showed why: a 3.36 µm pfet_01v8 leaks 50 nA with its
+gate at its source, against 0.35 nA for a 4 µm nfet_01v8_lvt and 0.06 nA for a 4 µm
+nfet_01v8. The count now starts at VDD and each cycle empties a step into VSS, and the clear is
+the widest p device on the node, so leakage pulls a resting count back towards VDD.
+
+Charge steps short at ss
+------------------------
+
+With a p device alone between the step capacitor and the count node, the shares at ss were
+incomplete near mid-rail, where the device barely conducts at 1.62 V and -40 °C, and the count
+took 18 converter cycles at ss against 10 at tt and ff, in a scratch deck of the clock
+qualification driven by a square wave at each corner's frequency. A transmission gate with a
+low-threshold n side, and the count from VDD downwards, gave 13, 16 and 13 cycles at tt, ss and
+ff in the same deck.
+
+Clock gate open at the operating point
+--------------------------------------
+
+The qual bench at ss on a draft whose converter enable was held up by the open gate alone gave
+no figure: its operating point had the gate open and the converter on with EN low, so CLK sat at
+1.07 V from the start of the record and CLK_OK was high before EN rose. The gate latch, open
+while the converter output is low, could not overwrite its resistor keeper with the converter
+output at mid-rail. The pull-up of the converter enable now also needs the delayed clear
+released, so with EN low the converter is off, its output low and the gate latch open to the
+cleared VALID.
+
+Early EN fall after CLK_OK at ff
+--------------------------------
+
+The fourth start of the qual bench, which EN ends during the count, first ended 20 ns after its
+imbalance. At ff on the TSPC draft CLK_OK rose 19.95 ns after the imbalance, so the start
+qualified and the figure code refused the record, which needs that start to stay quiet. EN now
+falls 16 ns after the imbalance, when the count has run between about a third (ss) and four
+fifths (ff) of its way.
