@@ -16,38 +16,38 @@ XKEEP_N KEEP_NSTACK OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 
 * invert the enable
 XENB_P ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, 2 x the n side
-XENB_N ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, two gates and the delay line
+XENB_N ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives the delay line only
 
 * delay the clear of VALID
-* VALID is cleared about 5 ns after EN falls, well after the two converter cycles that the
+* VALID is cleared about 7 ns after EN falls, well after the two converter cycles that the
 * gate takes to close by itself, so the clear never cuts a pulse. It holds the latch at
 * power-up, when the converter is off and the latch is closed.
-XLATE_R ENB VALID_CLEAR VSS sky130_fd_pr__res_high_po_0p35 l=60 $ about 64 kohm, tau 6 ns with the 0.1 pF MIM at tt
-XLATE_C VALID_CLEAR VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XLATE_R ENB VALID_CLEAR VSS sky130_fd_pr__res_high_po_0p35 l=60 $ about 61 kohm, tau 12 ns with the 0.2 pF MIM at tt
+XLATE_C VALID_CLEAR VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * keep the converter on until the gate has closed
 * A converter switched off with EN would cut the last CLK pulse short. The resistor alone
 * switches it on and off, because the gate is closed then and its edges reach no output.
-* The delayed clear releases the hold about 6 ns after EN falls, so that with EN low the
+* The delayed clear releases the hold about 13 ns after EN falls, so that with EN low the
 * converter is off and its output low whatever state the latches power up in.
 XCONVEN_R EN CONV_EN VSS sky130_fd_pr__res_high_po_0p35 l=20 $ about 21 kohm, tau 2 ns on about 100 fF of switch gates
 XCONVEN_PGATE CONVEN_STACK GATEB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair, holds the switches on against the resistor, 0.1 V drop at ss
 XCONVEN_PCLEAR CONV_EN VALID_CLEAR CONVEN_STACK VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair, holds the switches on against the resistor, 0.1 V drop at ss
 
 * square the converter output with hysteresis
-* The feedback puts the thresholds near 65% and 35% of VDD, so the converter's mid-rail stay
+* The feedback puts the thresholds near 62% and 36% of VDD, so the converter's mid-rail stay
 * and its runts give no count step.
 XSCHMITT_RIN CONV SCHMITT_IN VSS sky130_fd_pr__res_high_po_0p35 l=19 $ about 20 kohm, 0.3 x the feedback resistor
-XSCHMITT_RFB SQUARE SCHMITT_IN VSS sky130_fd_pr__res_high_po_0p35 l=63 $ about 66 kohm
+XSCHMITT_RFB SQUARE SCHMITT_IN VSS sky130_fd_pr__res_high_po_0p35 l=63 $ about 64 kohm
 XSQUAREB_P SQUAREB SCHMITT_IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, 2 x the n side
 XSQUAREB_N SQUAREB SCHMITT_IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XSQUARE_P SQUARE SQUAREB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, 2 x the n side
 XSQUARE_N SQUARE SQUAREB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * count converter cycles as charge steps
-* Each cycle shares the count node's 0.29 pF with 8 fF emptied to VSS, so the node falls
-* past the DONE inverter's threshold after about twelve cycles. The first step may still come
-* from the mid-rail stay. The p devices leak far more than the n devices at ff and 85 C, and
+* Each cycle shares the count node's 0.18 pF with 8 fF emptied to VSS, so the node falls
+* past the DONE inverter's threshold after 13 cycles at tt and ff and 16 at ss. The first
+* step may still come from the mid-rail stay. The p devices leak far more than the n devices at ff and 85 C, and
 * the clear is the widest of them, so a count at rest creeps back towards VDD and never
 * towards a false DONE.
 XPUMP_EMPTY PUMP SQUAREB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 x minimum, empties 8 fF within a quarter period at ss
@@ -55,7 +55,7 @@ XPUMP_C PUMP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XPUMP_MOVE_N COUNT SQUARE PUMP VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold, shares near mid-rail within a quarter period at ss
 XPUMP_MOVE_P COUNT SQUAREB PUMP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2 x the n side, under half the clear's leakage
 XCOUNT_C COUNT VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
-XCOUNT_CLEAR COUNT EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.4 x the sharing p device, fills 0.29 pF within 5 ns
+XCOUNT_CLEAR COUNT EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.4 x the sharing p device, refills the count within 5 ns
 XDONE_P DONE COUNT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, 2 x the n side
 XDONE_N DONE COUNT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
@@ -86,7 +86,7 @@ XVALID_CLEAR VALID VALID_CLEAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=
 * The resistor from GATEB holds SLAVE while the converter output is high.
 XSLAVE_N VALIDB CONVB SLAVE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 x minimum
 XSLAVE_P VALIDB CONV SLAVE VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2 x the n side
-XSLAVE_KEEP GATEB SLAVE VSS sky130_fd_pr__res_high_po_0p35 l=94 $ about 100 kohm, 20 x the pass gate
+XSLAVE_KEEP GATEB SLAVE VSS sky130_fd_pr__res_high_po_0p35 l=94 $ about 95 kohm, 20 x the pass gate
 
 * drive the pass gates
 XGATE_P GATE SLAVE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 30 fF of pass gate and GATEB driver in 80 ps at ss
