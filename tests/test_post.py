@@ -577,13 +577,19 @@ def test_qual_gate_skew_has_the_sign_of_rise_less_fall(tmp_path, capsys):
         assert values["gate_skew_ps"] == pytest.approx(1e12 * (rise - fall), abs=1.0)
 
 
-def test_qual_reads_the_steady_clock_before_the_longest_start_ends(tmp_path, capsys):
-    # the first start runs 79 ns after CLK_OK, the second 68 ns; a slower clock in the first
-    columns = records.qualified_clock(QUAL_STARTS, QUAL_STOP, early=QUAL_EARLY)
-    slow = records.qualified_clock([(1e-9, 120e-9)], QUAL_STOP, period=1.25e-9, delay=32.5e-9)
-    first = columns["time"] < 200e-9
+@pytest.mark.parametrize("first_fall, slow", [(120e-9, 0), (100e-9, 1)])
+def test_qual_reads_the_steady_clock_before_the_longest_start_ends(tmp_path, capsys,
+                                                                  first_fall, slow):
+    # the first start runs 79 or 59 ns after CLK_OK, the second 68 ns; the longer one has a
+    # slower clock
+    starts = [(1e-9, first_fall)] + QUAL_STARTS[1:]
+    columns = records.qualified_clock(starts, QUAL_STOP, early=QUAL_EARLY)
+    rise, fall = starts[slow]
+    other = records.qualified_clock(starts, QUAL_STOP, early=QUAL_EARLY, period=1.25e-9,
+                                    delay=32.5e-9)
+    span = (columns["time"] > rise - 1e-9) & (columns["time"] < fall + 10e-9)
     for name in ("conv", "clk", "clktree", "div8", "clk_ok"):
-        columns[name] = np.where(first, slow[name], columns[name])
+        columns[name] = np.where(span, other[name], columns[name])
     records.write(tmp_path / "wave.txt", columns)
     post.qual(tmp_path)
     values = figures(capsys.readouterr().out)
