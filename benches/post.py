@@ -488,10 +488,10 @@ def qual(folder):
     div8_runts, first_edges = 0, []
     for k in range(STARTS):
         found = measure.pulses_within(time, wave["div8"], vdd / 2, ok_rises[k], en_falls[k])
-        div8_runts += sum(1 for _, width, _ in found if width < RUNT_SHARE * div8_period)
         if not found:
             raise MeasureError(f"no whole DIV8 pulse between CLK_OK at {ok_rises[k]:g} and "
                                f"EN's fall at {en_falls[k]:g}")
+        div8_runts += sum(1 for _, width, _ in found if width < RUNT_SHARE * div8_period)
         first_edges.append((found[0][0] - ok_rises[k]) / period)
     emit("div8_runts", div8_runts)
 
