@@ -59,15 +59,17 @@ XPRESETP VG PRESETTINGB IPRESET IPRESET sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 n
 
 * Hand-over to the OTA
 * The switch stays closed until the tank has grown under the preset, about
-* 90 ns (ff) to 135 ns (ss) after EN rises. An OTA that takes over earlier
-* sees a detector with no swing and winds its output up. At ss and 1.62 V a
+* 78 ns (ff) to 115 ns (ss) after EN rises. A hand-over 20 ns earlier left the
+* loop's last 0.3% only 10 ns sooner, and over 100 ns after the hand-over. An
+* OTA that takes over before the tank swings sees a detector with no swing and
+* winds its output up. At ss and 1.62 V a
 * plain transmission gate is off at the preset level of about 1 V, so the
 * PMOS side is a low-threshold device in its own well, tied to the replica side,
 * which removes its body effect. With EN low nothing in this block draws current
-* and VG rests near VSS.
+* and VG rests near the preset diode's threshold.
 XENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XDELAYR EN ENSLOW VSS sky130_fd_pr__res_high_po_0p35 l=170
+XDELAYR EN ENSLOW VSS sky130_fd_pr__res_high_po_0p35 l=145
 XDELAYC ENSLOW VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XDELAYRESET ENSLOW ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPRESETTINGP PRESETTING ENSLOW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
