@@ -18,10 +18,13 @@ CDIV div8 0 3f
 INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 {noise_hold} 0 0.235u 0)
 
 * start-up imbalance of 1 mV on the tank's differential capacitance
-* The charge is given kick_delay after the enable edge, once the pair has gain, which
-* depends on the corner (bench lengths).
-* Given at the edge itself, it would decay with the tank's 3.8 ns before the
-* pair had any gain. Each deck sets tank_cap.
-.param kick_delay = {vdd < 1.71 ? kick_delay_ss : (vdd > 1.89 ? kick_delay_ff : kick_delay_tt)}
-.param restart_kick_delay = {vdd < 1.71 ? restart_kick_delay_ss : (vdd > 1.89 ? restart_kick_delay_ff : restart_kick_delay_tt)}
+* The start-up boost releases the tail within 10 ns at every corner, so the charge comes at
+* one fixed delay after the enable edge, once the pair has gain. Given at the edge itself, it
+* would decay with the tank's 3.8 ns before the pair had any gain. Each deck sets tank_cap.
 IKICK xdut.tankn xdut.tankp pulse(0 {tank_cap*1m/40p} {enable+kick_delay} 10p 10p 30p 1)
+
+* operating point of the tank lines
+* With EN low the pair and the tail are off, and the tank floats on leakage. At ff, 1.98 V and
+* -40 C Newton's first steps from zero then overflow the varactor model's cosh, so the lines
+* start from their EN-low level of about 0.1 V.
+.nodeset v(xdut.tankp)=0.1 v(xdut.tankn)=0.1 v(xdut.ct)=0.1

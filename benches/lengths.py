@@ -35,20 +35,6 @@ def get(values, name):
     return values[name]
 
 
-# supplies that tell the corners apart, as in the bench fixture
-SUPPLY_SS = 1.71
-SUPPLY_FF = 1.89
-SUPPLY_RANGE = (1.5, 2.1)
-
-
-def corner_of(vdd):
-    """The corner whose imbalance delays a run at this supply takes."""
-    if not SUPPLY_RANGE[0] < vdd < SUPPLY_RANGE[1]:
-        raise LengthError(f"a supply of {vdd:g} V belongs to no corner")
-    return "ss" if vdd < SUPPLY_SS else "ff" if vdd > SUPPLY_FF else "tt"
-
-
-def kick_delays(values, vdd):
+def kick_delays(values):
     """Delays of the start-up imbalance after a first and a restarting enable edge."""
-    corner = corner_of(vdd)
-    return get(values, f"kick_delay_{corner}"), get(values, f"restart_kick_delay_{corner}")
+    return get(values, "kick_delay"), get(values, "restart_kick_delay")

@@ -12,25 +12,20 @@
 .param noise_hold = 200p
 
 * start-up imbalance, given when the pair has gain
-* The pair gains at a time that depends on the corner. In runs of the startup deck with no
-* imbalance (extracted core), the tank noise starts to grow about 57, 68 and 51 ns after a
-* first enable edge at tt, ss and ff, and about 47, 53 and 44 ns after a restart, whose bias
-* nodes are still charged. The charge is given about 3 ns before each. The fixture takes the
-* corner's value by the supply, which tells the corners apart: 1.62 V ss, 1.8 V tt, 1.98 V ff.
-.param kick_delay_tt = 54n
-.param kick_delay_ss = 65n
-.param kick_delay_ff = 48n
-.param restart_kick_delay_tt = 44n
-.param restart_kick_delay_ss = 50n
-.param restart_kick_delay_ff = 41n
+* The tail carries half its current 8 to 10 ns after EN rises at tt, ss and ff. At a first
+* start the tank noise reaches 0.5 mV about 20 ns after EN. At a restart VG begins from the
+* preset diode's threshold, so the boost drives the tail harder and the noise reaches 0.5 mV
+* about 10 ns after EN, and the imbalance comes earlier.
+.param kick_delay = 14n
+.param restart_kick_delay = 10n
 
 * osc bench, two 60 ns windows at the end
 .param osc_stop = 360n
 
 * startup bench, on, off for 100 ns and on again
-.param startup_on = 350n
+.param startup_on = 320n
 .param startup_off = 100n
-.param startup_again = 350n
+.param startup_again = 320n
 
 * agc bench, VREF steps of 5% up and back down
 .param agc_first = 300n

@@ -35,6 +35,10 @@ SEED_QUIET = 0.5e-3
 SEED_GROWN = 0.5e-3
 SEED_BEFORE = 4e-9
 SEED_AFTER = (8e-9, 12e-9)
+# The tail is released when its current first reaches half of its settled value. It carries
+# about 1 mA, so a settled current under 1 uA means that it never conducted.
+TAIL_SHARE = 0.5
+TAIL_LEAST = 1e-6
 TCK_DIVIDE = 8
 # clock qualification: a runt is narrower than 40% of the period, and a clock
 # edge spans 10% to 90% of VDD
@@ -234,10 +238,10 @@ def enable_edges(wave):
     return rises, falls
 
 
-def kick_delays(vdd):
+def kick_delays():
     """Delays of the start-up imbalance after the first and the second enable edge."""
     try:
-        return lengths.kick_delays(lengths.read(), vdd)
+        return lengths.kick_delays(lengths.read())
     except (OSError, lengths.LengthError) as error:
         raise MeasureError(f"no start-up imbalance delays: {error}") from None
 
@@ -258,14 +262,40 @@ def seed(time, differential, kick):
     return quiet, grown
 
 
+def tail_release(time, tail, edge, end):
+    """Delay from an enable edge to the tail current's first rise through half its settled value."""
+    final = time_average(time, tail, end - WINDOW, end)
+    if final < TAIL_LEAST:
+        raise MeasureError(f"the tail current settled at {1e3 * final:.3g} mA before "
+                           f"{1e9 * end:.1f} ns, so the tail never conducted")
+    half = TAIL_SHARE * final
+    if np.interp(edge, time, tail) >= half:
+        raise MeasureError(f"the tail already carried half its current at the enable edge at "
+                           f"{1e9 * edge:.1f} ns")
+    rising = measure.crossings(time, tail, half, rising=True)
+    rising = rising[(rising > edge) & (rising < end)]
+    if not len(rising):
+        raise MeasureError(f"the tail current never reached half its settled value after the "
+                           f"enable edge at {1e9 * edge:.1f} ns")
+    return rising[0] - edge
+
+
 def startup(folder, delays=None):
-    wave, centres, amplitudes = envelope(folder, ["en", "vdd", "preset", "presetting", "idd"])
+    wave, centres, amplitudes = envelope(folder, ["en", "vdd", "preset", "presetting", "idd",
+                                                  "tail"])
     time = wave["time"]
     vdd = float(wave["vdd"][-1])
     rises, falls = enable_edges(wave)
 
+    # tail release after each enable edge
+    first_tail_ns = 1e9 * tail_release(time, wave["tail"], rises[0], falls[0])
+    restart_tail_ns = 1e9 * tail_release(time, wave["tail"], rises[1], time[-1])
+    emit("first_tail_ns", first_tail_ns)
+    emit("restart_tail_ns", restart_tail_ns)
+    emit("tail_ns", max(first_tail_ns, restart_tail_ns))
+
     # the imbalance at each enable edge, before the pair has gain and then growing
-    delays = delays or kick_delays(vdd)
+    delays = delays or kick_delays()
     for name, edge, delay in (("first", rises[0], delays[0]), ("restart", rises[1], delays[1])):
         quiet, grown = seed(time, differential(wave), edge + delay)
         emit(f"{name}_quiet_mv", 1e3 * quiet)

@@ -34,6 +34,7 @@ RRF vrs vref 1k
 .tran 10p {startup_stop} 0 10p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(en) v(vdd) v(xdut.xagc.vg) v(xdut.xagc.presetting) vsup#branch
+save l.xdut.xcoil.l1#branch l.xdut.xcoil.l2#branch
 run
 let tankp = v(xdut.tankp)
 let tankn = v(xdut.tankn)
@@ -42,8 +43,12 @@ let vdd = v(vdd)
 let preset = v(xdut.xagc.vg)
 let presetting = v(xdut.xagc.presetting)
 let idd = -vsup#branch
+* The tail's own devices are renumbered in the extracted core, so the tail current is read
+* in the coil, whose two halves carry it from CT to the pair. It excludes the charge that
+* goes into the centre-tap decoupling.
+let tail = l.xdut.xcoil.l2#branch - l.xdut.xcoil.l1#branch
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt tankp tankn en vdd preset presetting idd
+wrdata wave.txt tankp tankn en vdd preset presetting idd tail
 .endc
 .end

@@ -27,9 +27,7 @@ def test_garbled_number_fails(text):
 def test_lengths_file_holds_every_bench_length():
     print("reading the bench lengths")
     values = lengths.read()
-    for name in ("osc_stop", "kick_delay_tt", "kick_delay_ss", "kick_delay_ff",
-                 "restart_kick_delay_tt", "restart_kick_delay_ss", "restart_kick_delay_ff",
-                 "trim_first", "trim_plateau",
+    for name in ("osc_stop", "kick_delay", "restart_kick_delay", "trim_first", "trim_plateau",
                  "trim_carry", "trim_reach", "trim_vctrl", "standby_stop"):
         assert 0 < values[name] < 3e-6, name
 
@@ -55,35 +53,29 @@ def test_trim_decks_split_at_code_16():
     assert sum(length for length, _, _ in low) == pytest.approx(200e-9 + 15 * 70e-9 + 110e-9)
 
 
-@pytest.mark.parametrize("vdd, corner", [(1.62, "ss"), (1.8, "tt"), (1.98, "ff"),
-                                         (1.7996, "tt"), (1.6195, "ss")])
-def test_corner_of_the_supply(vdd, corner):
-    assert lengths.corner_of(vdd) == corner
-
-
-def test_kick_delays_take_the_corner_value(tmp_path):
+def test_kick_delays_read_both_starts(tmp_path):
     path = tmp_path / "lengths.spice"
-    path.write_text("".join(f".param {kind}_{corner} = {value}n\n"
-                            for kind, base in (("kick_delay", 60), ("restart_kick_delay", 40))
-                            for corner, value in (("tt", base), ("ss", base + 10),
-                                                  ("ff", base - 5))))
-    values = lengths.read(path)
-    assert lengths.kick_delays(values, 1.62) == pytest.approx((70e-9, 50e-9))
-    assert lengths.kick_delays(values, 1.98) == pytest.approx((55e-9, 35e-9))
+    path.write_text(".param kick_delay = 16n\n.param restart_kick_delay = 11n\n")
+    assert lengths.kick_delays(lengths.read(path)) == pytest.approx((16e-9, 11e-9))
 
 
-def test_kick_delays_of_a_missing_corner_fail(tmp_path):
+def test_kick_delays_of_a_missing_start_fail(tmp_path):
     path = tmp_path / "lengths.spice"
-    path.write_text(".param kick_delay_tt = 54n\n.param restart_kick_delay_tt = 44n\n")
-    with pytest.raises(LengthError, match="kick_delay_ss"):
-        lengths.kick_delays(lengths.read(path), 1.62)
+    path.write_text(".param kick_delay = 14n\n")
+    with pytest.raises(LengthError, match="restart_kick_delay"):
+        lengths.kick_delays(lengths.read(path))
 
 
-def test_fixture_picks_the_corner_at_the_same_supplies():
-    # the fixture's .param expressions and the startup check must split the corners alike
-    text = (ROOT / "benches" / "fixture.spice").read_text()
-    for name in ("kick_delay", "restart_kick_delay"):
-        line = next(l for l in text.splitlines() if l.startswith(f".param {name} ="))
-        assert f"vdd < {lengths.SUPPLY_SS:g} ? {name}_ss" in line, line
-        assert f"vdd > {lengths.SUPPLY_FF:g} ? {name}_ff" in line, line
-        assert line.rstrip().endswith(f": {name}_tt)}}"), line
+def test_check_reads_the_delays_that_the_fixture_gives():
+    # The fixture and the startup deck must take the delays from the lengths file alone,
+    # as plain values, because the startup check reads them from there.
+    print("comparing the imbalance delays of the fixture, the startup deck and the check")
+    benches = ROOT / "benches"
+    fixture = (benches / "fixture.spice").read_text().lower()
+    startup = (benches / "startup.sp").read_text().lower()
+    for text in (fixture, startup):
+        assert ".param kick_delay" not in text and ".param restart_kick_delay" not in text
+    assert "{enable+kick_delay}" in fixture.replace(" ", "")
+    assert "{startup_rise+restart_kick_delay}" in startup.replace(" ", "")
+    values = lengths.read()
+    assert lengths.kick_delays(values) == (values["kick_delay"], values["restart_kick_delay"])

@@ -237,13 +237,15 @@ def test_agc_without_the_large_steps(tmp_path):
 
 
 def startup_record(path, first_tau, restart_tau, enables=((0.0, 400e-9), (500e-9, 1.0)),
-                   presets=2):
+                   presets=2, tail_delays=(12e-9, 9e-9)):
     time = records.uneven_time(900e-9, 10e-12)
     envelope = np.full_like(time, 1e-4)
     en = np.zeros_like(time)
     presetting = np.zeros_like(time)
     preset = np.zeros_like(time)
-    for number, ((on, off), tau) in enumerate(zip(enables, (first_tau, restart_tau))):
+    tail = np.full_like(time, 1e-9)
+    for number, ((on, off), tau, delay) in enumerate(zip(enables, (first_tau, restart_tau),
+                                                        tail_delays)):
         # the tank grows 50 ns after each enable, presetting for 30 ns
         inside = (time >= on) & (time < off)
         growth = 0.6 * (1 - np.exp(-np.maximum(time - on - 50e-9, 0) / tau))
@@ -252,12 +254,15 @@ def startup_record(path, first_tau, restart_tau, enables=((0.0, 400e-9), (500e-9
         if number < presets:
             presetting = np.where(inside & (time < on + 30e-9), records.VDD, presetting)
         preset = np.where(inside, 0.9 * np.minimum((time - on) / 30e-9, 1.0) + 0.05, preset)
+        # the tail ramps to 1 mA over 2 ns, through half of it at the given delay
+        ramp = 1e-3 * np.clip((time - on - delay) / 2e-9 + 0.5, 0.0, 1.0)
+        tail = np.where(inside, np.maximum(ramp, 1e-9), tail)
     differential = envelope * np.sin(2 * np.pi * 1e9 * time)
     idd = np.where(en > 0, 2e-3, 0.25e-6)
     records.write(path, {
         "time": time, "tankp": 0.8 + differential / 2, "tankn": 0.8 - differential / 2,
         "en": en, "vdd": records.VDD * np.ones_like(time), "preset": preset,
-        "presetting": presetting, "idd": idd})
+        "presetting": presetting, "idd": idd, "tail": tail})
 
 
 @pytest.mark.parametrize("first_tau, restart_tau", [(40e-9, 25e-9), (25e-9, 40e-9)])
@@ -317,22 +322,48 @@ def test_startup_from_noise_fails(tmp_path, kicks):
 
 def test_startup_reads_the_imbalance_delays():
     print("reading the imbalance delays from the lengths file")
-    for vdd in (1.62, 1.8, 1.98):
-        first, restart = post.kick_delays(vdd)
-        assert 20e-9 < restart <= first < 150e-9
+    first, restart = post.kick_delays()
+    assert 5e-9 < first < 50e-9 and 5e-9 < restart < 50e-9
+    values = post.lengths.read()
+    assert (first, restart) == (values["kick_delay"], values["restart_kick_delay"])
 
 
-def test_startup_imbalance_delays_follow_the_corner_both_ways():
-    # the slow corner's pair gains last and the fast corner's first, on both sides of tt
-    slow, typical, fast = (post.kick_delays(vdd) for vdd in (1.62, 1.8, 1.98))
-    assert slow[0] > typical[0] > fast[0]
-    assert slow[1] > typical[1] > fast[1]
+def test_startup_without_imbalance_delays_fails(monkeypatch):
+    monkeypatch.setattr(post.lengths, "read", lambda: {"kick_delay": 14e-9})
+    with pytest.raises(MeasureError, match="restart_kick_delay"):
+        post.kick_delays()
 
 
-@pytest.mark.parametrize("vdd", [0.0, 1.2, 3.3])
-def test_startup_imbalance_delays_of_no_corner_fail(vdd):
-    with pytest.raises(MeasureError, match="no corner"):
-        post.kick_delays(vdd)
+@pytest.mark.parametrize("tail_delays", [(12e-9, 9e-9), (9e-9, 12e-9)])
+def test_startup_tail_release_is_the_later_start(tmp_path, capsys, tail_delays):
+    startup_record(tmp_path / "wave.txt", 30e-9, 30e-9, tail_delays=tail_delays)
+    post.startup(tmp_path, KICKS)
+    values = figures(capsys.readouterr().out)
+    assert values["first_tail_ns"] == pytest.approx(1e9 * tail_delays[0], abs=0.05)
+    assert values["restart_tail_ns"] == pytest.approx(1e9 * tail_delays[1], abs=0.05)
+    assert values["tail_ns"] == pytest.approx(12.0, abs=0.05)
+
+
+def test_startup_tail_that_never_conducts_fails(tmp_path):
+    startup_record(tmp_path / "wave.txt", 30e-9, 30e-9, tail_delays=(12e-9, 2e-6))
+    with pytest.raises(MeasureError, match="never conducted"):
+        post.startup(tmp_path, KICKS)
+
+
+def test_startup_tail_conducting_before_the_edge_fails(tmp_path):
+    # a negative delay puts the half value before the enable edge of the restart
+    startup_record(tmp_path / "wave.txt", 30e-9, 30e-9, tail_delays=(12e-9, -5e-9))
+    with pytest.raises(MeasureError, match="already carried"):
+        post.startup(tmp_path, KICKS)
+
+
+def test_startup_without_the_tail_fails(tmp_path):
+    startup_record(tmp_path / "wave.txt", 30e-9, 30e-9)
+    path = tmp_path / "wave.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    with pytest.raises(MeasureError, match="lacks tail"):
+        post.startup(tmp_path, KICKS)
 
 
 def test_startup_restart_must_settle(tmp_path):
