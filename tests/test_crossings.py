@@ -151,9 +151,9 @@ def test_crossings_hold_the_signoff_blocks_and_benches():
     assert "include" not in crossings and "spec" not in crossings
 
 
-def test_crossings_are_the_specified_five():
+def test_crossings_are_the_specified_six():
     corners = run_crossings.corners_of(ROOT / "crossings" / "pelosc_crossings.toml")
     found = {(c["process"], c["vdd"], c["temp"], c["res"], c["cap"]) for c in corners.values()}
     assert found == {("ss", 1.98, -40, "typical", "typical"), ("ss", 1.62, 85, "typical", "typical"),
                      ("ff", 1.62, 85, "typical", "typical"), ("ss", 1.62, -40, "low", "low"),
-                     ("ff", 1.98, 85, "high", "high")}
+                     ("ff", 1.98, 85, "high", "high"), ("ff", 1.98, -40, "low", "low")}
