@@ -20,7 +20,9 @@
 .param restart_kick_delay = 10n
 
 * osc bench, two 60 ns windows at the end
-.param osc_stop = 360n
+* The planted fault replica_tap, whose amplitude at ss is 17% low, needs 390 ns: its windows
+* were 0.398% apart at 360 ns, and the gap shrinks by a quarter every 20 ns.
+.param osc_stop = 400n
 
 * startup bench, on, off for 100 ns and on again
 .param startup_on = 320n
