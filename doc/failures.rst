@@ -540,3 +540,97 @@ In the CI run of commit 8e68eaa the spec check passed all 28 rows, the new stand
 among them, but the goals check failed: the goal named standby.idd_ua, and a signoff run names
 its figures by row, spec.standby_current. The goal is removed, because the row records the same
 figure at every corner.
+
+Tail released by the preset alone
+---------------------------------
+
+The benches gave the 1 mV imbalance at a delay picked by the supply, because the tail conducted
+36 to 56 ns after EN at ss. In scratch runs of the first 130 ns after EN (extracted core) the tail
+current read in the coil reached 0.5 mA 47, 66 and 42 ns after EN at tt, ss and ff. PBIAS needed
+about 25 ns to fall from VDD to its level on the 20 µA from IBIAS, the preset's 55 µA then needed
+about 15 ns to raise VG, and TAILG fell only after that. Three one-shot boosts on PBIAS were
+tried, each a mirror of IBIAS switched by a pulse from a kit poly resistor, a MIM and a NOR gate,
+all in scratch runs of the first 45 to 60 ns (extracted core):
+
+1. A sink of w = 16 µm and a pulse of 8 to 13 ns. The tail reached 0.5 mA 14.2, 13.6 and 15.9 ns
+   after EN at tt, ss and ff, but at ff the pulse ended at 8.3 ns, before VG had risen, so the
+   release lay within 4 ns of its 20 ns budget.
+2. A sink twice as wide and a pulse of 11 to 18 ns. The tail was released within 8 to 10 ns, but
+   the boosted preset held VG at 1.5 to 1.7 V for about 10 ns, the tail carried 3 to 4 mA, and
+   the tank grew from noise to 0.96 V within 25 ns at ff.
+3. The same sink with the pulse halved, 6 ns (ff) to 10 ns (ss). The tail reached 0.5 mA 7.9,
+   9.6 and 7.6 ns after EN, VG came back to the preset level within 10 ns of the pulse, and the
+   tank noise reached 1 mV only 21 to 24 ns after EN.
+
+The design keeps the third boost.
+
+Restart imbalance given after the noise had grown
+-------------------------------------------------
+
+With the boost in place and the imbalance 14 ns after every enable edge, the startup bench voided
+its runs at tt and ff, because the tank had swung 1.75 and 1.81 mV before the restart's
+imbalance (startup bench, tt and ff, extracted core, with the hand-over below at 77 ns). While
+EN is low the preset switch joins VG to the preset's diode, which discharges it only to its
+threshold, so VG stood at about 0.5 V when EN rose again against 0.2 V at the first start. The
+boost then drove the tail to 2.1 mA instead of 1.25 mA at tt, and the tank noise passed 0.5 mV
+about 10 ns after EN.
+
+A pull-down on VG while EN is low was tried next. The restart still drove the tail to 1.68 mA
+against 1.07 mA at the first start, and the tank swung 1.25 and 0.65 mV before the imbalance at
+tt and ff, so VG was not the only cause. The supply current with EN low also rose to 12.3, 22.3
+and 7.65 µA at tt, ss and ff (idd_off_ua), because the OTA's input device on VG conducted in
+reverse once VG sat below its source, and passed the load mirror's current to the pull-down
+(startup bench, tt, ss and ff, extracted core). The pull-down was removed. The restart's
+imbalance now comes 10 ns after EN, when the tail has been released at every corner (6.7 to
+9.1 ns) and the tank has swung at most 0.17 mV (startup bench, commit 814510d, tt, ss and ff,
+extracted core).
+
+Hand-over brought too far forward
+---------------------------------
+
+Since the tank now grows about 40 ns sooner, the hand-over from the preset to the OTA was first
+brought forward by the same amount, to 77, 92 and 62 ns after EN at tt, ss and ff. The loop then
+came within 0.3% of its final amplitude 185, 206 and 166 ns after EN, only 10 to 15 ns sooner
+than before, which is 107.7 ns after the hand-over at tt and 103.6 ns at ff, over the
+loop_settling limit of 100 ns. The first start at ss also missed its settledness check with a
+first phase of 300 ns (0.302% between its windows). Each figure comes from the startup runs with
+the restart failure above. The amplitude's last approach sets these times, and it barely moves
+with the hand-over. The hand-over now comes 96.8, 114.8 and 78.2 ns after EN, the loop settles
+within 98.0, 93.6 and 93.3 ns of it, and both phases of the startup bench are 320 ns (startup
+bench, commit 814510d, tt, ss and ff, extracted core). The margin at tt is 2 ns, against 17.9 ns
+with the hand-over at 113 ns before the boost.
+
+Operating point at fast and cold
+--------------------------------
+
+At ff, 1.98 V and -40 °C with the passives low, Newton's first steps from zero overflowed the
+varactor model's cosh ("984.569 out of range for cosh", in b.xdut.xcore.x178.bcg), both gmin
+steppings failed, and only source stepping found the point (scratch run of the osc deck's
+operating point, extracted core). ngspice logs the overflow as an error, which voids a signoff
+run although the transient after it is sound. With EN low the pair and the tail are off, and
+the tank lines float on leakage at about 0.02 V (tt) to 0.16 V (ff and cold). The fixture now
+sets a nodeset of 0.1 V on TANKP, TANKN and CT, which every bench, the trim decks and the model
+bench's comparison deck include. Nodesets of 0, 0.1, 0.165 and 0.3 V all removed the overflow,
+but none let a gmin stepping converge. Source stepping still finds the point after a warning of
+a singular matrix at a varactor's inner node, and ngspice reports no error.
+
+Startup bench over its time-out
+-------------------------------
+
+The first startup runs with the boost, at 801 ns, gave no figure at tt, ss and ff, because
+ngspice had not finished after the bench's 30 minutes with every core of the machine busy. A run
+of the deck before the boost stopped the same way on that machine. With both phases at 320 ns
+the deck still took 34.6 to 35.2 CPU minutes (startup bench, commit 814510d, tt, ss and ff), so
+those runs were made with a time-out three times as long.
+
+Osc bench not shortened by the earlier start
+--------------------------------------------
+
+The boost brings the first cycle about 40 ns sooner, but the amplitude's last approach sets the
+osc bench. At tt its windows agree within 0.184% from a stop of 300 ns, while the planted fault
+replica_tap at ss still differed by 0.398% at 360 ns (osc bench of the patched copy, commit
+814510d, ss, extracted core), against 0.399% before the boost. Its gap shrank from 0.949% at
+300 ns by about a quarter every 20 ns, so the osc bench now ends at 400 ns. An osc run at tt also
+took 976 CPU seconds against 934 for the same bench before the boost, run side by side (commits
+814510d and 3a722c5, tt), because the oscillation, which needs the most time points, starts
+sooner.
