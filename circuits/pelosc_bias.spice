@@ -64,20 +64,20 @@ XPOTA1 IOTA PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 p
 * Start-up boost
 * A one-shot from the EN edge sinks about 135 uA more from PBIAS (tt), so the
 * mirrors, the preset among them, run at five to eight times their current until
-* the pulse ends.
-* The boosted preset precharges the OTA output through the preset switch, and its
-* overshoot pulls TAILG down, which releases the tail within 10 ns. With EN low,
-* and once the pulse has ended, no boost device carries current.
+* the pulse ends. The boosted preset precharges the OTA output through the preset
+* switch, and its overshoot pulls TAILG down, which releases the tail within 10 ns
+* (13 ns at ff and -40 C). With EN low, and once the pulse has ended, no boost
+* device carries current.
 XBOOSTENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, drives only the reset and the NOR
 XBOOSTENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
 XBOOSTR EN BOOSTDELAY VSS sky130_fd_pr__res_high_po_0p35 l=20 $ about 22 kohm, 10 ns with the MIM
-XBOOSTC BOOSTDELAY VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF, a pulse of 6 ns (ff) to 9 ns (ss)
+XBOOSTC BOOSTDELAY VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF, a pulse of 6 ns (ff) to 10 ns (ss)
 XBOOSTRESET BOOSTDELAY ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the MIM within a 20 ns EN-low pulse
 XBOOSTNORP1 BOOSTMID ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, twice the n side
 XBOOSTNORP2 BOOST BOOSTDELAY BOOSTMID VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, twice the n side
 XBOOSTNORN1 BOOST ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
 XBOOSTNORN2 BOOST BOOSTDELAY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
-XBOOSTSW PBIAS BOOST BOOSTD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ drops under 50 mV at the boost current
+XBOOSTSW PBIAS BOOST BOOSTD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ wide enough that the sink, not the switch, sets the current
 XBOOSTREF BOOSTD IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 135 uA at the reference's gate (tt), L=1 to keep its gate load small
 
 .ends pelosc_bias
