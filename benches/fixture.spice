@@ -19,8 +19,9 @@ INOISE xdut.tankp xdut.tankn dc 0 trrandom(2 {noise_hold} 0 0.235u 0)
 
 * start-up imbalance of 1 mV on the tank's differential capacitance
 * The start-up boost releases the tail within 13 ns at the corners and at fast and cold, so
-* the charge comes at one fixed delay after the enable edge, once the pair has gain. Given at the edge itself, it
-* would decay with the tank's 3.8 ns before the pair had any gain. Each deck sets tank_cap.
+* the charge comes at one fixed delay after the enable edge, once the pair has gain. Given at
+* the edge itself, it would decay with the tank's 3.8 ns before the pair had any gain. Each
+* deck sets tank_cap.
 IKICK xdut.tankn xdut.tankp pulse(0 {tank_cap*1m/40p} {enable+kick_delay} 10p 10p 30p 1)
 
 * operating point of the tank lines
