@@ -630,7 +630,9 @@ The boost brings the first cycle about 40 ns sooner, but the amplitude's last ap
 osc bench. At tt its windows agree within 0.184% from a stop of 300 ns, while the planted fault
 replica_tap at ss still differed by 0.398% at 360 ns (osc bench of the patched copy, commit
 814510d, ss, extracted core), against 0.399% before the boost. Its gap shrank from 0.949% at
-300 ns by about a quarter every 20 ns, so the osc bench now ends at 400 ns. An osc run at tt also
+300 ns by about a quarter every 20 ns, so the osc bench now ends at 400 ns, where the fault's
+windows agree within 0.226% and it reads -17.48% (osc bench of the patched copy, commit f455010,
+ss, extracted core). An osc run at tt also
 took 976 CPU seconds against 934 for the same bench before the boost, run side by side (commits
 814510d and 3a722c5, tt), because the oscillation, which needs the most time points, starts
 sooner.
