@@ -31,7 +31,8 @@ VRF vrs 0 pwl(0 0.3 {agc_first} 0.3 {agc_first+1n} 0.315 {agc_first+agc_step} 0.
 + {agc_first+2*agc_step+agc_large+1n} 0.32 {agc_first+2*agc_step+2*agc_large} 0.32)
 RRF vrs vref 1k
 
-.tran 10p {agc_first+2*agc_step+2*agc_large} 0 10p
+.include benches/step.spice
+.tran {max_step} {agc_first+2*agc_step+2*agc_large} 0 {max_step}
 .control
 save v(xdut.tankp) v(xdut.tankn) v(vref)
 run

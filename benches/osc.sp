@@ -24,7 +24,8 @@ RCT vcs vctrl 1k
 VRF vrs 0 0.3
 RRF vrs vref 1k
 
-.tran 10p {osc_stop} 0 10p
+.include benches/step.spice
+.tran {max_step} {osc_stop} 0 {max_step}
 .control
 save v(xdut.tankp) v(xdut.tankn) v(clk) v(vref) v(vdd)
 run

@@ -32,7 +32,8 @@ RRF vrs vref 1k
 * tester input load on CLK_OK
 COK clk_ok 0 5f
 
-.tran 10p 560n 0 10p
+.include benches/step.spice
+.tran {max_step} 560n 0 {max_step}
 .control
 save v(en) v(vdd) v(xdut.conv) v(clk) v(xdut.clktree) v(div8) v(clk_ok)
 run

@@ -40,7 +40,8 @@ VCT vcs 0 pwl(0 0.3 {span_first} 0.3 {span_first+1n} 1.5 {span_first+span_second
 RCT vcs vctrl 1k
 
 * a fixed step, as in the tune bench
-.tran 10p {span_first+span_second} 0 10p
+.include benches/step.spice
+.tran {max_step} {span_first+span_second} 0 {max_step}
 .control
 save v(xdut.tankp) v(xdut.tankn) v(vcs) v(vdd)
 run

@@ -31,7 +31,8 @@ RCT vcs vctrl 1k
 VRF vrs 0 0.3
 RRF vrs vref 1k
 
-.tran 10p {startup_stop} 0 10p
+.include benches/step.spice
+.tran {max_step} {startup_stop} 0 {max_step}
 .control
 save v(xdut.tankp) v(xdut.tankn) v(en) v(vdd) v(xdut.xagc.vg) v(xdut.xagc.presetting) vsup#branch
 run

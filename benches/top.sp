@@ -52,7 +52,8 @@ abridge_out [ready_d so_d] [ready so] to_analog
 CRDY ready 0 5f
 CSO so 0 5f
 
-.tran 10p {top_stop} 0 10p
+.include benches/step.spice
+.tran {max_step} {top_stop} 0 {max_step}
 .control
 save v(clk) v(tck) v(ready) v(so) v(start) v(vdd) i(vsup) v(xdut.tankp) v(xdut.tankn) v(vref)
 run

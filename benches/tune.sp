@@ -39,7 +39,8 @@ VCT vcs 0 pwl(0 0.3 {tune_step1} 0.3 {tune_step1+1n} 0.5 {tune_step2} 0.5 {tune_
 RCT vcs vctrl 1k
 
 * a fixed step, since the integrator moves the frequency by (w h)^2/12
-.tran 10p {tune_stop} 0 10p
+.include benches/step.spice
+.tran {max_step} {tune_stop} 0 {max_step}
 .control
 save v(xdut.tankp) v(xdut.tankn) v(vcs) v(vdd)
 run
