@@ -27,7 +27,8 @@ RRF vrs vref 1k
 
 * Nothing oscillates, so the step is left free. The operating point is not
 * trusted for the idle current, since a failed one leaves the latches undefined.
-.tran 1n {standby_stop}
+.include benches/step.spice
+.tran {standby_step} {standby_stop} 0 {standby_step}
 .control
 save v(vdd) v(en) vsup#branch
 run
