@@ -22,7 +22,7 @@ TRIM_DECKS := build/decks/trim_high.sp build/decks/trim_low.sp
 
 decks: $(TRIM_DECKS)
 
-$(TRIM_DECKS) &: benches/make_trim.py benches/lengths.spice
+$(TRIM_DECKS) &: benches/make_trim.py benches/lengths.spice benches/step.spice
 	$(PYTHON) benches/make_trim.py build/decks
 
 # Core layout

@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lengths  # noqa: E402
+import step  # noqa: E402
 from lengths import LengthError  # noqa: E402
 
 EDGE = 1e-9
@@ -34,7 +35,7 @@ RRF vrs vref 1k
 
 * The plateaus are found from the source side, which the tank's ripple does not reach.
 * a fixed step, since the integrator moves the frequency by (w h)^2/12
-.tran 20p {stop:.6g}n 0 20p
+.tran {step} {stop:.6g}n 0 {step}
 .control
 save v(xdut.tankp) v(xdut.tankn) v(vcs) v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4)
 run
@@ -110,7 +111,7 @@ def deck(half, includes, fixture, length=None):
     stop = sum(length for length, _, _ in steps)
     text = DECK.format(first=steps[0][1], last=steps[-1][1], includes="\n".join(includes),
                        tank_cap=TANK_CAP[half], fixture=fixture, sources="\n".join(sources),
-                       stop=stop * 1e9)
+                       stop=stop * 1e9, step=step.spice(step.read()))
     return text, stop
 
 

@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import pelosc_model as model  # noqa: E402
+import step  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from pelosc_model import ModelError  # noqa: E402
 
@@ -416,6 +417,8 @@ class Bench:
     def transistors(self, code, vctrl):
         bits = [f"VT{bit} t{bit} 0 {{vdd}}" if code >> bit & 1 else f"VT{bit} t{bit} 0 0"
                 for bit in range(BITS)]
+        max_step = step.spice(step.read())
+        note(f"comparison transient at a maximum step of {max_step}")
         lines = [
             "pelosc model comparison transient",
             f'.include "{self.header}"', f'.include "{self.netlist}"',
@@ -429,7 +432,7 @@ class Bench:
             *bits, *(f"RT{bit} t{bit} trim{bit} 1k" for bit in range(BITS)),
             f"VCT vcs 0 {vctrl}", "RCT vcs vctrl 1k",
             f"VRF vrs 0 {VREF}", "RRF vrs vref 1k",
-            f".tran 10p {COMPARE_STOP:g} 0 10p",
+            f".tran {max_step} {COMPARE_STOP:g} 0 {max_step}",
             ".control",
             "save v(xdut.tankp) v(xdut.tankn)",
             "run",
@@ -563,5 +566,5 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (ModelError, MeasureError) as error:
+    except (ModelError, MeasureError, step.LengthError) as error:
         sys.exit(f"model: {error}")
