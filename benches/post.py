@@ -13,6 +13,9 @@ from measure import MeasureError  # noqa: E402
 
 # window of a steady-state figure, in seconds
 WINDOW = 60e-9
+# Each of the osc bench's two windows holds 50 clock cycles down to 0.927 GHz, 2% below the
+# lowest frequency that bench sees (0.945 GHz, replica_ratio fault at ss).
+OSC_WINDOW = 55e-9
 # shortest plateau of the tune and trim staircases, and the least settling
 # time before its last 50 cycles
 PLATEAU_WINDOW = 55e-9
@@ -59,23 +62,24 @@ def osc(folder):
 
     # amplitude against twice VREF
     centres, amplitudes = measure.cycle_amplitudes(time, differential(wave))
-    amplitude = measure.settled_mean(centres, amplitudes, stop, WINDOW)
-    inside = measure.window(time, stop - WINDOW, stop)
+    amplitude = measure.settled_mean(centres, amplitudes, stop, OSC_WINDOW)
+    inside = measure.window(time, stop - OSC_WINDOW, stop)
     reference = 2.0 * float(wave["vref"][inside].mean())
     emit("amplitude_v", amplitude)
     emit("amp_error_pct", measure.percent(amplitude, reference))
 
     # duty cycle at the clock-tree input
     vdd = float(wave["vdd"][inside].mean())
-    earlier = measure.duty_cycle(time, wave["clk"], vdd / 2, stop - 2 * WINDOW, stop - WINDOW)
-    duty = measure.duty_cycle(time, wave["clk"], vdd / 2, stop - WINDOW, stop)
+    earlier = measure.duty_cycle(time, wave["clk"], vdd / 2, stop - 2 * OSC_WINDOW,
+                                 stop - OSC_WINDOW)
+    duty = measure.duty_cycle(time, wave["clk"], vdd / 2, stop - OSC_WINDOW, stop)
     measure.settled(earlier, duty)
     emit("duty_pct", duty)
 
     # common-mode dip and frequency
-    dip = measure.common_mode_dip(time, wave["tankp"], wave["tankn"], stop - WINDOW, stop)
+    dip = measure.common_mode_dip(time, wave["tankp"], wave["tankn"], stop - OSC_WINDOW, stop)
     emit("cm_dip_mv", 1e3 * dip)
-    emit("f_ghz", 1e-9 * measure.frequency(time, differential(wave), stop - WINDOW, stop))
+    emit("f_ghz", 1e-9 * measure.frequency(time, differential(wave), stop - OSC_WINDOW, stop))
 
 
 def staircase(folder, key_columns, key, cycles=measure.MIN_CYCLES, amplitude_settled=False):

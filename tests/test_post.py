@@ -47,6 +47,51 @@ def test_osc_without_a_record_fails(tmp_path):
         post.osc(tmp_path)
 
 
+def stepped_oscillator(step_time, before, after, stop=300e-9, freq=1.0e9):
+    """A regulated oscillator whose amplitude steps once, from before to after."""
+    record = records.oscillator(stop=stop, freq=freq, amplitude=before)
+    mode = 0.5 * (record["tankp"] + record["tankn"])
+    differential = record["tankp"] - record["tankn"]
+    differential = np.where(record["time"] >= step_time, differential * after / before,
+                            differential)
+    record["tankp"], record["tankn"] = mode + differential / 2, mode - differential / 2
+    return record
+
+
+@pytest.mark.parametrize("freq", [0.945e9, 0.93e9])
+def test_osc_windows_hold_50_cycles_at_the_lowest_frequency(tmp_path, capsys, freq):
+    records.write(tmp_path / "wave.txt", records.oscillator(freq=freq, duty=0.49))
+    post.osc(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["duty_pct"] == pytest.approx(49.0, abs=0.2)
+    assert values["f_ghz"] == pytest.approx(freq * 1e-9, rel=1e-4)
+
+
+def test_osc_windows_below_50_cycles_fail(tmp_path, capsys):
+    # 0.90 GHz gives 49.5 periods in 55 ns, so no window holds 50 whole cycles
+    records.write(tmp_path / "wave.txt", records.oscillator(freq=0.90e9))
+    with pytest.raises(MeasureError, match="at least 50"):
+        post.osc(tmp_path)
+    assert "duty_pct" not in capsys.readouterr().out
+
+
+def test_osc_reads_the_last_two_55_ns_windows(tmp_path, capsys):
+    # a 3.3% step 112 ns before the end lies just before both windows
+    records.write(tmp_path / "wave.txt", stepped_oscillator(188e-9, 0.60, 0.62))
+    post.osc(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["amp_error_pct"] == pytest.approx(100 * (0.62 / 0.60 - 1), abs=0.2)
+
+
+@pytest.mark.parametrize("before, after", [(0.60, 0.62), (0.62, 0.60)])
+def test_osc_step_inside_the_earlier_window_fails(tmp_path, capsys, before, after):
+    # 10 ns of the earlier window still holds the old level, 0.6% apart
+    records.write(tmp_path / "wave.txt", stepped_oscillator(200e-9, before, after))
+    with pytest.raises(MeasureError, match="not settled"):
+        post.osc(tmp_path)
+    assert "amp_error_pct" not in capsys.readouterr().out
+
+
 def top_record(path, count, freq=1.0e9):
     tck_period, step = 20e-9, 50e-12
     time = np.arange(0, 700e-9, step)
