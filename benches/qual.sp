@@ -33,7 +33,7 @@ RRF vrs vref 1k
 COK clk_ok 0 5f
 
 .include benches/step.spice
-.tran {max_step} 560n 0 {max_step}
+.tran {qual_step} 560n 0 {qual_step}
 .control
 save v(en) v(vdd) v(xdut.conv) v(clk) v(xdut.clktree) v(div8) v(clk_ok)
 run

@@ -25,7 +25,7 @@ RCT vcs vctrl 1k
 VRF vrs 0 0.3
 RRF vrs vref 1k
 
-* Nothing oscillates, so the step is left free. The operating point is not
+* Nothing oscillates, so the bench takes a long step of its own. The operating point is not
 * trusted for the idle current, since a failed one leaves the latches undefined.
 .include benches/step.spice
 .tran {standby_step} {standby_stop} 0 {standby_step}

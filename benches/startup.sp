@@ -32,7 +32,7 @@ VRF vrs 0 0.3
 RRF vrs vref 1k
 
 .include benches/step.spice
-.tran {max_step} {startup_stop} 0 {max_step}
+.tran {startup_step} {startup_stop} 0 {startup_step}
 .control
 save v(xdut.tankp) v(xdut.tankn) v(en) v(vdd) v(xdut.xagc.vg) v(xdut.xagc.presetting) vsup#branch
 run

@@ -3,5 +3,18 @@
 * maximum step of the whole-circuit transients
 .param max_step = 20p
 
-* standby bench, EN low and nothing oscillating
-.param standby_step = 10n
+* Three benches keep 10 ps, because at 20 ps one of their figures moves by more than
+* a tenth of its margin against 10 ps.
+* startup: loop settling at ff 94.7 against 89.8 ns, margin 10.2 ns
+.param startup_step = 10p
+* qual: gate rise-minus-fall delay at tt -3.51 against -3.80 ps, margin 1.25 ps
+* to 0.5% of the period
+.param qual_step = 10p
+* model: agreement at tt 0.216% against 0.305%, margin 0.695%, which takes the
+* whole frequency shift of the step
+.param model_step = 10p
+
+* standby bench, EN low
+* Each value of the tank noise is a breakpoint, so above the noise hold the step
+* sets no time point.
+.param standby_step = 100n

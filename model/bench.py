@@ -417,8 +417,8 @@ class Bench:
     def transistors(self, code, vctrl):
         bits = [f"VT{bit} t{bit} 0 {{vdd}}" if code >> bit & 1 else f"VT{bit} t{bit} 0 0"
                 for bit in range(BITS)]
-        max_step = step.spice(step.read())
-        note(f"comparison transient at a maximum step of {max_step}")
+        time_step = step.spice(step.read("model_step"))
+        note(f"comparison transient at a maximum step of {time_step}")
         lines = [
             "pelosc model comparison transient",
             f'.include "{self.header}"', f'.include "{self.netlist}"',
@@ -432,7 +432,7 @@ class Bench:
             *bits, *(f"RT{bit} t{bit} trim{bit} 1k" for bit in range(BITS)),
             f"VCT vcs 0 {vctrl}", "RCT vcs vctrl 1k",
             f"VRF vrs 0 {VREF}", "RRF vrs vref 1k",
-            f".tran {max_step} {COMPARE_STOP:g} 0 {max_step}",
+            f".tran {time_step} {COMPARE_STOP:g} 0 {time_step}",
             ".control",
             "save v(xdut.tankp) v(xdut.tankn)",
             "run",

@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import lengths  # noqa: E402
 import make_trim  # noqa: E402
 import step  # noqa: E402
 from lengths import LengthError  # noqa: E402
@@ -18,19 +19,24 @@ PLAIN_DECKS = sorted((ROOT / "benches").glob("*.sp"))
 @pytest.fixture(autouse=True)
 def no_run_setting(monkeypatch):
     monkeypatch.delenv("SIGNOFF_MAX_STEP", raising=False)
-    monkeypatch.delenv("SIGNOFF_STANDBY_STEP", raising=False)
+    for name in ("STANDBY", "MODEL", "QUAL", "STARTUP"):
+        monkeypatch.delenv(f"SIGNOFF_{name}_STEP", raising=False)
 
 
 def test_include_gives_the_steps():
     print("reading the step include")
     assert step.read() == pytest.approx(20e-12)
-    assert step.read("standby_step") == pytest.approx(10e-9)
+    for name in ("startup_step", "qual_step", "model_step"):
+        assert step.read(name) == pytest.approx(10e-12), name
+    assert step.read("standby_step") == pytest.approx(100e-9)
 
 
 def test_run_setting_replaces_the_include(monkeypatch):
     monkeypatch.setenv("SIGNOFF_MAX_STEP", "10p")
     assert step.read() == pytest.approx(10e-12)
-    assert step.read("standby_step") == pytest.approx(10e-9)
+    assert step.read("model_step") == pytest.approx(10e-12)
+    monkeypatch.setenv("SIGNOFF_MODEL_STEP", "20p")
+    assert step.read("model_step") == pytest.approx(20e-12)
 
 
 def test_garbled_run_setting_fails(monkeypatch):
@@ -74,7 +80,8 @@ def test_every_deck_takes_its_step_from_the_include(path):
     transients = [k for k, line in enumerate(lines) if line.lower().startswith(".tran")]
     assert len(transients) == 1
     line = lines[transients[0]]
-    name = "standby_step" if path.stem == "standby" else "max_step"
+    own = f"{path.stem}_step"
+    name = own if own in lengths.read(step.STEP) else "max_step"
     assert re.fullmatch(rf"\.tran \{{{name}\}} \S+ 0 \{{{name}\}}", line), line
     included = [k for k, text in enumerate(lines) if text.strip() == ".include benches/step.spice"]
     assert included and included[0] < transients[0]
