@@ -3,7 +3,7 @@
 * maximum step of the whole-circuit transients
 .param max_step = 20p
 
-* Three benches keep 10 ps, because at 20 ps one of their figures moves by more than
+* These benches keep 10 ps, because at 20 ps one of their figures moves by more than
 * a tenth of its margin against 10 ps.
 * startup: loop settling at ff 94.7 against 89.8 ns, margin 10.2 ns
 .param startup_step = 10p
@@ -13,6 +13,9 @@
 * model: agreement at tt 0.216% against 0.305%, margin 0.695%, which takes the
 * whole frequency shift of the step
 .param model_step = 10p
+* top: count error at ff -0.42 against +0.55, margin 0.45, because the count
+* drops by one as the gate's phase moves with the step
+.param top_step = 10p
 
 * standby bench, EN low
 * Each value of the tank noise is a breakpoint, so above the noise hold the step

@@ -19,14 +19,14 @@ PLAIN_DECKS = sorted((ROOT / "benches").glob("*.sp"))
 @pytest.fixture(autouse=True)
 def no_run_setting(monkeypatch):
     monkeypatch.delenv("SIGNOFF_MAX_STEP", raising=False)
-    for name in ("STANDBY", "MODEL", "QUAL", "STARTUP"):
+    for name in ("STANDBY", "MODEL", "QUAL", "STARTUP", "TOP"):
         monkeypatch.delenv(f"SIGNOFF_{name}_STEP", raising=False)
 
 
 def test_include_gives_the_steps():
     print("reading the step include")
     assert step.read() == pytest.approx(20e-12)
-    for name in ("startup_step", "qual_step", "model_step"):
+    for name in ("startup_step", "qual_step", "model_step", "top_step"):
         assert step.read(name) == pytest.approx(10e-12), name
     assert step.read("standby_step") == pytest.approx(100e-9)
 
