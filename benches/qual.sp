@@ -41,7 +41,8 @@ COK clk_ok 0 5f
 * the same imbalance at the start that EN ends early
 IKICK4 xdut.tankn xdut.tankp pulse(0 {tank_cap*1m/40p} {fourth_start+restart_kick_delay} 10p 10p 30p 1)
 
-.tran 10p 610n 0 10p
+.include benches/step.spice
+.tran {qual_step} 610n 0 {qual_step}
 .control
 save v(en) v(vdd) v(xdut.conv) v(clk) v(xdut.clktree) v(div8) v(clk_ok)
 run
