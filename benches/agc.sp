@@ -32,7 +32,7 @@ VRF vrs 0 pwl(0 0.3 {agc_first} 0.3 {agc_first+1n} 0.315 {agc_first+agc_step} 0.
 RRF vrs vref 1k
 
 .include benches/step.spice
-.tran {max_step} {agc_first+2*agc_step+2*agc_large} 0 {max_step}
+.tran {agc_max_step} {agc_first+2*agc_step+2*agc_large} 0 {agc_max_step}
 .control
 save v(xdut.tankp) v(xdut.tankn) v(vref)
 run

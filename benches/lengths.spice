@@ -24,10 +24,17 @@
 * were 0.398% apart at 360 ns, and the gap shrinks by a quarter every 20 ns.
 .param osc_stop = 400n
 
-* startup bench, on, off for 100 ns and on again
+* startup bench, on, off for 100 ns and on again, then the clock qualification's starts
+* The third start follows a 20 ns EN-low pulse and runs past CLK_OK and a whole DIV8 pulse.
+* The fourth follows another such pulse and is ended while the cycle count runs, 16 ns after
+* its imbalance, and the record goes on with EN low to show that nothing moves.
 .param startup_on = 320n
 .param startup_off = 100n
 .param startup_again = 320n
+.param startup_pulse = 20n
+.param startup_third = 110n
+.param startup_early = 16n
+.param startup_after = 50n
 
 * agc bench, VREF steps of 5% up and back down
 .param agc_first = 300n

@@ -234,14 +234,14 @@ def envelope(folder, extra):
 
 
 def enable_edges(wave):
-    """Rising and falling EN edges of the startup bench, checked as on, off and on again."""
+    """EN edges of the first start and the restart, checked as on, off, on and off again."""
     vdd = float(wave["vdd"][-1])
     rises = measure.crossings(wave["time"], wave["en"], vdd / 2, rising=True)
     falls = measure.crossings(wave["time"], wave["en"], vdd / 2, rising=False)
-    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
+    if len(rises) < 2 or len(falls) < 2 or not rises[0] < falls[0] < rises[1] < falls[1]:
         raise MeasureError(f"{len(rises)} rising and {len(falls)} falling enable edges, "
-                           "expected on, off and on again")
-    return rises, falls
+                           "expected a start and a restart, each ended by EN")
+    return rises[:2], falls[:2]
 
 
 def kick_delays():
@@ -295,7 +295,7 @@ def startup(folder, delays=None):
 
     # tail release after each enable edge
     first_tail_ns = 1e9 * tail_release(time, wave["tail"], rises[0], falls[0])
-    restart_tail_ns = 1e9 * tail_release(time, wave["tail"], rises[1], time[-1])
+    restart_tail_ns = 1e9 * tail_release(time, wave["tail"], rises[1], falls[1])
     emit("first_tail_ns", first_tail_ns)
     emit("restart_tail_ns", restart_tail_ns)
     emit("tail_ns", max(first_tail_ns, restart_tail_ns))
@@ -310,7 +310,7 @@ def startup(folder, delays=None):
     # hand-over from the preset to the OTA, once after each enable edge
     releases = measure.crossings(time, wave["presetting"], vdd / 2, rising=False)
     handovers = []
-    for begin, end in ((rises[0], falls[0]), (rises[1], time[-1])):
+    for begin, end in zip(rises, falls):
         released = releases[(releases > begin) & (releases < end)]
         if len(released) != 1:
             raise MeasureError(f"{len(released)} preset releases after the enable edge at "
@@ -332,9 +332,9 @@ def startup(folder, delays=None):
     emit("idd_off_ua", 1e6 * measure.mean_in(time, wave["idd"], rises[1] - OFF_WINDOW,
                                              rises[1] - 1e-9, min_count=10))
 
-    # restart, settled at the end of the record
-    again = centres > rises[1]
-    final = measure.settled_mean(centres[again], amplitudes[again], time[-1], WINDOW)
+    # restart, settled before EN falls again
+    again = (centres > rises[1]) & (centres < falls[1])
+    final = measure.settled_mean(centres[again], amplitudes[again], falls[1], WINDOW)
     emit("final_v", final)
     restart_ns = 1e9 * measure.start_time(centres[again], amplitudes[again], final, rises[1])
     emit("restart_ns", restart_ns)
@@ -552,8 +552,14 @@ def qual(folder):
     emit("gate_skew_ps", 1e12 * (rise - fall))
 
 
-BENCHES = {"osc": osc, "tune": tune, "span": span, "trim": trim, "startup": startup,
-           "agc": agc, "top": top, "standby": standby, "qual": qual}
+def starts(folder):
+    """Start-up figures of the first start and the restart, then the clock qualification's."""
+    startup(folder)
+    qual(folder)
+
+
+BENCHES = {"osc": osc, "tune": tune, "span": span, "trim": trim, "startup": starts,
+           "agc": agc, "top": top, "standby": standby}
 
 
 def main(argv):

@@ -41,7 +41,7 @@ RCT vcs vctrl 1k
 
 * a fixed step, as in the tune bench
 .include benches/step.spice
-.tran {max_step} {span_first+span_second} 0 {max_step}
+.tran {span_max_step} {span_first+span_second} 0 {span_max_step}
 .control
 save v(xdut.tankp) v(xdut.tankn) v(vcs) v(vdd)
 run

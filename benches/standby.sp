@@ -28,7 +28,7 @@ RRF vrs vref 1k
 * Nothing oscillates, so the bench takes a long step of its own. The operating point is not
 * trusted for the idle current, since a failed one leaves the latches undefined.
 .include benches/step.spice
-.tran {standby_step} {standby_stop} 0 {standby_step}
+.tran {standby_max_step} {standby_stop} 0 {standby_max_step}
 .control
 save v(vdd) v(en) vsup#branch
 run

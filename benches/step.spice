@@ -5,19 +5,24 @@
 
 * These benches keep 10 ps, because at 20 ps one of their figures moves by more than
 * a tenth of its margin against 10 ps.
-* startup: loop settling at ff 94.7 against 89.8 ns, margin 10.2 ns
-.param startup_step = 10p
-* qual: gate rise-minus-fall delay at tt -3.51 against -3.80 ps, margin 1.25 ps
+* startup: loop settling at ff 94.7 against 89.8 ns, margin 10.2 ns, and the clock
+* qualification's gate rise-minus-fall delay at tt -3.51 against -3.80 ps, margin 1.25 ps
 * to 0.5% of the period
-.param qual_step = 10p
+.param startup_max_step = 10p
+* agc: overshoot at ff 11.50 against 10.65%, margin 8.5%, with no CPU time saved
+.param agc_max_step = 10p
+* tune and span: the monotonic step at ss (0.012% against a limit of 0) was not compared
+* at 20 ps, so both keep the step they were checked at
+.param tune_max_step = 10p
+.param span_max_step = 10p
 * model: agreement at tt 0.216% against 0.305%, margin 0.695%, which takes the
 * whole frequency shift of the step
-.param model_step = 10p
+.param model_max_step = 10p
 * top: count error at ff -0.42 against +0.55, margin 0.45, because the count
 * drops by one as the gate's phase moves with the step
-.param top_step = 10p
+.param top_max_step = 10p
 
 * standby bench, EN low
 * Each value of the tank noise is a breakpoint, so above the noise hold the step
 * sets no time point.
-.param standby_step = 100n
+.param standby_max_step = 100n

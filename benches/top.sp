@@ -53,7 +53,7 @@ CRDY ready 0 5f
 CSO so 0 5f
 
 .include benches/step.spice
-.tran {top_step} {top_stop} 0 {top_step}
+.tran {top_max_step} {top_stop} 0 {top_max_step}
 .control
 save v(clk) v(tck) v(ready) v(so) v(start) v(vdd) i(vsup) v(xdut.tankp) v(xdut.tankn) v(vref)
 run

@@ -40,7 +40,7 @@ RCT vcs vctrl 1k
 
 * a fixed step, since the integrator moves the frequency by (w h)^2/12
 .include benches/step.spice
-.tran {max_step} {tune_stop} 0 {max_step}
+.tran {tune_max_step} {tune_stop} 0 {tune_max_step}
 .control
 save v(xdut.tankp) v(xdut.tankn) v(vcs) v(vdd)
 run

@@ -116,9 +116,14 @@ def model_curves(runs, corner):
 
 
 def startup_envelope(folder):
-    """Cycle amplitude against time, and the enable edges, of the startup bench."""
+    """Cycle amplitude of the first start and the restart, and their enable edges.
+
+    The bench's later starts, short EN pulses for the clock qualification, are not drawn.
+    """
     wave, centres, amplitudes = post.envelope(folder, ["en", "vdd"])
     rises, falls = post.enable_edges(wave)
+    shown = centres < falls[1]
+    centres, amplitudes = centres[shown], amplitudes[shown]
     if len(centres) < measure.MIN_CYCLES:
         raise MeasureError(f"only {len(centres)} cycles in the record")
     return centres, amplitudes, rises, falls

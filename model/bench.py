@@ -417,7 +417,7 @@ class Bench:
     def transistors(self, code, vctrl):
         bits = [f"VT{bit} t{bit} 0 {{vdd}}" if code >> bit & 1 else f"VT{bit} t{bit} 0 0"
                 for bit in range(BITS)]
-        time_step = step.spice(step.read("model_step"))
+        time_step = step.spice(step.read("model_max_step"))
         note(f"comparison transient at a maximum step of {time_step}")
         lines = [
             "pelosc model comparison transient",

@@ -245,11 +245,12 @@ def startup_record(path, enables):
 
 
 def test_startup_envelope_and_edges(tmp_path):
-    startup_record(tmp_path / "wave.txt", [(0.0, 200e-9), (300e-9, 1.0)])
+    startup_record(tmp_path / "wave.txt", [(0.0, 200e-9), (300e-9, 420e-9)])
     print("reading the start-up envelope of a known record")
     centres, amplitudes, rises, falls = plots.startup_envelope(tmp_path)
     assert rises == pytest.approx([0.0, 300e-9], abs=0.1e-9)
-    assert falls == pytest.approx([200e-9], abs=0.1e-9)
+    assert falls == pytest.approx([200e-9, 420e-9], abs=0.1e-9)
+    assert centres.max() < 420e-9
 
     # 1 - exp(-t/20 ns) reaches 0.632 at 20 ns after each rise, and the tank decays after the fall
     assert np.interp(20e-9, centres, amplitudes) == pytest.approx(0.6 * (1 - np.exp(-1)), rel=0.04)
@@ -260,8 +261,8 @@ def test_startup_envelope_and_edges(tmp_path):
 
 def test_startup_with_swapped_edges_fails(tmp_path):
     # EN high from the start, low at 200 ns and high again at 300 ns: one rise too few
-    startup_record(tmp_path / "wave.txt", [(-1.0, 200e-9), (300e-9, 1.0)])
-    with pytest.raises(MeasureError, match="1 rising and 1 falling"):
+    startup_record(tmp_path / "wave.txt", [(-1.0, 200e-9), (300e-9, 420e-9)])
+    with pytest.raises(MeasureError, match="1 rising and 2 falling"):
         plots.startup_envelope(tmp_path)
 
 
@@ -292,7 +293,7 @@ def test_corner_missing_from_the_run_fails(tmp_path):
     run = tmp_path / "run"
     for corner in ("tt", "ff"):
         folder = bench_run(run, "startup", corner)
-        startup_record(folder / "wave.txt", [(0.0, 200e-9), (300e-9, 1.0)])
+        startup_record(folder / "wave.txt", [(0.0, 200e-9), (300e-9, 420e-9)])
     with pytest.raises(MeasureError, match="no startup run at ss"):
         plots.collect([run], "startup", plots.startup_envelope, False)
 

@@ -281,16 +281,18 @@ def test_agc_without_the_large_steps(tmp_path):
         post.agc(tmp_path)
 
 
-def startup_record(path, first_tau, restart_tau, enables=((0.0, 400e-9), (500e-9, 1.0)),
+def startup_record(path, first_tau, restart_tau, enables=((0.0, 400e-9), (500e-9, 950e-9)),
                    presets=2, tail_delays=(12e-9, 9e-9)):
-    time = records.uneven_time(900e-9, 10e-12)
+    time = records.uneven_time(1000e-9, 10e-12)
     envelope = np.full_like(time, 1e-4)
     en = np.zeros_like(time)
     presetting = np.zeros_like(time)
     preset = np.zeros_like(time)
     tail = np.full_like(time, 1e-9)
-    for number, ((on, off), tau, delay) in enumerate(zip(enables, (first_tau, restart_tau),
-                                                        tail_delays)):
+    # any start after the restart grows as the restart does
+    taus = (first_tau,) + (restart_tau,) * (len(enables) - 1)
+    delays = tuple(tail_delays) + (tail_delays[-1],) * (len(enables) - 2)
+    for number, ((on, off), tau, delay) in enumerate(zip(enables, taus, delays)):
         # the tank grows 50 ns after each enable, presetting for 30 ns
         inside = (time >= on) & (time < off)
         growth = 0.6 * (1 - np.exp(-np.maximum(time - on - 50e-9, 0) / tau))
@@ -347,6 +349,32 @@ def test_startup_needs_the_restart(tmp_path):
     startup_record(tmp_path / "wave.txt", 40e-9, 40e-9, enables=((0.0, 1.0),))
     with pytest.raises(MeasureError, match="enable edges"):
         post.startup(tmp_path, KICKS)
+
+
+def test_startup_needs_the_restart_ended_by_en(tmp_path):
+    # the restart's figures are read before EN falls again, so that fall must be there
+    startup_record(tmp_path / "wave.txt", 40e-9, 40e-9, enables=((0.0, 400e-9), (500e-9, 1.0)))
+    with pytest.raises(MeasureError, match="enable edges"):
+        post.startup(tmp_path, KICKS)
+
+
+def test_startup_reads_the_restart_before_the_next_start(tmp_path, capsys):
+    # a third start after a short EN-low pulse leaves the first two starts' figures alone
+    startup_record(tmp_path / "wave.txt", 40e-9, 25e-9,
+                   enables=((0.0, 400e-9), (500e-9, 900e-9), (920e-9, 1.0)))
+    post.startup(tmp_path, KICKS)
+    values = figures(capsys.readouterr().out)
+    assert values["restart_ns"] == pytest.approx(50 + 25 * np.log(10), abs=1.0)
+    assert values["final_v"] == pytest.approx(0.6, rel=0.01)
+
+
+def test_startup_bench_prints_both_groups(tmp_path, monkeypatch):
+    print("checking that the startup bench runs the start-up and qualification figures")
+    called = []
+    monkeypatch.setattr(post, "startup", lambda folder: called.append(("startup", folder)))
+    monkeypatch.setattr(post, "qual", lambda folder: called.append(("qual", folder)))
+    post.BENCHES["startup"](tmp_path)
+    assert called == [("startup", tmp_path), ("qual", tmp_path)]
 
 
 @pytest.mark.parametrize("kicks", [(30e-9, 48e-9), (48e-9, 30e-9)])

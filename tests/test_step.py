@@ -19,24 +19,25 @@ PLAIN_DECKS = sorted((ROOT / "benches").glob("*.sp"))
 @pytest.fixture(autouse=True)
 def no_run_setting(monkeypatch):
     monkeypatch.delenv("SIGNOFF_MAX_STEP", raising=False)
-    for name in ("STANDBY", "MODEL", "QUAL", "STARTUP", "TOP"):
-        monkeypatch.delenv(f"SIGNOFF_{name}_STEP", raising=False)
+    for name in ("STANDBY", "MODEL", "STARTUP", "TOP", "AGC", "TUNE", "SPAN"):
+        monkeypatch.delenv(f"SIGNOFF_{name}_MAX_STEP", raising=False)
 
 
 def test_include_gives_the_steps():
     print("reading the step include")
     assert step.read() == pytest.approx(20e-12)
-    for name in ("startup_step", "qual_step", "model_step", "top_step"):
+    for name in ("startup_max_step", "model_max_step", "top_max_step", "agc_max_step",
+                 "tune_max_step", "span_max_step"):
         assert step.read(name) == pytest.approx(10e-12), name
-    assert step.read("standby_step") == pytest.approx(100e-9)
+    assert step.read("standby_max_step") == pytest.approx(100e-9)
 
 
 def test_run_setting_replaces_the_include(monkeypatch):
     monkeypatch.setenv("SIGNOFF_MAX_STEP", "10p")
     assert step.read() == pytest.approx(10e-12)
-    assert step.read("model_step") == pytest.approx(10e-12)
-    monkeypatch.setenv("SIGNOFF_MODEL_STEP", "20p")
-    assert step.read("model_step") == pytest.approx(20e-12)
+    assert step.read("model_max_step") == pytest.approx(10e-12)
+    monkeypatch.setenv("SIGNOFF_MODEL_MAX_STEP", "20p")
+    assert step.read("model_max_step") == pytest.approx(20e-12)
 
 
 def test_garbled_run_setting_fails(monkeypatch):
@@ -47,7 +48,7 @@ def test_garbled_run_setting_fails(monkeypatch):
 
 def test_missing_step_is_named(tmp_path):
     path = tmp_path / "step.spice"
-    path.write_text(".param standby_step = 10n\n")
+    path.write_text(".param standby_max_step = 10n\n")
     with pytest.raises(LengthError, match="max_step"):
         step.read(path=path)
 
@@ -80,7 +81,7 @@ def test_every_deck_takes_its_step_from_the_include(path):
     transients = [k for k, line in enumerate(lines) if line.lower().startswith(".tran")]
     assert len(transients) == 1
     line = lines[transients[0]]
-    own = f"{path.stem}_step"
+    own = f"{path.stem}_max_step"
     name = own if own in lengths.read(step.STEP) else "max_step"
     assert re.fullmatch(rf"\.tran \{{{name}\}} \S+ 0 \{{{name}\}}", line), line
     included = [k for k, text in enumerate(lines) if text.strip() == ".include benches/step.spice"]
