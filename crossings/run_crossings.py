@@ -39,16 +39,51 @@ def corners_of(config):
     return corners
 
 
-def parse_summary(text, bench, corner):
+def post_figures(path):
+    """Every figure that a bench's post printed, as name = value lines of its log."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RunError(f"no post log: {error}") from None
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise RunError(f"{path}: {name} = {value} is not a number") from None
+    if not figures:
+        raise RunError(f"{path} holds no figure")
+    return figures
+
+
+def parse_summary(text, bench, corner, post_log=None):
     """Figures, or the fault, that `signoff sim` printed for one bench at one corner.
 
-    Returns (figures, fault). A figure that signoff printed as none is kept as None.
+    Returns (figures, fault). A figure that signoff printed as none is kept as None. Where
+    signoff shortens a long line ("and 4 more"), the figures come from the post's own log,
+    which must hold every figure shown, with the same value.
     """
     prefix = f"{bench} {corner}: "
     lines = [line for line in text.splitlines() if line.startswith(prefix)]
     if len(lines) != 1:
         raise RunError(f"{len(lines)} result lines for {bench} at {corner}, expected one")
     body = lines[0][len(prefix):].strip()
+    shortened = re.fullmatch(r"(.*) and (\d+) more", body)
+    if shortened:
+        shown, _ = parse_summary(f"{prefix}{shortened[1]}\n", bench, corner)
+        if not shown:
+            return {}, body
+        if post_log is None:
+            raise RunError(f"{bench} at {corner}: a shortened line and no post log to read")
+        figures = post_figures(post_log)
+        if len(figures) != len(shown) + int(shortened[2]):
+            raise RunError(f"{post_log}: {len(figures)} figures, against {len(shown)} shown "
+                           f"and {shortened[2]} more")
+        for name, value in shown.items():
+            if name not in figures or (value is not None
+                                       and abs(figures[name] - value) > 1e-4 * abs(value)):
+                raise RunError(f"{post_log}: {name} differs from the printed {value}")
+        return figures, None
     pairs = [part.split("=", 1) for part in body.split(", ")]
     names_ok = all(len(pair) == 2 and re.fullmatch(r"\w+", pair[0]) for pair in pairs)
     if not names_ok:
@@ -94,7 +129,8 @@ def run_one(config, bench, corner, settings, out, commit, lock):
 
     # classify the run
     try:
-        figures, fault = parse_summary(output, bench, corner)
+        post_log = folder / "spec" / bench / corner / "post.log"
+        figures, fault = parse_summary(output, bench, corner, post_log)
         outcome = "voided" if fault else "done"
     except RunError as error:
         figures, fault, outcome = {}, f"{error}; exit {process.returncode}", "failed"

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan of pelosc was reviewed by reading before any design work, again by a second
-reading of the plan and the specification, and a third time once the core was drawn and the
-whole circuit had been run over corners and mismatch. Each finding below was worked as a concrete case,
+reading of the plan and the specification, a third time once the core was drawn and the
+whole circuit had been run over corners and mismatch, and a fourth time once the clock
+qualification had landed and CI had been timed (R38 to R46). Each finding below was worked as a concrete case,
 and the design carries its fix. The last column names the test or run that covers it.
 
 .. list-table::
@@ -358,3 +359,97 @@ and the design carries its fix. The last column names the test or run that cover
      - The README's time column and planned CI total. Not met: the CI run of commit
        8e68eaa had used 640 CPU minutes before its faults, and the tune, trim, startup, agc and top runs each take
        more than 10 CPU minutes with every core busy; it stays on the pending list.
+   * - R38
+     - The clock qualification held 345 MOS devices, written out stage by stage, against about
+       300 in the rest of the circuit, and ngspice evaluates every one at every time point: an
+       osc run at tt cost about twice as much as with the leaf cut to 79 devices, and CI went
+       from 322 to 710 CPU minutes.
+     - serious
+     - The qualification counts converter cycles as charge steps: each cycle of the hysteretic
+       squarer shares a 0.18 pF MIM node with 8 fF emptied to VSS, and an inverter on that node
+       ends the count after 13 cycles at tt and ff and 16 at ss. The request is retimed by two
+       static latches, written once as a subcircuit, and the leaf holds 54 MOS devices,
+       counted through that subcircuit.
+     - The device count of circuits/pelosc_clkq.spice (54), and the osc bench's CPU time at tt
+       before and after in the README's lever table.
+   * - R39
+     - The planted fault replica_tap gave no value at ss, its two windows still 0.399% apart at
+       the osc bench's 360 ns, so it was a listed miss.
+     - serious
+     - The osc bench ends at 400 ns, where the fault's windows agree within 0.226% at ss and it
+       reads -17.48% (osc bench of the patched copy, commit f455010, ss, extracted core). No
+       fault was dropped.
+     - The faults check of signoff/pelosc.toml, which catches gray_shift, replica_ratio,
+       replica_tap, coil_coupling and the model fault at every corner where they run (@CIFAULTS@).
+   * - R40
+     - The benches gave the start-up imbalance at a delay picked from the supply, which the
+       crossings got wrong at ss with 1.98 V and at ff with 1.62 V, voiding both starts.
+     - serious
+     - The tail is released within 20 ns of EN at every corner and crossing (R42), and the fixture gives the
+       imbalance 14 ns after a first enable edge and 10 ns after a restart at every corner and
+       crossing, with no choice by supply. The startup bench's check that voids a start from
+       noise is unchanged.
+     - The startup bench at tt, ss and ff and at the six crossings (design document "Crossing
+       runs"), each of whose starts passes the imbalance check.
+   * - R41
+     - DIV8 gave a pulse of 100 to 320 ps right after CLK_OK at a first start, because the
+       divider's supply header switched on with CLK_OK and its dynamic nodes started anywhere.
+     - serious
+     - The divider has no supply header. While the clock gate is closed, its hold clears each
+       later stage's dynamic node and sets the first stage's output, in a low phase of CLK, so
+       its first edge follows CLK_OK by about three CLK periods (3.22, 3.30 and 3.17 at tt, ss
+       and ff).
+     - div8_runts, the DIV8 pulses narrower than 40% of its period from each CLK_OK rise,
+       0 at tt, ss and ff beside div8_false_edges (startup bench, commit 2d0df48, extracted
+       core).
+   * - R42
+     - The preset alone could not release the tail within 10 ns: at ss the bias line takes
+       about 17 ns and the compensation capacitor about 9 ns more.
+     - serious
+     - A one-shot boost from the EN edge, timed by a resistor and a 0.46 pF MIM capacitor,
+       sinks about 135 µA more from the bias line for 6 to 10 ns, so that the mirrors, the
+       preset among them, run at five to eight times their current and the boosted preset
+       precharges the OTA output. No boost device carries current once the pulse has ended or
+       while EN is low. The small preset switch keeps the hand-over.
+     - tail_release, the delay from EN to half the settled tail current: 7.97, 9.63 and
+       7.61 ns at tt, ss and ff against 20 ns (startup bench, commit 2d0df48, extracted core),
+       and the standby current, loop settling and agc_stability rows at every corner.
+   * - R43
+     - A TSPC ripple count would run free in the mid-rail stay, ripple too slowly at ss, and
+       lose its state on dynamic nodes once stopped.
+     - serious
+     - The count is one charge node, stepped by the hysteretic squarer, never by the converter
+       output. Its result is retimed on the converter output by two static latches, VALID is
+       the second latch's content, cleared about 7 ns after EN falls, and EN refills the count
+       node through its own device. Once the gate is open the request holds itself, so the count
+       node's level no longer matters, and at rest it leaks towards VDD, away from DONE.
+     - The startup bench's four starts at tt, ss and ff: no runt, no mid-rail stay over 1.06
+       edge times and no DIV8 edge before CLK_OK, and a fourth start ended by EN 26 ns after it
+       rises, during the count, with no CLK, CLK_OK or DIV8 edge to the end of the record
+       (commit 2d0df48). The netlist holds no latch state on a dynamic node: the two latches
+       are static, with keepers.
+   * - R44
+     - The levers as listed would leave CI at 250 to 340 CPU minutes, and the tune and trim runs
+       passed their time-outs on a loaded machine.
+     - serious
+     - One deck for the start-up and the clock qualification, the compact qualification, a
+       20 ps step where the figures allow, and each lever's saving measured at tt (README,
+       "Run time").
+     - CI's CPU and wall time in the README (@CICPU@), and the time step records in
+       doc/time_step.rst.
+   * - R45
+     - An amplitude-valid comparator would sit on the loop's null and, under mismatch, might
+       never set VALID.
+     - serious
+     - Not used: validity is a count of converter cycles, not a level, so it has no threshold
+       near the loop's null.
+     - The duty_mismatch runs of the osc bench, each of which runs the qualification to CLK_OK
+       under the seed's mismatch (10 seeds at tt, ss and ff).
+   * - R46
+     - At ff, 1.98 V and -40 °C with the passives low, the varactor model's cosh overflowed in
+       the operating point and signoff voided the run.
+     - serious
+     - The fixture sets a nodeset of 0.1 V on TANKP, TANKN and CT, which every bench, the trim
+       decks and the model's comparison deck include; source stepping then finds the point with
+       no error.
+     - The startup bench at the crossing ff_1v98_cold (design document "Crossing runs").

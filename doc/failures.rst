@@ -718,3 +718,26 @@ ss, extracted core). An osc run at tt also
 took 976 CPU seconds against 934 for the same bench before the boost, run side by side (commits
 814510d and 3a722c5, tt), because the oscillation, which needs the most time points, starts
 sooner.
+
+Pending row left after its fault was caught
+-------------------------------------------
+
+The CI run of the commit that lengthened the osc bench to 400 ns ended SIGNOFF FAIL after
+6650 s: its faults check caught replica_tap at every corner, but the pending list still held
+the row for that fault's miss at ss, and signoff fails a pending row under which nothing fails
+("nothing fails under the pending row pelosc:faults:replica_tap: remove the row"). The spec check
+had passed all 30 rows. The row was removed with the merge of the startup and qualification
+decks.
+
+A 20 ps step everywhere
+-----------------------
+
+The first cut of the shared time step set 20 ps for every whole-circuit deck. Against 10 ps at
+tt, ss and ff, the startup bench's loop settling at ff moved from 89.8 to 94.7 ns against a
+limit of 100 ns, the model's agreement at tt from 0.305% to 0.216%, taking the whole frequency
+shift of the step, and the top bench's count at ff from +0.55 to -0.42, a count lost as the
+gate's phase moved (single runs of commits 4ac561a to a517e9f with the circuit of commit
+3a722c5, extracted core; the 10 ps figures at ss and ff from the CI run of commit 8e68eaa).
+Those benches keep 10 ps, and so does the agc bench, whose run took 27.9 CPU minutes at 20 ps
+against 28.2 at 10 ps. The osc bench and the trim decks run at 20 ps, and the standby bench at
+100 ns (design document "Time step").

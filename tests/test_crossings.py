@@ -55,6 +55,45 @@ def test_summary_gives_a_voided_run_as_its_fault():
     assert figures == {} and fault.startswith("the post of bench agc")
 
 
+SHORTENED = "startup ss_1v98_cold: tail_ns=9.6316, settle_ns=95.772 and 2 more\n"
+POST_LOG = ("tail_ns = 9.63155\nsettle_ns = 95.7721\nstart 1: CLK_OK 51.7 ns after EN\n"
+            "runts = 0\nok_delay_ns = 51.7288\n")
+
+
+def test_shortened_summary_reads_the_post_log(tmp_path):
+    (tmp_path / "post.log").write_text(POST_LOG)
+    print("reading the figures that a shortened summary line leaves out")
+    figures, fault = run_crossings.parse_summary(SHORTENED, "startup", "ss_1v98_cold",
+                                                 tmp_path / "post.log")
+    assert fault is None
+    assert figures == {"tail_ns": 9.63155, "settle_ns": 95.7721, "runts": 0.0,
+                       "ok_delay_ns": 51.7288}
+
+
+def test_shortened_summary_without_its_post_log_fails(tmp_path):
+    with pytest.raises(RunError, match="no post log"):
+        run_crossings.parse_summary(SHORTENED, "startup", "ss_1v98_cold", tmp_path / "post.log")
+
+
+def test_shortened_summary_with_a_figure_missing_fails(tmp_path):
+    (tmp_path / "post.log").write_text(POST_LOG.replace("runts = 0\n", ""))
+    with pytest.raises(RunError, match="3 figures, against 2 shown and 2 more"):
+        run_crossings.parse_summary(SHORTENED, "startup", "ss_1v98_cold", tmp_path / "post.log")
+
+
+def test_shortened_summary_that_disagrees_with_the_log_fails(tmp_path):
+    # the log of another run, whose settling is 59.5 ns
+    (tmp_path / "post.log").write_text(POST_LOG.replace("95.7721", "59.5"))
+    with pytest.raises(RunError, match="settle_ns differs"):
+        run_crossings.parse_summary(SHORTENED, "startup", "ss_1v98_cold", tmp_path / "post.log")
+
+
+def test_garbled_post_log_fails(tmp_path):
+    (tmp_path / "post.log").write_text(POST_LOG.replace("51.7288", "fifty"))
+    with pytest.raises(RunError, match="is not a number"):
+        run_crossings.parse_summary(SHORTENED, "startup", "ss_1v98_cold", tmp_path / "post.log")
+
+
 def test_summary_of_another_corner_is_refused():
     with pytest.raises(RunError, match="0 result lines"):
         run_crossings.parse_summary(FIGURES, "osc", "ss_1v98_cold")
@@ -100,6 +139,23 @@ def test_rows_leave_out_typical_and_stretch_rows():
     assert ("amplitude", -10.0, 10.0) in rows["osc.amp_error_pct"]
     assert "top.power_mw" not in rows
     assert all(name != "duty_stretch" for name, _, _ in rows["osc.duty_pct"])
+
+
+def test_rows_include_the_configuration_own_rows():
+    rows = write_table.load_rows()
+    assert ("tail_release", None, 20.0) in rows["startup.tail_ns"]
+    assert ("clock_runts", None, 0) in rows["startup.runts"]
+    assert ("startup", None, 500.0) in rows["startup.time_ns"]
+
+
+def test_startup_table_shows_its_chosen_columns_and_judges_every_figure():
+    item = record(bench="startup", time_ns=44.5, tail_ns=7.97, settle_ns=97.0, runts=0,
+                  div8_runts=1, first_quiet_mv=0.05)
+    rows = {"startup.div8_runts": [("div8_runts", None, 0)]}
+    text = write_table.render([item], rows)
+    assert "     - tail_ns" in text and "     - 7.97" in text
+    assert "first_quiet_mv" not in text
+    assert "misses div8_runts (div8_runts 1)" in text
 
 
 # records and table
