@@ -6,7 +6,9 @@ The three locked corners pair each process corner with one end of every other ra
 85 °C with them low. The specification allows a supply of 1.62 to 1.98 V and a temperature of -40
 to 85 °C, so a block can also meet slow transistors with a high supply, fast ones with a low
 supply, and passives that lean against the transistors. Before the corners count as closed, each
-block's shortest bench is run once at five such crossings, outside CI.
+block's shortest bench is run once at five such crossings, outside CI, and the startup bench
+also at a sixth, fast and cold at the high supply with low passives, where the varactor model
+once overflowed in the operating point (design review, R46).
 
 Crossings
 ---------
@@ -51,6 +53,12 @@ Crossings
      - 85
      - high
      - fast transistors with high passives
+   * - ff_1v98_cold
+     - ff
+     - 1.98
+     - -40
+     - low
+     - fast and cold at the high supply with low passives, the operating point of R46
 
 The passives stay typical at the three crossings that move only the supply or the temperature,
 so that the transistors' corner is seen on its own. At the last two, resistors and capacitors
@@ -76,10 +84,11 @@ runs use the shortest set of benches that still runs every block once.
      - The shortest bench that holds every analog block, and its amplitude and duty rows judge
        them. The tank caps' own bench (trim) takes about four times as long.
    * - startup
-     - 1000 ns
-     - the bias, the start-up preset and its hand-over, the power-down of every block
-     - The only bench that switches EN off and on again, so it holds the restart and the supply
-       current with EN low.
+     - 967 ns
+     - the bias and its start-up boost, the start-up preset and its hand-over, the clock
+       qualification and the divider at four starts, the power-down of every block
+     - The only bench that switches EN off and on again, so it holds the tail release, the
+       restart, the clock at each start and the supply current with EN low.
    * - top
      - 1010 ns
      - the whole circuit, with the divide-by-8 and the test-mode logic through d_cosim
@@ -91,7 +100,7 @@ runs in osc and startup.
 Running
 -------
 
-The configuration ``crossings/pelosc_crossings.toml`` holds the five crossings and the same
+The configuration ``crossings/pelosc_crossings.toml`` holds the six crossings and the same
 blocks and benches as ``signoff/pelosc.toml``. It includes no locked limits and has no rows, so
 it prints figures and judges nothing, and it lies outside ``signoff/`` so that CI never runs it.
 A unit test keeps its blocks and benches equal to those of the signoff configuration.
@@ -109,20 +118,28 @@ non-zero at the end. ``CROSSING_BENCHES`` sets other benches (for example
 Each run leaves a ``report.json`` with its date, commit, crossing, CPU time, figures and fault.
 ``crossings/write_table.py`` writes the tables below from those files, and ``make crossings``
 calls it at the end (``make crossings-table`` calls it alone). The result column holds each run
-against the specification's rows that apply at every corner, read from the locked limits. The
-power row and main_typical apply at typical only and are not applied here.
+against the rows that apply at every corner, read from the locked limits and from the signoff
+configuration's own rows (tail_release, loop_settling and the clock rows among them), with
+every figure judged, although a bench that prints many shows only its main figures as columns.
+The power row and main_typical apply at typical only and are not applied here.
 
-Results
--------
+Results of the present design
+-----------------------------
 
 Every figure below comes from the schematic (transistors with the kit's models and estimated
-wire loads). CPU is the time of signoff and its ngspice run, with two runs sharing the machine
-with other work.
+wire loads), with the core from its merged extraction. CPU is the time of signoff and its ngspice
+run.
 
 .. include:: crossings_runs.rst
 
-Findings
---------
+@FINDINGS@
+
+Results of the design of commit 1135c6b
+---------------------------------------
+
+These tables were written by the same script from runs whose records are no longer kept.
+
+.. include:: crossings_runs_1135c6b.rst
 
 The tables above hold the runs of 23 December 2026 at commit ``1135c6b53330``, the design of the
 second milestone with the closed amplitude loop, the power-down and the drawn core, on the
