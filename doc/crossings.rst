@@ -132,7 +132,32 @@ run.
 
 .. include:: crossings_runs.rst
 
-@FINDINGS@
+The runs of 25 December 2026 at commit ``e8524a7fe2cc`` ran the startup bench alone at the six
+crossings, six at a time beside three other runs (``python3 crossings/run_crossings.py
+crossings/pelosc_crossings.toml startup --jobs 6``, then ``crossings/write_table.py``), in 139.6
+CPU minutes. Four gave figures and two were voided by the bench's own checks:
+
+- The tail is released 7.5 to 12.8 ns after EN at every crossing (ff_1v98_cold the slowest, a
+  first start), against the 20 ns of tail_release, and every start passed the imbalance check,
+  with at most 0.37 mV of tank swing before the imbalance. The operating point at ff_1v98_cold
+  was found with no error (R46).
+- ff_1v98_cold misses loop_settling: the loop settles 101.2 ns after its hand-over at 67.2 ns,
+  against 100 ns. ss_1v98_cold meets it by 0.75 ns (99.25 ns). Both crossings hand over
+  earlier than the locked corners of their process (67.2 and 85.9 ns after EN, against 78.2 ns
+  at ff and 114.8 ns at ss), while the amplitude's last approach, 168 and 185 ns after EN, does
+  not move with it. This miss is on the pending list.
+- ff_rc_high was voided: the first start's amplitude windows still differed by 0.412% at the
+  end of its 320 ns, against the 0.3% that the settledness check allows; the hand-over came at
+  132.9 ns, the latest of all crossings. The start itself
+  passed the tail and imbalance checks (tail 7.46 ns).
+- ss_1v98_cold was voided by the clock qualification's check of the fourth start, which EN
+  ends 26 ns after it rises: CLK_OK rose 26.52 ns after that EN rise, 0.52 ns after EN had
+  fallen, since VALID had been retimed just before the fall. The gate then passed one CLK pulse
+  of full width (0.51 ns) and closed, and CLK_OK fell 0.64 ns after it rose. Counted over the
+  whole record, CLK and the clock-tree buffer gave no pulse shorter than 40% of the period. The
+  clock rows of the first three starts were not printed by that run.
+- At the four other crossings every clock row is met: no runt, a longest mid-rail stay of at
+  most 1.022 edge times, no DIV8 edge before CLK_OK and no DIV8 runt.
 
 Results of the design of commit 1135c6b
 ---------------------------------------
