@@ -228,14 +228,16 @@ and the design carries its fix. The last column names the test or run that cover
        clock-tree buffer gives a false pulse of up to 47 ns and pulses of 114 to 208 ps, and the
        divider gives 38 to 109 false DIV8 edges, at every start and restart.
      - serious
-     - The clock qualification holds CLK low from EN until the converter has run twelve whole
-       cycles through a Schmitt input, then opens a transmission gate in a low phase of the
+     - The clock qualification holds CLK low from EN until the converter has run 13 to 16
+       whole cycles through a Schmitt input, then opens a transmission gate in a low phase of the
        converter output, so the first pulse has full width. CLK_OK rises with the first CLK
        edge and releases the divider from reset. When EN falls the gate closes in the next low
        phase and CLK_OK falls.
      - clock_runts, clock_mid_rail and div8_false_edges of signoff/pelosc.toml at tt, ss and
-       ff (qual bench, first start, restart after 100 ns low and restart after a 20 ns EN-low
-       pulse), with no runt, a longest mid-rail stay of 1.06, 1.12, 1.02 edge times and no false DIV8 edge at tt, ss and ff, and CLK_OK 81.7, 96.5, 71.7 ns after EN in the worst start (CI run of commit 10429e0).
+       ff (startup bench, first start, restart after 100 ns low and restart after a 20 ns
+       EN-low pulse), with no runt, a longest mid-rail stay of 1.010, 1.057 and 1.029 edge times
+       and no false DIV8 edge at tt, ss and ff, and CLK_OK 37.7, 51.7 and 37.6 ns after EN in
+       the worst start (CI run of commit 63ea00d).
    * - R24
      - The amplitude loop's last approach took about 150 ns at every corner, so every bench
        waited on it. The start-up envelope overshot to 0.65 V and dipped to 0.39 V at tt, and
@@ -324,8 +326,10 @@ and the design carries its fix. The last column names the test or run that cover
      - Both edges pass through one transmission gate of low-threshold devices (4 µm n, 13.2 µm
        p at 0.35 µm), switched only in a low phase, whose rise and fall delays match within a
        few ps at every corner.
-     - gate_skew_ps of the qual bench (-3.80, +1.41, -1.71 ps at tt, ss and ff in the CI run of commit 10429e0), and duty and duty_mismatch at every corner
-       with the gate in the path (50.54, 48.88, 50.55% at tt, ss and ff, and 50.18 to 51.03, 48.27 to 49.22, 50.13 to 51.14% over 10 seeds, in the same run).
+     - gate_skew_ps of the startup bench (-2.84, +2.79, -0.97 ps at tt, ss and ff in the CI run
+       of commit 63ea00d), and duty and duty_mismatch at every corner with the gate in the path
+       (50.59, 49.08, 50.58% at tt, ss and ff, and 50.10 to 51.08, 48.19 to 49.93, 50.11 to
+       51.08% over 10 seeds, in the same run).
    * - R34
      - The plan's TARGET formula for the frequency-locked trim search was 64 times too large,
        so every bit would be kept and the search would land on code 31.
@@ -345,11 +349,14 @@ and the design carries its fix. The last column names the test or run that cover
      - A level comparison of the detector's hold node against the replica reads valid at once
        after a 20 ns EN-low pulse, because the hold node keeps its regulated level.
      - serious
-     - Validity is a count of whole converter cycles, not a level. EN low clears the first
-       eleven stages at once and the last one at the next converter edge, so a restart counts
-       twelve new cycles from a cleared state whatever the tank still holds.
-     - The 20 ns EN-low pulse of the qual bench at tt, ss and ff, whose restart must show no
-       runt, no mid-rail stay and no false DIV8 edge (CLK_OK 64.9, 75.3 and 60.0 ns after EN rises again at the end of the 20 ns pulse, at tt, ss and ff, in the CI run of commit 10429e0).
+     - Validity is a count of whole converter cycles, not a level: each cycle of a hysteretic
+       squarer takes a charge step from a capacitor node. EN low refills that node at once
+       and clears VALID about 7 ns later, so a restart counts 13 to 16 new cycles from a
+       cleared state whatever the tank still holds.
+     - The 20 ns EN-low pulse of the startup bench at tt, ss and ff, whose restart must show no
+       runt, no mid-rail stay and no false DIV8 edge (CLK_OK 27.8, 37.2 and 27.7 ns after EN
+       rises again at the end of the 20 ns pulse, at tt, ss and ff, in the CI run of commit
+       63ea00d).
    * - R37
      - The faster loop alone leaves CI at 230 to 270 CPU minutes, and the trim bench's 2.88 µs
        run takes about 17 minutes.
@@ -379,8 +386,10 @@ and the design carries its fix. The last column names the test or run that cover
      - The osc bench ends at 400 ns, where the fault's windows agree within 0.226% at ss and it
        reads -17.48% (osc bench of the patched copy, commit f455010, ss, extracted core). No
        fault was dropped.
-     - The faults check of signoff/pelosc.toml, which catches gray_shift, replica_ratio,
-       replica_tap, coil_coupling and the model fault at every corner where they run (@CIFAULTS@).
+     - The faults check of signoff/pelosc.toml, which caught all four planted faults in the CI
+       run of commit 63ea00d: gray_shift with 91 logic bench failures, and replica_ratio
+       (amplitude +21.4 to +34.8%), replica_tap (-16.0 to -17.5%) and coil_coupling (model
+       error 16.9 to 17.1%) outside their rows at tt, ss and ff alike.
    * - R40
      - The benches gave the start-up imbalance at a delay picked from the supply, which the
        crossings got wrong at ss with 1.98 V and at ff with 1.62 V, voiding both starts.
@@ -435,7 +444,8 @@ and the design carries its fix. The last column names the test or run that cover
      - One deck for the start-up and the clock qualification, the compact qualification, a
        20 ps step where the figures allow, and each lever's saving measured at tt (README,
        "Run time").
-     - CI's CPU and wall time in the README (@CICPU@), and the time step records in
+     - CI's CPU and wall time in the README (834 CPU minutes and 131.6 minutes on eight cores in the CI run of commit 63ea00d, on
+       a machine about 2.2 times slower than before; ci_cpu_time stays pending), and the time step records in
        doc/time_step.rst.
    * - R45
      - An amplitude-valid comparator would sit on the loop's null and, under mismatch, might

@@ -741,3 +741,33 @@ gate's phase moved (single runs of commits 4ac561a to a517e9f with the circuit o
 Those benches keep 10 ps, and so does the agc bench, whose run took 27.9 CPU minutes at 20 ps
 against 28.2 at 10 ps. The osc bench and the trim decks run at 20 ps, and the standby bench at
 100 ns (design document "Time step").
+
+Loop settling at fast and cold
+------------------------------
+
+The startup bench at the six crossings (commit e8524a7, extracted core) found the loop settling
+101.2 ns after its hand-over at ff with 1.98 V, -40 °C and low passives, against 100 ns, and
+99.25 ns at ss with 1.98 V and -40 °C. At the locked corners it is 97.0, 95.8 and 91.4 ns at
+tt, ss and ff. The hand-over was brought forward with the start-up boost (resistor l=170 to
+l=145, design failures, "Hand-over brought too far forward"), which left 3 ns of margin at tt,
+and the high supply brings it further forward (67.2 ns after EN at fast and cold, 78.2 ns at
+ff), while the amplitude's last approach stays about 168 ns after EN. At ff with 1.98 V, 85 °C
+and high passives the first start was not settled within the bench's 320 ns (0.412% between
+its windows), with the hand-over at 132.9 ns. The first lever is the hand-over resistor back at
+l=170, which must then be run at the locked corners, at the crossings and under the planted
+faults, since the osc bench's stop was set by replica_tap's approach; it stays on the pending
+list until then.
+
+CI run time after the compact qualification
+-------------------------------------------
+
+With the compact clock qualification, the 20 ps step for the osc bench and the trim decks, and
+one deck for the start-up and the clock qualification, the CI run of commit 63ea00d took 834 CPU
+minutes and 131.6 minutes of wall time on eight cores, in a fresh clone with an empty HOME and
+nothing else on the machine, against the 180 CPU minutes planned. This machine runs ngspice about
+2.2 times slower than the one of the earlier record (the osc run of commit 3a722c5 took 826 s
+here against 348 s there), so the run is about half of the earlier 710 CPU minutes once scaled.
+The earlier start saved nothing, since the amplitude's last approach sets the bench lengths, and
+the osc bench grew from 360 to 400 ns for the planted fault replica_tap at ss. The tune (35.5
+CPU minutes at tt), trim (47.0), top (25.6), startup (23.6) and agc (20.5) runs remain over the
+10-minute ceiling of a single run, and ci_cpu_time stays on the pending list.

@@ -7,9 +7,9 @@ plane, where the differential signal sees a virtual ground, so Vctrl is fed dire
 choke, and the tuning follows Δf/f = -½·ΔCv/(C + Cv). A peak detector against a matched replica
 regulates the amplitude through a five-transistor OTA that sets the pfet_01v8 tail. A CML-to-CMOS
 converter drives the clock-tree input through a clock qualification, which holds CLK low from EN
-until the converter has run twelve whole cycles, opens its gate in a low phase and raises CLK_OK
-with the first edge. A TSPC divide-by-8, held in reset until CLK_OK, feeds a test-mode counter
-that reports the frequency to the tester over a serial pin.
+until the converter has run 13 to 16 whole cycles, opens its gate in a low phase and raises
+CLK_OK with the first edge. A TSPC divide-by-8, held in a set state until CLK_OK, feeds a
+test-mode counter that reports the frequency to the tester over a serial pin.
 
 ```
    EN --> [agc: OTA -> degenerated V-to-I -> tail mirror] <-- [amp_det: detector | replica] <-- VREF
@@ -17,85 +17,98 @@ that reports the frequency to the tester over a serial pin.
         [core: pfet_01v8 tail] -- CT -- [coil 10 nH, Q 12]       |
         [core: NMOS pair, 16 varactor units] <-- VCTRL    TANKP / TANKN ------+
         [tank_caps: fixed MIM, 5-bit bank, CT decoupling] <-- TRIM[4:0]       |
-        [bias] <-- IBIAS                                                [cml2cmos]
+        [bias, boost] <-- IBIAS                                         [cml2cmos]
                                                                               | CONV
-                                                                [clkq: count 12, gate] --> CLK (clock-tree input), CLK_OK
+                                                                [clkq: count 13, gate] --> CLK (clock-tree input), CLK_OK
                                                                               |
-                                                                          [div8 TSPC, reset until CLK_OK]
+                                                                          [div8 TSPC, held until CLK_OK]
                                                                               | f0/8
    TCK, RST_N, TEST_EN, START, GATE_SEL[2:0] --------------------------> [freq_meter] --> SO, READY
 ```
 
 ## Results
 
-The figures below come from two CI runs (`.ci/run` in a fresh clone with an empty HOME, `signoff
-run` of `signoff/pelosc.toml`) of the same circuit and decks. The run of commit 10429e0 gave
-every figure but the trim bench's, whose two decks it stopped after 20 minutes with every core
-busy, and the standby bench's, which no signoff run ran because only a goal named it; commit
-8e68eaa changed nothing but those two settings. Its run gave the trim figures, and the osc, tune,
-startup and agc figures of both runs agree to the last printed digit. The standby figures come from
-single standby runs of the same circuit (`signoff sim ... standby --corner C`), and the span on the
-drawn core at ss from a single span run; the core configuration's whole run with this circuit
-was not finished when these figures were written. The run of commit 8e68eaa was still running
-then, so its verdict and CPU time are given below only as far as it had come.
-The datasheet,
-[doc/datasheet.md](doc/datasheet.md), gives the same figures for a user, with the pins, the tester
-procedure, the area and the main curves. The core (pair, tail and varactors) is simulated from
-its drawn layout's capacitance-only extraction in every bench, with its parallel fingers merged
-again, and the other blocks from their schematics with estimated wire loads outside the core.
-The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitors high) and ff
-(1.98 V, 85 °C, low). Mismatch figures span 10 fixed seeds at each corner.
+The figures below come from the CI run of commit 63ea00d (`.ci/run` in a fresh clone with an empty
+HOME, which runs the unit tests and `signoff run` on `signoff/pelosc.toml` and
+`signoff/pelosc_core.toml`), except where a row names another run. The core (pair, tail and
+varactors) is simulated from its drawn layout's capacitance-only extraction in every bench, with
+its parallel fingers merged again, and the other blocks from their schematics with estimated
+wire loads outside the core. The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors
+and capacitors high) and ff (1.98 V, 85 °C, low). Mismatch figures span 10 fixed seeds at each
+corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures for a user,
+with the pins, the tester procedure, the area and the main curves.
+
+That run ended SIGNOFF PASS on `signoff/pelosc.toml`: its spec check met all 30 rows at every
+corner where they apply (6088 s), and its faults check caught all four planted faults,
+gray_shift (91 logic bench failures), replica_ratio (amplitude +21.4 to +34.8%), replica_tap
+(-16.0 to -17.5%) and coil_coupling (model error 16.9 to 17.1%), each at tt, ss and ff alike.
+`signoff/pelosc_core.toml` ended SIGNOFF OPEN on the licon.16 'tool:' row alone, with fine_span
+met on the drawn core at every corner and LVS matched. The startup, top and agc figures below
+are also those of single runs of the same decks, to the last printed digit.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | fine_span (%) | ≥ 2 | 2.78 | 2.15 | 3.49 | tune |
-| fine_span on the drawn core (%), core configuration | ≥ 2 | not run | 2.16 | not run | span, single run at ss |
-| fine_monotonic (%) | ≥ 0 | 0.079 | 0.012 | 0.038 | tune |
-| resolution of the repeated point (%) | | 0.00011 | 0.00018 | 0.00025 | tune |
+| fine_span on the drawn core (%), core configuration | ≥ 2 | 2.78 | 2.16 | 3.46 | span |
+| fine_monotonic (%) | ≥ 0 | 0.079 | 0.012 | 0.039 | tune |
 | coarse_step, the largest step, across codes 15 and 16 (%) | ≤ 1 | 0.67 | 0.71 | 0.64 | trim |
-| least significant step, codes 2k to 2k+1 (%) | | 0.42 to 0.59 | 0.46 to 0.64 | 0.38 to 0.51 | trim |
 | reach_low, code 31 at 1.5 V (GHz) | ≤ 1 | 0.910 | 0.863 | 0.960 | trim |
 | reach_high, code 0 at 0.3 V (GHz) | ≥ 1 | 1.106 | 1.051 | 1.166 | trim |
-| amplitude (%) | ±10 | +0.65 | -0.67 | +1.83 | osc |
+| amplitude (%) | ±10 | +0.62 | -0.70 | +1.78 | osc |
 | amplitude_mismatch, 10 seeds (%) | ±10 | -2.1 to +5.6 | -3.4 to +4.0 | -1.0 to +6.9 | osc |
-| duty, with the clock gate in the path (%) | 47 to 53 | 50.54 | 48.88 | 50.55 | osc |
-| duty_mismatch, 10 seeds (%) | 47 to 53 | 50.18 to 51.03 | 48.27 to 49.22 | 50.13 to 51.14 | osc |
-| cm_dip_mv, common-mode dip at the line minima (mV) | | 1.63 | 1.86 | 1.43 | osc |
-| startup, worse of the first start and the restart (ns) | ≤ 500 | 84 | 150 | 102 | startup |
-| first start, restart after EN off for 100 ns (ns) | | 84, 68 | 150, 141 | 97, 102 | startup |
-| loop_settling, hand-over to within 0.3%, worse of the two starts (ns) | ≤ 100 | 82.1 | 81.4 | 89.8 | startup |
-| first start, restart (ns) | | 82.1, 66.1 | 81.4, 63.2 | 89.8, 76.0 | startup |
-| tank about 10 ns after the 1 mV imbalance, first start and restart (mV) | | 5.12, 72.8 | 9.65, 22.6 | 19.3, 164 | startup |
-| hand-over after EN rises (ns) | | 113 | 134 | 92 | startup |
-| preset level of the OTA output at the hand-over (V) | | 0.947 | 1.002 | 0.879 | startup |
-| idd_off_ua, supply current 70 to 100 ns after EN falls (µA) | | 1.46 | 1.19 | 3.38 | startup |
-| standby.idd_ua, supply current after 1.5 µs with EN low (µA) | | 0.0062 | 0.00041 | 1.6 | standby |
-| agc_stability (%) | ≤ 20 | 3.35 | 0.90 | 10.65 | agc |
-| loop_recovery, VREF step that leaves the loop 25% off, to within 0.3% (ns) | ≤ 100 | 91.0 | 69.4 | 89.5 | agc |
+| duty, with the clock gate in the path (%) | 47 to 53 | 50.59 | 49.08 | 50.58 | osc |
+| duty_mismatch, 10 seeds (%) | 47 to 53 | 50.10 to 51.08 | 48.19 to 49.93 | 50.11 to 51.08 | osc |
+| startup, worse of the first start and the restart (ns) | ≤ 500 | 44.5 | 130.4 | 114.6 | startup |
+| first start, restart after EN off for 100 ns (ns) | | 44.5, 27.4 | 130.4, 121.1 | 114.6, 90.4 | startup |
+| tail_release, EN to half the settled tail current, worse of the two starts (ns) | ≤ 20 | 7.97 | 9.63 | 7.61 | startup |
+| first start, restart (ns) | | 7.97, 7.36 | 9.63, 9.10 | 7.61, 6.66 | startup |
+| loop_settling, hand-over to within 0.3%, worse of the two starts (ns) | ≤ 100 | 97.0 | 95.8 | 91.4 | startup |
+| first start, restart (ns) | | 97.0, 73.9 | 95.8, 68.6 | 91.4, 79.7 | startup |
+| tank before and about 10 ns after the 1 mV imbalance, first start (mV) | | 0.050, 87.6 | 0.034, 20.0 | 0.065, 95.4 | startup |
+| the same at the restart (mV) | | 0.189, 863 | 0.111, 532 | 0.287, 801 | startup |
+| hand-over after EN rises (ns) | | 96.8 | 114.8 | 78.2 | startup |
+| preset level of the OTA output at the hand-over (V) | | 0.946 | 1.002 | 0.879 | startup |
+| idd_off_ua, supply current 70 to 100 ns after EN falls (µA) | | 1.51 | 1.38 | 2.92 | startup |
+| standby_current, supply current after 1.5 µs with EN low (µA) | ≤ 2 | 0.0055 | 0.00025 | 1.24 | standby |
+| clock_runts, pulses under 40% of the period at CLK or after the clock-tree buffer, three starts | 0 | 0 | 0 | 0 | startup |
+| clock_mid_rail, longest stay between 10% and 90% of VDD against the steady edge | ≤ 2 | 1.010 | 1.057 | 1.029 | startup |
+| div8_false_edges, DIV8 edges before CLK_OK, three starts | 0 | 0 | 0 | 0 | startup |
+| div8_runts, DIV8 pulses under 40% of its period from CLK_OK on, three starts | 0 | 0 | 0 | 0 | startup |
+| EN to CLK_OK, first start, restart, restart after a 20 ns EN-low pulse (ns) | | 37.7, 28.7, 27.8 | 51.7, 39.3, 37.2 | 37.6, 29.8, 27.7 | startup |
+| CLK_OK to the first DIV8 edge, soonest start (CLK periods) | | 3.22 | 3.30 | 3.17 | startup |
+| gate rise-minus-fall delay (ps) | | -2.84 | +2.79 | -0.97 | startup |
+| agc_stability (%) | ≤ 20 | 3.08 | 1.01 | 11.28 | agc |
+| loop_recovery, VREF step that leaves the loop 25% off, to within 0.3% (ns) | ≤ 100 | 91.5 | 69.1 | 90.5 | agc |
 | main_typical, main (GHz) | 0.9 to 1.1 | 0.9913 | 0.9472 | 1.0362 | top |
-| count (counts) | ±1 | +0.35 | +0.11 | +0.55 | top |
-| power (mW) | ≤ 8 at tt | 3.77 | 3.11 | 5.11 | top |
-| clock_runts, pulses under 40% of the period at CLK or after the clock-tree buffer | 0 | 0 | 0 | 0 | qual |
-| clock_mid_rail, longest stay between 10% and 90% of VDD against the steady edge | ≤ 2 | 1.06 | 1.12 | 1.02 | qual |
-| div8_false_edges, DIV8 edges before CLK_OK, three starts | 0 | 0 | 0 | 0 | qual |
-| EN to CLK_OK, worst of the three starts (ns) | | 81.7 | 96.5 | 71.7 | qual |
-| gate rise-minus-fall delay (ps) | | -3.80 | +1.41 | -1.71 | qual |
+| count (counts) | ±1 | -0.65 | -0.89 | -0.45 | top |
+| power (mW) | ≤ 8 at tt | 3.74 | 3.09 | 5.07 | top |
 | model_agreement, model against the transistors at code 10, Vctrl 0.7 V (%) | ≤ 1 | 0.30 | 0.26 | 0.28 | model |
 | phase_noise at 1 MHz, model estimate (dBc/Hz) | ≤ -112 at the worst corner | -124.1 | -125.6 | -122.9 | model |
-| model amplitude error from the offsets of 10 seeds (%) | | -2.73 to +2.09 | -2.62 to +2.00 | -2.75 to +2.10 | model |
+| model amplitude error from the offsets of 10 seeds (%) | | -1.41 to +2.22 | -1.33 to +2.27 | -1.42 to +2.19 | model |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | rtl |
 | flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 2.268 ns, 0.195 ns | | | flow |
 | crossing_slack_ns, the Gray bits and the gate across the clocks, slow corner (ns) | | 5.433 | | | flow |
 
-The qualification rows come from the qual bench, which runs EN through a first start, a restart
-after 100 ns low and a restart after a 20 ns EN-low pulse, and counts at the clock-tree input and
-after its buffer. The duty rows hold with the gate in the clock path: the converter's n devices
-were widened for the gate's load (design failures, "Duty cycle moved by the pass gate's load"),
-and the gate's own rise-minus-fall delay stays within a few picoseconds. idd_off_ua is the mean
-over the last 30 ns of the 100 ns during which EN is low, while the trim bank's off-state nodes
-still recover; the standby bench gives the leakage alone, with EN low for 2 µs from an operating
-point found with EN low. At ff the clock qualification's 345 devices add to it, so it is now
-1.58 µA there, against 0.71 µA before.
+The start-up and clock qualification rows come from one deck, the startup bench, which runs EN
+through a first start of 320 ns, 100 ns low, a restart of 320 ns, a 20 ns EN-low pulse, a third
+start of 110 ns, another 20 ns pulse, and a fourth start that EN ends 26 ns after it rises,
+while the cycle count still runs. The clock rows count at the clock-tree input and after its
+buffer over the first three starts, and the fourth must show no CLK, CLK_OK or DIV8 edge to the
+end of the record. The duty rows hold with the gate in the clock path, and the gate's own
+rise-minus-fall delay stays within a few picoseconds. idd_off_ua is the mean over the last 30 ns
+of the 100 ns during which EN is low, while the trim bank's off-state nodes still recover; the
+standby bench gives the leakage alone, with EN low for 2 µs from an operating point found with
+EN low.
+
+The clock qualification (`circuits/pelosc_clkq.spice`) holds 54 MOS devices, counted through
+its latch subcircuit, against 345 before. It counts converter cycles as charge steps: each cycle
+of a hysteretic squarer shares a 0.18 pF MIM node with 8 fF emptied to VSS, and an inverter on
+that node ends the count after 13 cycles at tt and ff and 16 at ss. Two static latches retime
+the request on the converter output, the second one holding VALID, which EN clears about 7 ns
+after it falls. The divide-by-8 has no supply header: while the gate is closed its hold clears
+each later stage's dynamic node and sets the first stage's output, so its first edge comes about
+three CLK periods after CLK_OK. A one-shot boost from the EN edge in the bias block releases the
+tail within 10 ns at every corner and draws nothing once it ends.
 
 The drawn core measures 75.15 × 57.02 µm (4285 µm², from LVS), and its own wiring adds 71.7 fF to
 TANKP and 70.9 fF to TANKN. The core configuration lists the drawn core alone, and the span deck
@@ -103,23 +116,11 @@ includes the other leaves' schematics itself. Its DRC reports no error in the ki
 and Magic's full rules mark each varactor gate under licon.16, which stays on the pending list as
 a fault of the rule deck. LVS matches, and the planted layout fault is caught by LVS.
 
-The run of commit 10429e0 ended its spec check with 24 of 27 rows passed: the three trim rows
-gave no value after the 20-minute time-out, and the goal on the standby current had no figure.
-Every qualification, loop, duty, amplitude, start-up, frequency, count, power, model and logic
-row passed at every corner where it applies. The run was ended during its fault runs, so that
-the repaired commit's run could start, and so its faults and the core configuration gave no
-verdict. In the run of commit 8e68eaa the spec check passed all 28 rows at every
-corner, the trim and standby rows among them (5137 s), but the goals check failed: the goal named
-the figure standby.idd_ua, while that run names its figures by row (spec.standby_current). The
-goal was removed afterwards, since the row records the same figure, and that change has had no
-CI run. That run then ended SIGNOFF FAIL on `signoff/pelosc.toml`
-after 99 minutes: the planted faults gray_shift, replica_ratio and coil_coupling were caught, but
-replica_tap gave no value at ss, where its amplitude had not settled within the osc bench's
-360 ns (0.399% between the last windows), and it is now a listed miss on the pending list. The
-core configuration did not run, because make stops at the first failed configuration. With the previous
-circuit the core configuration ended SIGNOFF OPEN on the licon.16 row alone (commit 18895bf), and
-the planted fault replica_ratio settled and was caught at ss in a single osc run of the patched
-copy (+21.4% at 440 ns, settled from 340 ns).
+The startup bench was also run once at six crossings of the supply, temperature and passive
+ranges, outside CI (`doc/crossings.rst`, commit e8524a7): the tail and the clock were clean at
+all six, but at ff with 1.98 V, -40 °C and low passives the loop settled 101.2 ns after its
+hand-over, 1.2 ns over loop_settling, and at ff with 1.98 V, 85 °C and high passives the first
+start had not settled within the bench's 320 ns. Both are open on the pending list.
 
 The rows that are not met, and the parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -127,59 +128,83 @@ The rows that are not met, and the parts not built yet, are listed with their re
 ### Starts and bench lengths
 
 Every bench starts from the specification's 1 mV tank imbalance, with the fixture's seeded tank
-noise on top. The tail only conducts some 50 ns after EN rises, and an imbalance given at the
-edge itself would decay with the tank's 3.8 ns before the pair had any gain. The bench fixture
-therefore puts a charge of 1 mV on the tank's differential capacitance just before the tank
-starts to grow, which depends on the corner: 54, 65 and 48 ns after a first enable edge at tt,
-ss and ff, and 44, 50 and 41 ns after a restart, whose bias nodes are still charged. The fixture
-and the startup bench's check pick the corner's delays by the supply, which tells the three
-corners apart. The startup bench voids a run in which the tank swings by more than 0.5 mV before
-the imbalance or by less than 0.5 mV about 10 ns after it, so a change of the enable timing
-cannot silently turn the start back into a start from noise (design failures, "Imbalance given
-before the pair has gain" and "Start-up imbalance given after the pair had gain").
+noise on top. The bias block's start-up boost releases the tail 7.6 to 9.6 ns after EN at the
+three corners (tail_release), so the fixture puts a charge of 1 mV on the tank's differential
+capacitance 14 ns after a first enable edge and 10 ns after a restart, at every corner and
+crossing alike. The startup bench voids a run in which the tank swings by more than 0.5 mV
+before the imbalance or by less than 0.5 mV about 10 ns after it, so a change of the enable
+timing cannot silently turn the start back into a start from noise (design failures, "Imbalance
+given before the pair has gain", "Start-up imbalance given after the pair had gain" and "Restart
+imbalance given after the noise had grown"). The fixture also sets a nodeset of 0.1 V on the
+tank lines and the centre tap, which the varactor model needs for an operating point at ff,
+1.98 V and -40 °C (design failures, "Operating point at fast and cold").
 
 Every bench's stop and plateau lengths are `.param` lines in `benches/lengths.spice`, which the
 decks include, and which the trim bench's generator and the startup bench's imbalance check
-read through `benches/lengths.py`. Shorten a bench there. With the faster amplitude loop the
-amplitude comes within 0.3% of its final level about 190 ns after EN rises at tt and about 25 ns
-later at ss, so the first plateaus of the agc, tune and span benches were cut by 80 ns and the
-startup bench's two phases by 100 ns each. The osc bench ends at 360 ns: its two 60 ns windows
-agree within 0.3% from 320 ns at ss in every mismatch sample, and the planted fault
-replica_ratio, whose amplitude at ss is 21% high, needs 340 ns. The trim bench reads frequency
-only, which settles within 0.1% by 150 ns, so its first plateau is 260 ns. The trim staircase
-runs as two decks split at code 16, both written and run by the command bench `benches/trim.py`
-through the corner's header and netlist. The first deck ends on code 16, so the step across the
-major carry (codes 15 and 16, where every bit flips) is read inside one transient, and code 16 is
-read in both decks as a check that they agree (code16_repeat_pct).
+read through `benches/lengths.py`. Shorten a bench there. The amplitude comes within 0.3% of its
+final level about 190 ns after EN rises at tt, and its last approach, not the start, sets every
+bench's first plateau. The osc bench ends at 400 ns and reads two 55 ns windows, the shortest
+that hold 50 cycles at the lowest frequency with margin: the planted fault replica_tap, whose
+amplitude at ss is 17% low, needs that stop for its windows to agree within 0.3%. The trim bench
+reads frequency only, which settles within 0.1% by 150 ns, so its first plateau is 260 ns. The
+trim staircase runs as two decks split at code 16, both written and run by the command bench
+`benches/trim.py` through the corner's header and netlist. The first deck ends on code 16, so
+the step across the major carry (codes 15 and 16, where every bit flips) is read inside one
+transient, and code 16 is read in both decks as a check that they agree (code16_repeat_pct).
 
-The CPU time of a run below is the user time of `signoff sim signoff/pelosc.toml BENCH --corner
-C --samples 0` on commits edffba4 to bdd306a, whose decks differ from the CI run's only in the
-osc bench's stop (340 ns there), with 8 to 11 ngspice runs sharing the machine's eight cores; the
-model time is the one that the model bench itself printed in the CI run. The times grew against
-earlier runs for two reasons: the clock qualification adds 345 devices to a whole circuit of
-about 700 elements, which ngspice evaluates at every time point whether they switch or not (design
-failures, "Count clock running after qualification"), and a run's CPU time grows when every core
-is busy.
+Each deck takes its maximum time step from `benches/step.spice`: 20 ps for the osc bench and the
+trim decks, 100 ns for the standby bench with EN low, and 10 ps for the benches whose figures
+moved by more than a tenth of their margin at 20 ps, or that saved nothing by it (design
+document "Time step", `doc/time_step.rst`).
+
+### Run time
+
+Each lever of the run time was measured at tt by a run before it and a run after it
+(`signoff sim signoff/pelosc.toml BENCH --corner tt --samples 0`, user CPU of signoff and its
+ngspice run), with each pair run side by side on the eight cores beside two to eight other single-threaded runs
+(the qual pair beside four to eight, and the one-deck trio beside the six crossing runs, so that
+those three were oversubscribed: the same two decks of commit 3ca6289 took 703 s and 562 s with
+two other runs, and the merged deck 1416 s with two to seven others). No run had the machine to
+itself, so the absolute times are high and only each pair's ratio is read:
+
+| Lever | Bench | Before | After | Saving |
+|---|---|---|---|---|
+| compact clock qualification, 345 to 54 MOS devices | osc, 360 ns at 10 ps | 826 s (commit 3a722c5) | 369 s (commit 7e50e9a) | 55% |
+| compact clock qualification | qual, 610 ns at 10 ps | 1386 s (commit 3a722c5) | 633 s (commit 7e50e9a) | 54% |
+| 20 ps maximum step | osc, 400 ns | 378 s at 10 ps | 286 s at 20 ps (commit 2d0df48) | 24% |
+| earlier start (boost, imbalance 14 ns after EN) | osc, 360 ns at 10 ps | 934 s (commit 3a722c5) | 976 s (commit 814510d) | none, 4% more |
+| osc windows of 55 ns against 60 ns | osc | 360 ns stop | 400 ns stop | none: the planted fault replica_tap at ss needs the longer stop |
+| one deck for the start-up and the clock qualification | startup 741 ns and qual 610 ns, against one deck of 967 ns, at 10 ps | 1003 s + 740 s (commit 3ca6289) | 1358 s (commit e8524a7) | 22% |
+
+The CPU time of a run below is the user time of a single run of `signoff sim
+signoff/pelosc.toml BENCH --corner C --samples 0` (the span bench's of
+`signoff/pelosc_core.toml`) at commits 2d0df48 to e8524a7, whose decks are those of the CI run,
+each beside two to ten other single-threaded runs on the eight cores: the machine was never
+quiet. This machine also runs ngspice about 2.2 times slower than the one of the earlier time
+columns: the osc run of commit 3a722c5 (360 ns) took 826 s here, against 348 s there for the
+same circuit at 340 ns. The model time includes its block runs and its
+450 ns comparison transient, with its runs one at a time.
 
 | Bench | Simulated time | Runs in CI | CPU a run |
 |---|---|---|---|
-| osc | 360 ns | 3 + 30 mismatch + 6 for two faults | 5.8 min at tt (340 ns) |
-| tune | 1450 ns | 3 | 22.4 min at tt |
-| trim | 1560 ns and 1460 ns, two decks at once | 3 | 28.7 min at tt (14.4 min a deck) |
-| startup | 801 ns | 3 | 14.2 min at tt |
-| agc | 700 ns | 3 | 15.9 min at ss |
-| top | 975 ns | 3 | 14.8 min at tt |
-| standby | 2 µs, EN low | 3 | 0.8 min at tt |
-| qual | 560 ns | 3 | 8.2 min at tt |
-| model | block runs and a 450 ns transient | 3 + 3 for its fault | 9.5 min at tt |
-| span (core configuration) | 680 ns | 3 | 10.4 min at ss |
-| rtl, flow | | 1 each | about 1 and 3 min |
+| osc | 400 ns | 3 + 30 mismatch + 6 for two faults | 4.8 min at tt |
+| tune | 1450 ns | 3 | 35.5 min at tt |
+| trim | 1560 ns and 1460 ns, two decks at once | 3 | 47.0 min at tt (23.5 min a deck) |
+| startup | 967 ns, four starts | 3 | 23.6 min at tt |
+| agc | 700 ns | 3 | 20.5 min at tt |
+| top | 975 ns | 3 | 25.6 min at tt |
+| standby | 2 µs, EN low | 3 | 0.9 min at tt |
+| model | block runs and a 450 ns transient, two at a time | 3 + 3 for its fault | 13.8 min at tt |
+| span (core configuration) | 680 ns | 3 | 16.4 min at ss |
+| rtl, flow | | 1 each | not timed alone here; about 1 and 3 min on the earlier machine |
 
-The whole run is planned at 180 CPU minutes, and is far from it. The run of commit 8e68eaa took 710 CPU minutes
-(user 708.3 and system 2.2 minutes) and 99 minutes on eight cores without the core configuration, against 322 CPU minutes for the
-whole run of commit 459fd08. The clock qualification's devices cost more than the shorter benches
-saved, and every run's CPU time grows when all cores are busy. ci_cpu_time stays on the pending
-list (design failures, "CI run time over its budget" and "CI run time with the faster loop").
+The whole CI run of commit 63ea00d (`time bash .ci/run` in a fresh clone with an empty HOME,
+nothing else running on the machine) took 834 CPU minutes (user 831.9 and system 2.5 minutes)
+and 131.6 minutes of wall time on eight cores. That is far over the planned 180 CPU minutes, on
+a machine that runs ngspice about 2.2 times slower than the one of the earlier record of 710 CPU
+minutes; scaled by that factor the same run would take about 380 CPU minutes there, about half
+of the earlier record. ci_cpu_time stays on the pending list with this figure (design failures,
+"CI run time over its budget" and "CI run time with the faster loop").
 
 ## Quick start
 
@@ -243,7 +268,7 @@ f0 = 8·count·f_TCK/(16·2^GATE_SEL), within one count.
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script |
 | signoff/ | the configuration, the locked limits and the pending list |
 | crossings/ | the crossing corners outside CI, their runner and the table writer |
-| doc/ | design review, design failures, crossing runs |
+| doc/ | datasheet, design review, design failures, crossing runs, time step records, plots |
 | tests/ | unit tests, cases written here, planted faults |
 
 ## Tools

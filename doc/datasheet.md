@@ -37,39 +37,40 @@ The tank is a 10 nH centre-tapped coil with a Q of 12, which is part of the IP's
 
 ## Performance
 
-The figures below come from the CI runs of commits 10429e0 and 8e68eaa (`signoff run signoff/pelosc.toml`), of the same circuit and decks: the trim figures from the second, whose first run had stopped the trim decks on a time-out, the standby current from single standby runs of the same circuit, and the rest from the first, whose osc, tune and startup figures the second repeated exactly. Every bench starts from the specification's 1 mV tank imbalance, given when the pair has gain, with seeded tank noise on top. The core (pair, tail, mirror diode and varactors) is simulated from the capacitance-only extraction of its drawn layout in every bench, and the other blocks from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitors high) and ff (1.98 V, 85 °C, resistors and capacitors low). Mismatch figures span 10 fixed seeds at each corner.
+The figures below come from the CI run of commit 63ea00d (`signoff run signoff/pelosc.toml`). Every bench starts from the specification's 1 mV tank imbalance, given 14 ns after a first enable edge and 10 ns after a restart, when the pair has gain, with seeded tank noise on top. The core (pair, tail, mirror diode and varactors) is simulated from the capacitance-only extraction of its drawn layout in every bench, and the other blocks from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitors high) and ff (1.98 V, 85 °C, resistors and capacitors low). Mismatch figures span 10 fixed seeds at each corner.
 
 | Parameter | Condition | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
 | frequency (GHz) | code 16, VCTRL 0.9 V | 0.9 to 1.1 at tt | 0.9913 | 0.9472 | 1.0362 | top bench |
 | fine span (%) | code 31, VCTRL 0.3 to 1.5 V | ≥ 2 | 2.78 | 2.15 | 3.49 | tune bench, extracted core |
-| fine tuning, worst step against the trend (%) | code 31, 0.2 V steps | monotonic | 0.079 | 0.012 | 0.038 | tune bench, extracted core |
+| fine tuning, worst step against the trend (%) | code 31, 0.2 V steps | monotonic | 0.079 | 0.012 | 0.039 | tune bench, extracted core |
 | coarse step, largest (%) | across codes 15 and 16, where every bit flips, VCTRL 0.9 V | ≤ half the span | 0.67 | 0.71 | 0.64 | trim bench, extracted core |
 | coarse step, least significant bit (%) | codes 2k to 2k+1, VCTRL 0.9 V | | 0.42 to 0.59 | 0.46 to 0.64 | 0.38 to 0.51 | trim bench, extracted core |
 | lowest frequency (GHz) | code 31, VCTRL 1.5 V | ≤ 1 | 0.910 | 0.863 | 0.960 | trim bench, extracted core |
 | highest frequency (GHz) | code 0, VCTRL 0.3 V | ≥ 1 | 1.106 | 1.051 | 1.166 | trim bench, extracted core |
-| amplitude error (%) | against 2·VREF, untrimmed | ±10 | +0.65 | -0.67 | +1.83 | osc bench |
+| amplitude error (%) | against 2·VREF, untrimmed | ±10 | +0.62 | -0.70 | +1.78 | osc bench |
 | amplitude error under mismatch (%) | 10 seeds | ±10 | -2.1 to +5.6 | -3.4 to +4.0 | -1.0 to +6.9 | osc bench |
-| duty cycle (%) | at the clock-tree input | 47 to 53 | 50.54 | 48.88 | 50.55 | osc bench |
-| duty cycle under mismatch (%) | 10 seeds | 47 to 53 | 50.18 to 51.03 | 48.27 to 49.22 | 50.13 to 51.14 | osc bench |
-| start-up (ns) | from EN with a 1 mV tank imbalance to within 10% of the final amplitude, worse of first start and restart | ≤ 500 | 84 | 150 | 102 | startup bench |
-| loop settling (ns) | from the loop's hand-over to within 0.3% of the final amplitude, worse of first start and restart | ≤ 100 | 82.1 | 81.4 | 89.8 | startup bench |
-| amplitude loop overshoot (%) | VREF steps of ±5% | ≤ 20 | 3.35 | 0.90 | 10.65 | agc bench |
-| loop recovery (ns) | VREF step that leaves the amplitude 25% off, to within 0.3% | ≤ 100 | 91.0 | 69.4 | 89.5 | agc bench |
-| EN to CLK_OK (ns) | worst of a first start, a restart after 100 ns low and one after a 20 ns EN-low pulse | | 81.7 | 96.5 | 71.7 | qual bench |
-| CLK runts, false DIV8 edges | from EN to CLK_OK and after EN falls, three starts | 0 | 0, 0 | 0, 0 | 0, 0 | qual bench |
-| count error (counts) | 16-cycle gate, against the count implied by the period | ±1 | +0.35 | +0.11 | +0.55 | top bench |
-| power (mW) | regulated, code 16 | ≤ 8 at tt | 3.77 | 3.11 | 5.11 | top bench |
-| supply current with EN low (µA) | last 30 ns of 100 ns with EN low | | 1.46 | 1.19 | 3.38 | startup bench |
-| standby current (µA) | EN low, last 0.5 µs of 2 µs | ≤ 2 | 0.0062 | 0.00041 | 1.6 | standby bench |
+| duty cycle (%) | at the clock-tree input | 47 to 53 | 50.59 | 49.08 | 50.58 | osc bench |
+| duty cycle under mismatch (%) | 10 seeds | 47 to 53 | 50.10 to 51.08 | 48.19 to 49.93 | 50.11 to 51.08 | osc bench |
+| start-up (ns) | from EN with a 1 mV tank imbalance to within 10% of the final amplitude, worse of first start and restart | ≤ 500 | 44 | 130 | 115 | startup bench |
+| tail release (ns) | from EN to half the settled tail current, worse of first start and restart | ≤ 20 | 8.0 | 9.6 | 7.6 | startup bench |
+| loop settling (ns) | from the loop's hand-over to within 0.3% of the final amplitude, worse of first start and restart | ≤ 100 | 97.0 | 95.8 | 91.4 | startup bench |
+| amplitude loop overshoot (%) | VREF steps of ±5% | ≤ 20 | 3.08 | 1.01 | 11.28 | agc bench |
+| loop recovery (ns) | VREF step that leaves the amplitude 25% off, to within 0.3% | ≤ 100 | 91.5 | 69.1 | 90.5 | agc bench |
+| EN to CLK_OK (ns) | worst of a first start, a restart after 100 ns low and one after a 20 ns EN-low pulse | | 37.7 | 51.7 | 37.6 | startup bench |
+| CLK runts, false DIV8 edges, DIV8 runts | from EN through CLK_OK to EN's fall, three starts | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | startup bench |
+| count error (counts) | 16-cycle gate, against the count implied by the period | ±1 | -0.65 | -0.89 | -0.45 | top bench |
+| power (mW) | regulated, code 16 | ≤ 8 at tt | 3.74 | 3.09 | 5.07 | top bench |
+| supply current with EN low (µA) | last 30 ns of 100 ns with EN low | | 1.51 | 1.38 | 2.92 | startup bench |
+| standby current (µA) | EN low, last 0.5 µs of 2 µs | ≤ 2 | 0.0055 | 0.00025 | 1.24 | standby bench |
 
 The supply current 100 ns after EN falls still holds the recovery of the trim bank's off-state nodes, which settle over about a microsecond. The standby current is the leakage alone, with EN held low for 2 µs.
 
-The same shortest benches were also run at five crossings of the supply, temperature and passive ranges (design document "Crossing runs"), with the design of commit 1135c6b, before the faster amplitude loop and the clock qualification. Every row that applies at every corner was met there. These crossing runs have not been repeated with the present design.
+The startup bench was also run once at six crossings of the supply, temperature and passive ranges (design document "Crossing runs", commit e8524a7, schematic with the extracted core). The tail was released within 12.8 ns of EN at every crossing, and the clock gave no runt at any. At ff with 1.98 V, -40 °C and low passives the loop settled 101.2 ns after its hand-over, over the 100 ns that it meets at the three corners, and at ff with 1.98 V, 85 °C and high passives the amplitude had not settled within 0.3% by 320 ns after EN; both stay open on the pending list. The osc and top benches were last run at five crossings with the design of commit 1135c6b, before the faster amplitude loop and the clock qualification.
 
 ## Model and phase noise
 
-A Python model (`model/pelosc_model.py`) gives the frequency against VCTRL and trim code, the amplitude and duty errors from offsets, and the phase noise. Its parameters come from block simulations of the same corner: the varactors' large-signal capacitance under the regulated swing, the tank capacitance from an .ac of the top level's tank nets less the varactors' small-signal part, and the offsets from operating points with the kit's mismatch. The coil's 10 nH and Q of 12 are the specification's. The figures below come from the model bench in the CI run of commit 10429e0.
+A Python model (`model/pelosc_model.py`) gives the frequency against VCTRL and trim code, the amplitude and duty errors from offsets, and the phase noise. Its parameters come from block simulations of the same corner: the varactors' large-signal capacitance under the regulated swing, the tank capacitance from an .ac of the top level's tank nets less the varactors' small-signal part, and the offsets from operating points with the kit's mismatch. The coil's 10 nH and Q of 12 are the specification's. The figures below come from the model bench in the CI run of commit 63ea00d.
 
 | Parameter | Condition | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -78,8 +79,8 @@ A Python model (`model/pelosc_model.py`) gives the frequency against VCTRL and t
 | model error (%) | magnitude | ≤ 1 | 0.30 | 0.26 | 0.28 | model against transistors |
 | phase noise at 1 MHz (dBc/Hz) | code 16, VCTRL 0.9 V | ≤ -112 at the worst corner | -124.1 | -125.6 | -122.9 | model, estimate |
 | noise factor F | .noise at the operating point | | 5.9 | 6.3 | 5.5 | model |
-| amplitude error from offsets (%) | 10 seeds | | -2.73 to +2.09 | -2.62 to +2.00 | -2.75 to +2.10 | model |
-| duty cycle from offsets (%) | 10 seeds | | 49.16 to 51.20 | 49.25 to 51.07 | 49.17 to 51.22 | model |
+| amplitude error from offsets (%) | 10 seeds | | -1.41 to +2.22 | -1.33 to +2.27 | -1.42 to +2.19 | model |
+| duty cycle from offsets (%) | 10 seeds | | 49.35 to 50.94 | 49.40 to 50.99 | 49.32 to 50.87 | model |
 
 The phase noise is an estimate from Leeson's equation with the noise factor taken from a .noise run at the DC operating point, because ngspice has no periodic noise analysis. It leaves out the FM noise of VCTRL and of the amplitude loop, so it holds for a quiet VCTRL source only; the model's amplitude spread from offsets is also narrower than the transistors' at some corners. Both stay open on the pending list (design review, R26 and R27). The estimate's worst corner is ff at -122.9 dBc/Hz, which meets the -118 dBc/Hz stretch target too.
 
@@ -98,9 +99,9 @@ The MIM plates of the trim bank, the centre-tap decoupling and the loop can be p
 
 ## Using the oscillator
 
-Apply VDD, IBIAS and VREF, set TRIM and VCTRL, and raise EN. The bias forms first, and the loop's output is preset from a replica of the V-to-I stage. The oscillation grows under the preset, and the loop takes over 92 to 134 ns after EN rises, once the tank swings. The amplitude comes within 10% of its final value 84 to 150 ns after EN rises, and within 0.3% at most 90 ns after the loop takes over. CLK is held low while EN is low, and a restart after EN has been low for 100 ns takes 68 to 141 ns. These start-up times come from the startup bench in the CI run of commit 10429e0, from the specification's 1 mV imbalance.
+Apply VDD, IBIAS and VREF, set TRIM and VCTRL, and raise EN. A one-shot boost from the EN edge pulls the bias line and precharges the loop's output, so the tail conducts within 10 ns of EN (8.0, 9.6 and 7.6 ns at tt, ss and ff, 12.8 ns at most at the crossings), and draws nothing once it ends. The loop's output is preset from a replica of the V-to-I stage, the oscillation grows under the preset, and the loop takes over 78 to 115 ns after EN rises. The amplitude comes within 10% of its final value 44 to 130 ns after EN rises, and within 0.3% at most 97 ns after the loop takes over. CLK is held low while EN is low, and a restart after EN has been low for 100 ns takes 27 to 121 ns. These start-up times come from the startup bench in the CI run of commit 63ea00d, from the specification's 1 mV imbalance.
 
-CLK stays low after EN rises until the converter has run twelve whole cycles, and it is then passed through a gate that opens in a low phase, so the first CLK pulse has full width. CLK_OK rises with that first edge, 82 ns (tt), 96 ns (ss) and 72 ns (ff) after EN rises in the worst of a first start, a restart after 100 ns low and a restart after a 20 ns EN-low pulse (qual bench, CI run of commit 10429e0). No pulse shorter than 40% of the period and no false DIV8 edge came at any corner, and the clock-tree input never stayed between 10% and 90% of VDD for more than 1.12 times its steady edge. DIV8 stays low until CLK_OK rises. When EN falls, the gate closes in the next low phase of the converter and CLK_OK falls, so the last CLK pulse has full width as well. A restart after a short EN-low pulse is qualified anew, because EN low clears the cycle count whatever the tank still holds. You can take CLK_OK as the release of the clock domain that CLK feeds.
+CLK stays low after EN rises until the converter has run 13 (tt, ff) to 16 (ss) whole cycles, counted as charge steps on a capacitor from a hysteretic squarer, and it is then passed through a gate that opens in a low phase, so the first CLK pulse has full width. CLK_OK rises with that first edge, 37.7 ns (tt), 51.7 ns (ss) and 37.6 ns (ff) after EN rises in the worst of a first start, a restart after 100 ns low and a restart after a 20 ns EN-low pulse (startup bench, CI run of commit 63ea00d). No pulse shorter than 40% of the period, no false DIV8 edge and no DIV8 pulse shorter than 40% of its period came at any corner, and the clock-tree input never stayed between 10% and 90% of VDD for more than 1.06 times its steady edge. DIV8 stays low until CLK_OK rises, and its first edge follows CLK_OK by about three CLK periods. When EN falls, the gate closes by itself within two converter cycles and CLK_OK falls, so the last CLK pulse has full width as well. A restart after a short EN-low pulse is qualified anew, because EN low clears the cycle count whatever the tank still holds, and EN falling during the count gives no CLK, CLK_OK or DIV8 edge. If EN falls within about a nanosecond of the count's end, the gate can still open after EN has fallen: at ss with 1.98 V and -40 °C it then passed one CLK pulse of full width, and CLK_OK was high for 0.64 ns. You can take CLK_OK as the release of the clock domain that CLK feeds.
 
 A higher VCTRL lowers the frequency. The trim code adds capacitance in binary steps, code 0 giving the highest frequency. The least significant bit moves f0 by 0.38 to 0.64%, and the largest step, across the major carry between codes 15 and 16, is 0.64 to 0.71%. Because a coarse step is at most half the fine span, every frequency between the lowest and the highest can be reached with VCTRL inside its range.
 
@@ -144,7 +145,7 @@ The whole-circuit bench runs the logic in ngspice through d_cosim with a 16-cycl
 
 ## Plots
 
-`make plots RUN="FOLDERS" RUN_NAME="..."` draws the curves below from the run folders of `signoff run` or of single `signoff sim --out` runs. The curves below come from the CI runs of commits 10429e0 (the tune and startup benches and the model's curves from its model bench) and 8e68eaa (the trim bench), with the extracted core and the other blocks as schematics.
+`make plots RUN="FOLDERS" RUN_NAME="..."` draws the curves below from the run folders of `signoff run` or of single `signoff sim --out` runs. The curves below come from the CI run of commit 63ea00d (the tune, trim and startup benches, and the model's curves from its model bench), with the extracted core and the other blocks as schematics.
 
 Frequency against VCTRL at code 31. The points are the tune bench's plateaus, and the lines the model:
 
@@ -154,7 +155,7 @@ Frequency against trim code at VCTRL 0.9 V, with the reach points at code 0 (0.3
 
 ![Frequency against trim code](pelosc_trim.png)
 
-Start-up envelope with EN raised at 1 ns, lowered at 351 ns and raised again at 451 ns, from the 1 mV imbalance:
+Start-up envelope with EN raised at 1 ns, lowered at 321 ns, raised again at 421 ns and lowered at 741 ns, from the 1 mV imbalance; the startup bench's two later starts, short EN pulses for the clock qualification, are not drawn:
 
 ![Start-up envelope](pelosc_startup.png)
 
