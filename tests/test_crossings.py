@@ -75,22 +75,15 @@ def test_shortened_summary_without_its_post_log_fails(tmp_path):
         run_crossings.parse_summary(SHORTENED, "startup", "ss_1v98_cold", tmp_path / "post.log")
 
 
-def test_shortened_summary_with_a_figure_missing_fails(tmp_path):
-    (tmp_path / "post.log").write_text(POST_LOG.replace("runts = 0\n", ""))
-    with pytest.raises(RunError, match="3 figures, against 2 shown and 2 more"):
-        run_crossings.parse_summary(SHORTENED, "startup", "ss_1v98_cold", tmp_path / "post.log")
-
-
-def test_shortened_summary_that_disagrees_with_the_log_fails(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    ("runts = 0\n", "", "3 figures, against 2 shown and 2 more"),
     # the log of another run, whose settling is 59.5 ns
-    (tmp_path / "post.log").write_text(POST_LOG.replace("95.7721", "59.5"))
-    with pytest.raises(RunError, match="settle_ns differs"):
-        run_crossings.parse_summary(SHORTENED, "startup", "ss_1v98_cold", tmp_path / "post.log")
-
-
-def test_garbled_post_log_fails(tmp_path):
-    (tmp_path / "post.log").write_text(POST_LOG.replace("51.7288", "fifty"))
-    with pytest.raises(RunError, match="is not a number"):
+    ("95.7721", "59.5", "settle_ns differs"),
+    ("51.7288", "fifty", "is not a number"),
+])
+def test_shortened_summary_with_a_wrong_post_log_fails(tmp_path, old, new, message):
+    (tmp_path / "post.log").write_text(POST_LOG.replace(old, new))
+    with pytest.raises(RunError, match=message):
         run_crossings.parse_summary(SHORTENED, "startup", "ss_1v98_cold", tmp_path / "post.log")
 
 
