@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__(special_)?[np]fet_\w+")
+VARACTOR = re.compile(r"sky130_fd_pr__cap_var_(lvt|hvt)")
 KIT = "sky130_fd_pr__"
 SIZES = ("w", "l", "ad", "as", "pd", "ps")
 DIRECTIVES = (".subckt", ".ends", ".end")
@@ -45,6 +46,44 @@ class Transistor:
         return f"{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {self.model} {sizes} nf={nf}"
 
 
+class Varactor:
+    """Varactor fingers in parallel, merged into one instance with the multiplier m
+
+    The kit's varactor charge is a behavioural source with log(cosh) terms, evaluated for each
+    instance at every Newton step; the 32 fingers of the core took about 45% of an osc run's
+    time. ngspice's m on the instance gives the charge of m separate fingers (the
+    merge's tests drive 16 fingers and one instance with m=16 to the same charge within 1e-6),
+    and signoff reads it as m fingers. The model's own vm does not: with vm=16 the same drive
+    moved 1.2% less charge, since vm leaves some of the model's terms at one finger's. The
+    fingers of a merged instance share one mismatch draw, so the varactors' share of a side's
+    mismatch is four times that of 16 fingers, a pessimistic draw. It moves the two tank lines'
+    capacitance apart, and the osc bench's mismatch rows judge its effect on the amplitude and
+    the duty cycle.
+    """
+
+    def __init__(self, name, nodes, model, sizes, line):
+        self.name = name
+        self.nodes = nodes
+        self.model = model
+        self.sizes = sizes
+        self.line = line
+        self.merged = False
+
+    def key(self):
+        # The gate c0 and the well c1 are not interchangeable, so the node order is kept.
+        return (self.model, *self.nodes, round(self.sizes["w"], 9), round(self.sizes["l"], 9))
+
+    def absorb(self, other):
+        self.sizes["m"] += other.sizes["m"]
+        self.merged = True
+
+    def text(self):
+        if not self.merged:
+            return self.line
+        w, l, m = self.sizes["w"], self.sizes["l"], int(self.sizes["m"])
+        return f"{self.name} {' '.join(self.nodes)} {self.model} w={w:.10g} l={l:.10g} m={m}"
+
+
 def number(text, line_number):
     if not NUMBER.fullmatch(text):
         raise MergeError(f"line {line_number}: '{text}' is not a plain number")
@@ -63,24 +102,35 @@ def logical_lines(text):
     return lines
 
 
-def transistor(words, line_number):
+def device(words, line_number, kind, nodes, required, count):
+    """Nodes, model and sizes of a device line; count is its finger count's name"""
     positional = [word for word in words[1:] if "=" not in word]
-    if len(positional) != 5:
-        raise MergeError(f"line {line_number}: a transistor needs 4 nodes and a model")
+    if len(positional) != nodes + 1:
+        raise MergeError(f"line {line_number}: a {kind} needs {nodes} nodes and a model")
     if any("=" not in word for word in words[len(positional) + 1:]):
         raise MergeError(f"line {line_number}: a node follows the parameters")
-    sizes = {"nf": 1.0}
+    sizes = {count: 1.0}
     for word in words[len(positional) + 1:]:
         name, _, value = word.partition("=")
         name = name.lower()
-        if name not in (*SIZES, "nf") or not value:
-            raise MergeError(f"line {line_number}: cannot merge a transistor with '{word}'")
+        if name not in (*required, count) or not value:
+            raise MergeError(f"line {line_number}: cannot merge a {kind} with '{word}'")
         sizes[name] = number(value, line_number)
-    if missing := [name for name in SIZES if name not in sizes]:
-        raise MergeError(f"line {line_number}: transistor without {', '.join(missing)}")
-    if sizes["nf"] < 1 or sizes["nf"] != int(sizes["nf"]) or sizes["w"] <= 0 or sizes["l"] <= 0:
-        raise MergeError(f"line {line_number}: transistor with an impossible w, l or nf")
-    return Transistor(words[0], positional[:4], positional[4], sizes)
+    if missing := [name for name in required if name not in sizes]:
+        raise MergeError(f"line {line_number}: {kind} without {', '.join(missing)}")
+    if sizes[count] < 1 or sizes[count] != int(sizes[count]) or sizes["w"] <= 0 or sizes["l"] <= 0:
+        raise MergeError(f"line {line_number}: {kind} with an impossible w, l or {count}")
+    return positional[:nodes], positional[nodes], sizes
+
+
+def transistor(words, line_number):
+    nodes, model, sizes = device(words, line_number, "transistor", 4, SIZES, "nf")
+    return Transistor(words[0], nodes, model, sizes)
+
+
+def varactor(words, line, line_number):
+    nodes, model, sizes = device(words, line_number, "varactor", 3, ("w", "l"), "m")
+    return Varactor(words[0], nodes, model, sizes, line)
 
 
 def check_element(words, line_number):
@@ -101,7 +151,9 @@ def check_element(words, line_number):
 
 
 def merge(text):
+    """Merge parallel fingers; returns the lines and the transistor and varactor counts"""
     output, groups, elements, read, open_circuit = [], {}, 0, 0, False
+    varactors = 0
     for line_number, line in logical_lines(text):
         words = line.split()
 
@@ -126,34 +178,39 @@ def merge(text):
             output.append(line)
             continue
 
-        # Merge transistors into the first finger of their group
+        # Merge transistors and varactors into the first finger of their group
         elements += 1
         letter = words[0][0].upper()
         positional = [word for word in words[1:] if "=" not in word]
         if letter in "XM" and positional and MOS.fullmatch(positional[-1]):
-            device = transistor(words, line_number)
+            found = transistor(words, line_number)
             read += 1
-            if (first := groups.get(device.key())) is not None:
-                first.absorb(device)
-            else:
-                groups[device.key()] = device
-                output.append(device)
+        elif letter == "X" and positional and VARACTOR.fullmatch(positional[-1]):
+            found = varactor(words, line, line_number)
+            varactors += 1
+        else:
+            # Pass every other element as it stands
+            check_element(words, line_number)
+            output.append(line)
             continue
-
-        # Pass every other element as it stands
-        check_element(words, line_number)
-        output.append(line)
+        if (first := groups.get(found.key())) is not None:
+            first.absorb(found)
+        else:
+            groups[found.key()] = found
+            output.append(found)
 
     if not elements:
         raise MergeError("the netlist holds no element")
     if open_circuit:
         raise MergeError("the netlist ends inside a .subckt")
     kept = sum(isinstance(entry, Transistor) for entry in output)
-    return [entry.text() if isinstance(entry, Transistor) else entry for entry in output], read, kept
+    kept_varactors = sum(isinstance(entry, Varactor) for entry in output)
+    lines = [entry if isinstance(entry, str) else entry.text() for entry in output]
+    return lines, (read, kept), (varactors, kept_varactors)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Merge parallel transistor fingers of an extracted netlist")
+    parser = argparse.ArgumentParser(description="Merge parallel transistor and varactor fingers of an extracted netlist")
     parser.add_argument("netlist", type=Path, help="Magic's netlist, as signoff extract writes it")
     parser.add_argument("--out", type=Path, required=True, help="merged netlist")
     args = parser.parse_args()
@@ -161,7 +218,7 @@ def main():
     # Read and merge
     print(f"merge_fingers: reading {args.netlist}", flush=True)
     try:
-        lines, read, kept = merge(args.netlist.read_text())
+        lines, (read, kept), (varactors, kept_varactors) = merge(args.netlist.read_text())
     except (OSError, MergeError) as error:
         sys.exit(f"merge_fingers: {args.netlist}: {error}")
 
@@ -170,7 +227,8 @@ def main():
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text("\n".join([banner, *lines, ""]))
 
-    print(f"merge_fingers: {read} transistors merged into {kept}, written to {args.out}")
+    print(f"merge_fingers: {read} transistors merged into {kept} and {varactors} varactors into "
+          f"{kept_varactors}, written to {args.out}")
 
 
 if __name__ == "__main__":

@@ -121,10 +121,12 @@ class Bench:
             nodes = [node.upper() for node in unit.split()[1:4]]
             if not set(nodes) <= ports - {"CT", "TAILG", "VDD"} or nodes[1] not in sides:
                 raise ModelError(f"a varactor unit off the tank lines: {unit}")
-            sides[nodes[1]] += 1
+            # A merged instance carries its finger count as m
+            fingers = re.search(r"(?i)\sm=(\d+)(\s|$)", unit)
+            sides[nodes[1]] += int(fingers[1]) if fingers else 1
         if not units or sides["TANKP"] != sides["TANKN"]:
             raise ModelError(f"varactor units on the lines: {sides}")
-        note(f"varactor units: {sides['TANKP']} a line")
+        note(f"varactor fingers: {sides['TANKP']} a line, in {len(units)} instances")
         return [".subckt model_varactors TANKP TANKN VCTRL VSS", *units, ".ends model_varactors"]
 
     def mismatch_header(self, seed):

@@ -234,7 +234,23 @@ def test_varactor_units_are_read_from_the_core(capsys):
     assert cell[0].startswith(".subckt model_varactors")
     assert len(cell) == 6
     assert all("cap_var_lvt" in line for line in cell[1:-1])
-    assert "2 a line" in capsys.readouterr().out
+    assert "2 a line, in 4 instances" in capsys.readouterr().out
+
+
+def test_merged_varactor_fingers_count_as_their_multiplier(tmp_path, capsys):
+    text = (CASES / "model_netlist.spice").read_text()
+    path = tmp_path / "cells.spice"
+    path.write_text(text.replace("X1 VCTRL TANKP VSS sky130_fd_pr__cap_var_lvt w=10 l=0.3",
+                                 "X1 VCTRL TANKP VSS sky130_fd_pr__cap_var_lvt w=10 l=0.3 m=3")
+                        .replace("X3 VCTRL TANKN VSS sky130_fd_pr__cap_var_lvt w=10 l=0.3",
+                                 "X3 VCTRL TANKN VSS sky130_fd_pr__cap_var_lvt w=10 l=0.3 m=3"))
+    cell = bench_on(path).varactor_cell()
+    assert len(cell) == 6
+    assert "4 a line, in 4 instances" in capsys.readouterr().out
+    path.write_text(text.replace("X1 VCTRL TANKP VSS sky130_fd_pr__cap_var_lvt w=10 l=0.3",
+                                 "X1 VCTRL TANKP VSS sky130_fd_pr__cap_var_lvt w=10 l=0.3 m=2"))
+    with pytest.raises(ModelError, match="on the lines"):
+        bench_on(path).varactor_cell()
 
 
 def test_unequal_varactor_lines_fail(tmp_path):

@@ -32,7 +32,7 @@ The figures below come from the CI run of commit 63ea00d (`.ci/run` in a fresh c
 HOME, which runs the unit tests and `signoff run` on `signoff/pelosc.toml` and
 `signoff/pelosc_core.toml`), except where a row names another run. The core (pair, tail and
 varactors) is simulated from its drawn layout's capacitance-only extraction in every bench, with
-its parallel fingers merged again, and the other blocks from their schematics with estimated
+its parallel fingers merged again (the varactors as one instance a line with m=16), and the other blocks from their schematics with estimated
 wire loads outside the core. The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors
 and capacitors high) and ff (1.98 V, 85 °C, low). Mismatch figures span 10 fixed seeds at each
 corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures for a user,
