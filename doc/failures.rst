@@ -771,3 +771,20 @@ The earlier start saved nothing, since the amplitude's last approach sets the be
 the osc bench grew from 360 to 400 ns for the planted fault replica_tap at ss. The tune (35.5
 CPU minutes at tt), trim (47.0), top (25.6), startup (23.6) and agc (20.5) runs remain over the
 10-minute ceiling of a single run, and ci_cpu_time stays on the pending list.
+
+CI over its time limit
+----------------------
+
+The project's CI stopped its run of commit 8baf24b at its two-hour limit, while signoff checked
+the core configuration's rules after signing off `signoff/pelosc.toml`: the same run had taken
+131.6 minutes here. A profile of the osc deck of commit 63ea00d, cut to 80 ns, showed where the
+time went. The core's 32 varactor fingers, each a behavioural charge with log(cosh) terms
+evaluated at every Newton step, took about as long as the rest of the circuit, while the 40
+fingers of the clock-tree buffer and the divider cost a few percent each. The extracted core
+now merges the fingers of each line into one instance with m=16 (`layout/merge_fingers.py`),
+which ngspice evaluates once and which takes the charge of 16 fingers within 1e-6 on a driven
+line; the model's own multiplier vm=16 was tried first and moved it by 1.2%,
+so it was dropped. The osc cut then ran 38 to 47% faster, and the CI run of commit 0d597d8 took
+412 CPU minutes and 73.1 minutes on eight cores. Merged fingers share one mismatch draw, so the
+varactors' share of a line's mismatch is four times that of separate fingers, and the mismatch
+seeds draw other values than before.

@@ -50,7 +50,7 @@ class Varactor:
     """Varactor fingers in parallel, merged into one instance with the multiplier m
 
     The kit's varactor charge is a behavioural source with log(cosh) terms, evaluated for each
-    instance at every Newton step; the 32 fingers of the core took about 45% of an osc run's
+    instance at every Newton step; the 32 fingers of the core took 38 to 47% of an osc run's
     time. ngspice's m on the instance gives the charge of m separate fingers (the
     merge's tests drive 16 fingers and one instance with m=16 to the same charge within 1e-6),
     and signoff reads it as m fingers. The model's own vm does not: with vm=16 the same drive

@@ -28,57 +28,70 @@ test-mode counter that reports the frequency to the tester over a serial pin.
 
 ## Results
 
-The figures below come from the CI run of commit 63ea00d (`.ci/run` in a fresh clone with an empty
+The figures below come from the CI run of commit 0d597d8 (`.ci/run` in a fresh clone with an empty
 HOME, which runs the unit tests and `signoff run` on `signoff/pelosc.toml` and
 `signoff/pelosc_core.toml`), except where a row names another run. The core (pair, tail and
 varactors) is simulated from its drawn layout's capacitance-only extraction in every bench, with
-its parallel fingers merged again (the varactors as one instance a line with m=16), and the other blocks from their schematics with estimated
-wire loads outside the core. The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors
-and capacitors high) and ff (1.98 V, 85 °C, low). Mismatch figures span 10 fixed seeds at each
-corner. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures for a user,
-with the pins, the tester procedure, the area and the main curves.
+its parallel fingers merged again (the varactors as one instance a line with m=16), and the
+other blocks from their schematics with estimated wire loads outside the core. The corners are
+tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitors high) and ff (1.98 V, 85 °C,
+low). Mismatch figures span 10 fixed seeds at each corner. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), gives the same figures for a user, with the pins, the
+tester procedure, the area and the main curves.
 
 That run ended SIGNOFF PASS on `signoff/pelosc.toml`: its spec check met all 30 rows at every
-corner where they apply (6088 s), and its faults check caught all four planted faults,
+corner where they apply (3324 s), and its faults check caught all four planted faults,
 gray_shift (91 logic bench failures), replica_ratio (amplitude +21.4 to +34.8%), replica_tap
 (-16.0 to -17.5%) and coil_coupling (model error 16.9 to 17.1%), each at tt, ss and ff alike.
 `signoff/pelosc_core.toml` ended SIGNOFF OPEN on the licon.16 'tool:' row alone, with fine_span
-met on the drawn core at every corner and LVS matched. The startup, top and agc figures below
-are also those of single runs of the same decks, to the last printed digit.
+met on the drawn core at every corner and LVS matched. Single runs of the same decks gave the
+osc, trim and model figures at tt, the tune figures at ss and the startup and agc figures at ff
+to the last printed digit. loop_settling is met at ss by 0.03 ns only (99.97 ns, against 95.8 ns
+in the CI run of commit 63ea00d), so it stays on the pending list with the crossings' miss.
+
+The merge of the varactor fingers is exact for the charge, yet the runs take other time points
+and the tank noise other values, so some figures moved against the CI run of commit 63ea00d:
+the agc overshoot by up to 0.74 points, the loop settling by up to 4.2 ns (at ss), the
+restarts' EN-to-CLK_OK time by one clock period and the tank's level before the imbalance.
+The mismatch spreads moved more (amplitude -2.1 to +5.6% at tt in that run, duty 48.19 to
+49.93% at ss). Each merged instance draws its mismatch once where 16 fingers drew it 16 times,
+so every device after the core takes other values from the same distributions, and the ten
+seeds are ten other samples. The varactors' own share of a line's mismatch is now four times
+that of 16 separate fingers, a pessimistic draw.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | fine_span (%) | ≥ 2 | 2.78 | 2.15 | 3.49 | tune |
 | fine_span on the drawn core (%), core configuration | ≥ 2 | 2.78 | 2.16 | 3.46 | span |
-| fine_monotonic (%) | ≥ 0 | 0.079 | 0.012 | 0.039 | tune |
+| fine_monotonic (%) | ≥ 0 | 0.079 | 0.012 | 0.038 | tune |
 | coarse_step, the largest step, across codes 15 and 16 (%) | ≤ 1 | 0.67 | 0.71 | 0.64 | trim |
 | reach_low, code 31 at 1.5 V (GHz) | ≤ 1 | 0.910 | 0.863 | 0.960 | trim |
 | reach_high, code 0 at 0.3 V (GHz) | ≥ 1 | 1.106 | 1.051 | 1.166 | trim |
-| amplitude (%) | ±10 | +0.62 | -0.70 | +1.78 | osc |
-| amplitude_mismatch, 10 seeds (%) | ±10 | -2.1 to +5.6 | -3.4 to +4.0 | -1.0 to +6.9 | osc |
+| amplitude (%) | ±10 | +0.61 | -0.70 | +1.79 | osc |
+| amplitude_mismatch, 10 seeds (%) | ±10 | -2.3 to +2.6 | -3.5 to +1.2 | -1.2 to +3.8 | osc |
 | duty, with the clock gate in the path (%) | 47 to 53 | 50.59 | 49.08 | 50.58 | osc |
-| duty_mismatch, 10 seeds (%) | 47 to 53 | 50.10 to 51.08 | 48.19 to 49.93 | 50.11 to 51.08 | osc |
+| duty_mismatch, 10 seeds (%) | 47 to 53 | 50.02 to 51.39 | 47.94 to 49.80 | 49.94 to 51.42 | osc |
 | startup, worse of the first start and the restart (ns) | ≤ 500 | 44.5 | 130.4 | 114.6 | startup |
-| first start, restart after EN off for 100 ns (ns) | | 44.5, 27.4 | 130.4, 121.1 | 114.6, 90.4 | startup |
+| first start, restart after EN off for 100 ns (ns) | | 44.5, 27.5 | 130.4, 121.2 | 114.6, 90.4 | startup |
 | tail_release, EN to half the settled tail current, worse of the two starts (ns) | ≤ 20 | 7.97 | 9.63 | 7.61 | startup |
 | first start, restart (ns) | | 7.97, 7.36 | 9.63, 9.10 | 7.61, 6.66 | startup |
-| loop_settling, hand-over to within 0.3%, worse of the two starts (ns) | ≤ 100 | 97.0 | 95.8 | 91.4 | startup |
-| first start, restart (ns) | | 97.0, 73.9 | 95.8, 68.6 | 91.4, 79.7 | startup |
-| tank before and about 10 ns after the 1 mV imbalance, first start (mV) | | 0.050, 87.6 | 0.034, 20.0 | 0.065, 95.4 | startup |
-| the same at the restart (mV) | | 0.189, 863 | 0.111, 532 | 0.287, 801 | startup |
+| loop_settling, hand-over to within 0.3%, worse of the two starts (ns) | ≤ 100 | 98.0 | 99.97 | 93.3 | startup |
+| first start, restart (ns) | | 98.0, 73.9 | 99.97, 70.7 | 93.3, 79.7 | startup |
+| tank before and about 10 ns after the 1 mV imbalance, first start (mV) | | 0.083, 93.8 | 0.072, 18.5 | 0.082, 109.8 | startup |
+| the same at the restart (mV) | | 0.040, 865 | 0.046, 515 | 0.049, 858 | startup |
 | hand-over after EN rises (ns) | | 96.8 | 114.8 | 78.2 | startup |
 | preset level of the OTA output at the hand-over (V) | | 0.946 | 1.002 | 0.879 | startup |
 | idd_off_ua, supply current 70 to 100 ns after EN falls (µA) | | 1.51 | 1.38 | 2.92 | startup |
 | standby_current, supply current after 1.5 µs with EN low (µA) | ≤ 2 | 0.0055 | 0.00025 | 1.24 | standby |
 | clock_runts, pulses under 40% of the period at CLK or after the clock-tree buffer, three starts | 0 | 0 | 0 | 0 | startup |
-| clock_mid_rail, longest stay between 10% and 90% of VDD against the steady edge | ≤ 2 | 1.010 | 1.057 | 1.029 | startup |
+| clock_mid_rail, longest stay between 10% and 90% of VDD against the steady edge | ≤ 2 | 1.009 | 1.062 | 1.030 | startup |
 | div8_false_edges, DIV8 edges before CLK_OK, three starts | 0 | 0 | 0 | 0 | startup |
 | div8_runts, DIV8 pulses under 40% of its period from CLK_OK on, three starts | 0 | 0 | 0 | 0 | startup |
-| EN to CLK_OK, first start, restart, restart after a 20 ns EN-low pulse (ns) | | 37.7, 28.7, 27.8 | 51.7, 39.3, 37.2 | 37.6, 29.8, 27.7 | startup |
+| EN to CLK_OK, first start, restart, restart after a 20 ns EN-low pulse (ns) | | 37.7, 28.8, 26.8 | 51.7, 39.3, 37.2 | 37.6, 28.8, 26.8 | startup |
 | CLK_OK to the first DIV8 edge, soonest start (CLK periods) | | 3.22 | 3.30 | 3.17 | startup |
-| gate rise-minus-fall delay (ps) | | -2.84 | +2.79 | -0.97 | startup |
-| agc_stability (%) | ≤ 20 | 3.08 | 1.01 | 11.28 | agc |
-| loop_recovery, VREF step that leaves the loop 25% off, to within 0.3% (ns) | ≤ 100 | 91.5 | 69.1 | 90.5 | agc |
+| gate rise-minus-fall delay (ps) | | -2.85 | +2.75 | -0.97 | startup |
+| agc_stability (%) | ≤ 20 | 3.33 | 0.77 | 10.54 | agc |
+| loop_recovery, VREF step that leaves the loop 25% off, to within 0.3% (ns) | ≤ 100 | 91.5 | 69.1 | 90.4 | agc |
 | main_typical, main (GHz) | 0.9 to 1.1 | 0.9913 | 0.9472 | 1.0362 | top |
 | count (counts) | ±1 | -0.65 | -0.89 | -0.45 | top |
 | power (mW) | ≤ 8 at tt | 3.74 | 3.09 | 5.07 | top |
@@ -175,36 +188,43 @@ itself, so the absolute times are high and only each pair's ratio is read:
 | earlier start (boost, imbalance 14 ns after EN) | osc, 360 ns at 10 ps | 934 s (commit 3a722c5) | 976 s (commit 814510d) | none, 4% more |
 | osc windows of 55 ns against 60 ns | osc | 360 ns stop | 400 ns stop | none: the planted fault replica_tap at ss needs the longer stop |
 | one deck for the start-up and the clock qualification | startup 741 ns and qual 610 ns, against one deck of 967 ns, at 10 ps | 1003 s + 740 s (commit 3ca6289) | 1358 s (commit e8524a7) | 22% |
+| core varactor fingers merged, 32 instances to 2 with m=16 | osc deck of the CI run of commit 63ea00d cut to 80 ns, ngspice on one thread | 39.6 s and 55.2 s | 24.6 s and 29.0 s | 38% and 47% |
+
+The varactor pairs were run side by side, twice, straight from ngspice on the deck that signoff
+wrote, with one to four other runs on the eight cores whose number changed between the pairs. The
+saving holds for every whole-circuit bench: each varactor finger's charge is a behavioural source
+with log(cosh) terms, evaluated at every Newton step, and the 32 fingers took about as long as
+the rest of the circuit together. The seeded tank noise, a breakpoint every 200 ps, costs a
+further 15% of such a run (29.0 s against 24.7 s without it, side by side); it stays, because the
+startup bench must show that the noise alone starts no oscillation.
 
 The CPU time of a run below is the user time of a single run of `signoff sim
-signoff/pelosc.toml BENCH --corner C --samples 0` (the span bench's of
-`signoff/pelosc_core.toml`) at commits 2d0df48 to e8524a7, whose decks are those of the CI run,
-each beside two to ten other single-threaded runs on the eight cores: the machine was never
-quiet. This machine also runs ngspice about 2.2 times slower than the one of the earlier time
-columns: the osc run of commit 3a722c5 (360 ns) took 826 s here, against 348 s there for the
-same circuit at 340 ns. The model time includes its block runs and its
-450 ns comparison transient, with its runs one at a time.
+signoff/pelosc.toml BENCH --corner C --samples 0` at commit 0d597d8, each beside three to five
+other single-threaded runs on the eight cores, except for the top, standby and span benches,
+whose time is the mean wall time of their three runs in the CI run of commit 0d597d8, with every
+core busy. The model time includes its block runs and its 450 ns comparison transient, two at
+a time.
 
 | Bench | Simulated time | Runs in CI | CPU a run |
 |---|---|---|---|
-| osc | 400 ns | 3 + 30 mismatch + 6 for two faults | 4.8 min at tt |
-| tune | 1450 ns | 3 | 35.5 min at tt |
-| trim | 1560 ns and 1460 ns, two decks at once | 3 | 47.0 min at tt (23.5 min a deck) |
-| startup | 967 ns, four starts | 3 | 23.6 min at tt |
-| agc | 700 ns | 3 | 20.5 min at tt |
-| top | 975 ns | 3 | 25.6 min at tt |
-| standby | 2 µs, EN low | 3 | 0.9 min at tt |
-| model | block runs and a 450 ns transient, two at a time | 3 + 3 for its fault | 13.8 min at tt |
-| span (core configuration) | 680 ns | 3 | 16.4 min at ss |
-| rtl, flow | | 1 each | not timed alone here; about 1 and 3 min on the earlier machine |
+| osc | 400 ns | 3 + 30 mismatch + 6 for two faults | 2.7 min at tt |
+| tune | 1450 ns | 3 | 13.8 min at ss |
+| trim | 1560 ns and 1460 ns, two decks at once | 3 | 19.8 min at tt (9.9 min a deck) |
+| startup | 967 ns, four starts | 3 | 9.4 min at ff |
+| agc | 700 ns | 3 | 10.1 min at ff |
+| top | 975 ns | 3 | 12.2 min of wall time |
+| standby | 2 µs, EN low | 3 | 0.7 min of wall time |
+| model | block runs and a 450 ns transient, two at a time | 3 + 3 for its fault | 6.9 min at tt |
+| span (core configuration) | 680 ns | 3 | about 6 min of wall time |
+| rtl, flow | | 1 each | 4.7 min of wall time for the flow |
 
-The whole CI run of commit 63ea00d (`time bash .ci/run` in a fresh clone with an empty HOME,
-nothing else running on the machine) took 834 CPU minutes (user 831.9 and system 2.5 minutes)
-and 131.6 minutes of wall time on eight cores. That is far over the planned 180 CPU minutes, on
-a machine that runs ngspice about 2.2 times slower than the one of the earlier record of 710 CPU
-minutes; scaled by that factor the same run would take about 380 CPU minutes there, about half
-of the earlier record. ci_cpu_time stays on the pending list with this figure (design failures,
-"CI run time over its budget" and "CI run time with the faster loop").
+The whole CI run of commit 0d597d8 (`time bash .ci/run` in a fresh clone with an empty HOME)
+took 412 CPU minutes (user 410.1 and system 2.2 minutes) and 73.1 minutes of wall time on eight
+cores, with one or two other single-threaded runs (a logic bench and a co-simulation check) on
+the machine for part of it. The CI run of commit 63ea00d had taken 834 CPU minutes and 131.6
+minutes, over the two hours that the project's CI allows. The run is still over the planned 180
+CPU minutes, and ci_cpu_time stays on the pending list with this figure (design failures, "CI
+run time over its budget", "CI run time with the faster loop" and "CI over its time limit").
 
 ## Quick start
 

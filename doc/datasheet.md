@@ -37,26 +37,26 @@ The tank is a 10 nH centre-tapped coil with a Q of 12, which is part of the IP's
 
 ## Performance
 
-The figures below come from the CI run of commit 63ea00d (`signoff run signoff/pelosc.toml`). Every bench starts from the specification's 1 mV tank imbalance, given 14 ns after a first enable edge and 10 ns after a restart, when the pair has gain, with seeded tank noise on top. The core (pair, tail, mirror diode and varactors) is simulated from the capacitance-only extraction of its drawn layout in every bench, and the other blocks from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitors high) and ff (1.98 V, 85 °C, resistors and capacitors low). Mismatch figures span 10 fixed seeds at each corner.
+The figures below come from the CI run of commit 0d597d8 (`signoff run signoff/pelosc.toml`). Every bench starts from the specification's 1 mV tank imbalance, given 14 ns after a first enable edge and 10 ns after a restart, when the pair has gain, with seeded tank noise on top. The core (pair, tail, mirror diode and varactors) is simulated from the capacitance-only extraction of its drawn layout in every bench, and the other blocks from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitors high) and ff (1.98 V, 85 °C, resistors and capacitors low). Mismatch figures span 10 fixed seeds at each corner.
 
 | Parameter | Condition | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
 | frequency (GHz) | code 16, VCTRL 0.9 V | 0.9 to 1.1 at tt | 0.9913 | 0.9472 | 1.0362 | top bench |
 | fine span (%) | code 31, VCTRL 0.3 to 1.5 V | ≥ 2 | 2.78 | 2.15 | 3.49 | tune bench, extracted core |
-| fine tuning, worst step against the trend (%) | code 31, 0.2 V steps | monotonic | 0.079 | 0.012 | 0.039 | tune bench, extracted core |
+| fine tuning, worst step against the trend (%) | code 31, 0.2 V steps | monotonic | 0.079 | 0.012 | 0.038 | tune bench, extracted core |
 | coarse step, largest (%) | across codes 15 and 16, where every bit flips, VCTRL 0.9 V | ≤ half the span | 0.67 | 0.71 | 0.64 | trim bench, extracted core |
 | coarse step, least significant bit (%) | codes 2k to 2k+1, VCTRL 0.9 V | | 0.42 to 0.59 | 0.46 to 0.64 | 0.38 to 0.51 | trim bench, extracted core |
 | lowest frequency (GHz) | code 31, VCTRL 1.5 V | ≤ 1 | 0.910 | 0.863 | 0.960 | trim bench, extracted core |
 | highest frequency (GHz) | code 0, VCTRL 0.3 V | ≥ 1 | 1.106 | 1.051 | 1.166 | trim bench, extracted core |
-| amplitude error (%) | against 2·VREF, untrimmed | ±10 | +0.62 | -0.70 | +1.78 | osc bench |
-| amplitude error under mismatch (%) | 10 seeds | ±10 | -2.1 to +5.6 | -3.4 to +4.0 | -1.0 to +6.9 | osc bench |
+| amplitude error (%) | against 2·VREF, untrimmed | ±10 | +0.61 | -0.70 | +1.79 | osc bench |
+| amplitude error under mismatch (%) | 10 seeds | ±10 | -2.3 to +2.6 | -3.5 to +1.2 | -1.2 to +3.8 | osc bench |
 | duty cycle (%) | at the clock-tree input | 47 to 53 | 50.59 | 49.08 | 50.58 | osc bench |
-| duty cycle under mismatch (%) | 10 seeds | 47 to 53 | 50.10 to 51.08 | 48.19 to 49.93 | 50.11 to 51.08 | osc bench |
+| duty cycle under mismatch (%) | 10 seeds | 47 to 53 | 50.02 to 51.39 | 47.94 to 49.80 | 49.94 to 51.42 | osc bench |
 | start-up (ns) | from EN with a 1 mV tank imbalance to within 10% of the final amplitude, worse of first start and restart | ≤ 500 | 44 | 130 | 115 | startup bench |
 | tail release (ns) | from EN to half the settled tail current, worse of first start and restart | ≤ 20 | 8.0 | 9.6 | 7.6 | startup bench |
-| loop settling (ns) | from the loop's hand-over to within 0.3% of the final amplitude, worse of first start and restart | ≤ 100 | 97.0 | 95.8 | 91.4 | startup bench |
-| amplitude loop overshoot (%) | VREF steps of ±5% | ≤ 20 | 3.08 | 1.01 | 11.28 | agc bench |
-| loop recovery (ns) | VREF step that leaves the amplitude 25% off, to within 0.3% | ≤ 100 | 91.5 | 69.1 | 90.5 | agc bench |
+| loop settling (ns) | from the loop's hand-over to within 0.3% of the final amplitude, worse of first start and restart | ≤ 100 | 98.0 | 99.97 | 93.3 | startup bench |
+| amplitude loop overshoot (%) | VREF steps of ±5% | ≤ 20 | 3.33 | 0.77 | 10.54 | agc bench |
+| loop recovery (ns) | VREF step that leaves the amplitude 25% off, to within 0.3% | ≤ 100 | 91.5 | 69.1 | 90.4 | agc bench |
 | EN to CLK_OK (ns) | worst of a first start, a restart after 100 ns low and one after a 20 ns EN-low pulse | | 37.7 | 51.7 | 37.6 | startup bench |
 | CLK runts, false DIV8 edges, DIV8 runts | from EN through CLK_OK to EN's fall, three starts | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | startup bench |
 | count error (counts) | 16-cycle gate, against the count implied by the period | ±1 | -0.65 | -0.89 | -0.45 | top bench |
@@ -70,7 +70,7 @@ The startup bench was also run once at six crossings of the supply, temperature 
 
 ## Model and phase noise
 
-A Python model (`model/pelosc_model.py`) gives the frequency against VCTRL and trim code, the amplitude and duty errors from offsets, and the phase noise. Its parameters come from block simulations of the same corner: the varactors' large-signal capacitance under the regulated swing, the tank capacitance from an .ac of the top level's tank nets less the varactors' small-signal part, and the offsets from operating points with the kit's mismatch. The coil's 10 nH and Q of 12 are the specification's. The figures below come from the model bench in the CI run of commit 63ea00d.
+A Python model (`model/pelosc_model.py`) gives the frequency against VCTRL and trim code, the amplitude and duty errors from offsets, and the phase noise. Its parameters come from block simulations of the same corner: the varactors' large-signal capacitance under the regulated swing, the tank capacitance from an .ac of the top level's tank nets less the varactors' small-signal part, and the offsets from operating points with the kit's mismatch. The coil's 10 nH and Q of 12 are the specification's. The figures below come from the model bench in the CI run of commit 0d597d8.
 
 | Parameter | Condition | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -99,9 +99,9 @@ The MIM plates of the trim bank, the centre-tap decoupling and the loop can be p
 
 ## Using the oscillator
 
-Apply VDD, IBIAS and VREF, set TRIM and VCTRL, and raise EN. A one-shot boost from the EN edge pulls the bias line and precharges the loop's output, so the tail conducts within 10 ns of EN (8.0, 9.6 and 7.6 ns at tt, ss and ff, 12.8 ns at most at the crossings), and draws nothing once it ends. The loop's output is preset from a replica of the V-to-I stage, the oscillation grows under the preset, and the loop takes over 78 to 115 ns after EN rises. The amplitude comes within 10% of its final value 44 to 130 ns after EN rises, and within 0.3% at most 97 ns after the loop takes over. CLK is held low while EN is low, and a restart after EN has been low for 100 ns takes 27 to 121 ns. These start-up times come from the startup bench in the CI run of commit 63ea00d, from the specification's 1 mV imbalance.
+Apply VDD, IBIAS and VREF, set TRIM and VCTRL, and raise EN. A one-shot boost from the EN edge pulls the bias line and precharges the loop's output, so the tail conducts within 10 ns of EN (8.0, 9.6 and 7.6 ns at tt, ss and ff, 12.8 ns at most at the crossings), and draws nothing once it ends. The loop's output is preset from a replica of the V-to-I stage, the oscillation grows under the preset, and the loop takes over 78 to 115 ns after EN rises. The amplitude comes within 10% of its final value 44 to 130 ns after EN rises, and within 0.3% at most 100 ns after the loop takes over (99.97 ns at ss). CLK is held low while EN is low, and a restart after EN has been low for 100 ns takes 27 to 121 ns. These start-up times come from the startup bench in the CI run of commit 0d597d8, from the specification's 1 mV imbalance.
 
-CLK stays low after EN rises until the converter has run 13 (tt, ff) to 16 (ss) whole cycles, counted as charge steps on a capacitor from a hysteretic squarer, and it is then passed through a gate that opens in a low phase, so the first CLK pulse has full width. CLK_OK rises with that first edge, 37.7 ns (tt), 51.7 ns (ss) and 37.6 ns (ff) after EN rises in the worst of a first start, a restart after 100 ns low and a restart after a 20 ns EN-low pulse (startup bench, CI run of commit 63ea00d). No pulse shorter than 40% of the period, no false DIV8 edge and no DIV8 pulse shorter than 40% of its period came at any corner, and the clock-tree input never stayed between 10% and 90% of VDD for more than 1.06 times its steady edge. DIV8 stays low until CLK_OK rises, and its first edge follows CLK_OK by about three CLK periods. When EN falls, the gate closes by itself within two converter cycles and CLK_OK falls, so the last CLK pulse has full width as well. A restart after a short EN-low pulse is qualified anew, because EN low clears the cycle count whatever the tank still holds, and EN falling during the count gives no CLK, CLK_OK or DIV8 edge. If EN falls within about a nanosecond of the count's end, the gate can still open after EN has fallen: at ss with 1.98 V and -40 °C it then passed one CLK pulse of full width, and CLK_OK was high for 0.64 ns. You can take CLK_OK as the release of the clock domain that CLK feeds.
+CLK stays low after EN rises until the converter has run 13 (tt, ff) to 16 (ss) whole cycles, counted as charge steps on a capacitor from a hysteretic squarer, and it is then passed through a gate that opens in a low phase, so the first CLK pulse has full width. CLK_OK rises with that first edge, 37.7 ns (tt), 51.7 ns (ss) and 37.6 ns (ff) after EN rises in the worst of a first start, a restart after 100 ns low and a restart after a 20 ns EN-low pulse (startup bench, CI run of commit 0d597d8). No pulse shorter than 40% of the period, no false DIV8 edge and no DIV8 pulse shorter than 40% of its period came at any corner, and the clock-tree input never stayed between 10% and 90% of VDD for more than 1.06 times its steady edge. DIV8 stays low until CLK_OK rises, and its first edge follows CLK_OK by about three CLK periods. When EN falls, the gate closes by itself within two converter cycles and CLK_OK falls, so the last CLK pulse has full width as well. A restart after a short EN-low pulse is qualified anew, because EN low clears the cycle count whatever the tank still holds, and EN falling during the count gives no CLK, CLK_OK or DIV8 edge. If EN falls within about a nanosecond of the count's end, the gate can still open after EN has fallen: at ss with 1.98 V and -40 °C it then passed one CLK pulse of full width, and CLK_OK was high for 0.64 ns. You can take CLK_OK as the release of the clock domain that CLK feeds.
 
 A higher VCTRL lowers the frequency. The trim code adds capacitance in binary steps, code 0 giving the highest frequency. The least significant bit moves f0 by 0.38 to 0.64%, and the largest step, across the major carry between codes 15 and 16, is 0.64 to 0.71%. Because a coarse step is at most half the fine span, every frequency between the lowest and the highest can be reached with VCTRL inside its range.
 
@@ -145,7 +145,7 @@ The whole-circuit bench runs the logic in ngspice through d_cosim with a 16-cycl
 
 ## Plots
 
-`make plots RUN="FOLDERS" RUN_NAME="..."` draws the curves below from the run folders of `signoff run` or of single `signoff sim --out` runs. The curves below come from the CI run of commit 63ea00d (the tune, trim and startup benches, and the model's curves from its model bench), with the extracted core and the other blocks as schematics.
+`make plots RUN="FOLDERS" RUN_NAME="..."` draws the curves below from the run folders of `signoff run` or of single `signoff sim --out` runs. The curves below come from the CI run of commit 0d597d8 (the tune, trim and startup benches, and the model's curves from its model bench), with the extracted core and the other blocks as schematics.
 
 Frequency against VCTRL at code 31. The points are the tune bench's plateaus, and the lines the model:
 
