@@ -47,7 +47,10 @@ Xreplica_off REPLICA EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 
 * Tie the output to the mirror node to hold both drains at one voltage.
 * Without it the short pfet's output conductance (gm/gds 8) skews the duty by up to 1.5%.
-Xload PAIR_OUT MIRROR VSS sky130_fd_pr__res_high_po_0p35 l=6
+* The resistor also sets the swing that reaches the inverter. At 6.9 kohm the inverter input
+* swung only 0.33 to 1.12 V at ss, 1.62 V, -40 C with low passives, where the output stage's
+* slow rise cost 3.7 points of duty; 14.9 kohm gives 0.22 to 1.27 V there.
+Xload PAIR_OUT MIRROR VSS sky130_fd_pr__res_high_po_0p35 l=14 $ about 14.9 kohm
 
 * couple the output, tau 9.1 ns
 Xcouple_out PAIR_OUT INVERTER_IN sky130_fd_pr__cap_mim_m3_1 w=14 l=14

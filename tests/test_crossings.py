@@ -206,3 +206,26 @@ def test_crossings_are_the_specified_six():
     assert found == {("ss", 1.98, -40, "typical", "typical"), ("ss", 1.62, 85, "typical", "typical"),
                      ("ff", 1.62, 85, "typical", "typical"), ("ss", 1.62, -40, "low", "low"),
                      ("ff", 1.98, 85, "high", "high"), ("ff", 1.98, -40, "low", "low")}
+
+
+def test_duty_crossing_configuration_matches_its_crossing():
+    kept = read(ROOT / "signoff" / "pelosc_crossing.toml")
+    crossings = read(ROOT / "crossings" / "pelosc_crossings.toml")
+    signoff = read(ROOT / "signoff" / "pelosc.toml")
+    ss_rc_low = next(corner for corner in crossings["corner"] if corner["name"] == "ss_rc_low")
+    assert kept["corner"] == [ss_rc_low]
+    assert kept["spice"] == signoff["spice"] and kept["vars"] == signoff["vars"]
+
+    # same blocks and osc bench as the signoff configuration
+    blocks = ("name", "layout", "schematic", "extracted")
+    assert ([{key: cell.get(key) for key in blocks} for cell in kept["cell"]]
+            == [{key: cell.get(key) for key in blocks} for cell in signoff["cell"]])
+    assert kept["bench"] == [bench for bench in signoff["bench"] if bench["name"] == "osc"]
+
+    # the duty row's limits, nominal and under mismatch
+    limits = {row["name"]: row for row in read(ROOT / "signoff" / "pelosc.limits.toml")["spec"]}
+    rows = {row["name"]: row for row in kept["spec"]}
+    for name, locked in (("duty_crossing", "duty"), ("duty_crossing_mismatch", "duty_mismatch")):
+        assert rows[name]["figure"] == limits[locked]["figure"]
+        assert (rows[name]["min"], rows[name]["max"]) == (limits[locked]["min"], limits[locked]["max"])
+        assert rows[name].get("samples") == limits[locked].get("samples")
