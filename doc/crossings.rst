@@ -79,7 +79,7 @@ runs use the shortest set of benches that still runs every block once.
      - Blocks
      - Reason
    * - osc
-     - 440 ns
+     - 400 ns
      - core, coil, tank caps (code 16), peak detector, amplitude loop, bias, CML-to-CMOS converter
      - The shortest bench that holds every analog block, and its amplitude and duty rows judge
        them. The tank caps' own bench (trim) takes about four times as long.
@@ -90,7 +90,7 @@ runs use the shortest set of benches that still runs every block once.
      - The only bench that switches EN off and on again, so it holds the tail release, the
        restart, the clock at each start and the supply current with EN low.
    * - top
-     - 1010 ns
+     - 975 ns
      - the whole circuit, with the divide-by-8 and the test-mode logic through d_cosim
      - The only bench that runs the divider and the logic. Its count and main rows judge them.
 
@@ -132,7 +132,41 @@ run.
 
 .. include:: crossings_runs.rst
 
-The runs of 25 December 2026 at commit ``e8524a7fe2cc`` ran the startup bench alone at the six
+The runs of 26 December 2026 at commit ``2ec4052c6df2`` ran the osc, startup and top benches at
+the six crossings, five at a time beside up to three other runs (``make crossings
+CROSSING_BENCHES="osc startup top" CROSSING_JOBS=5``), in 76.8 CPU minutes. 16 of the 18 runs
+gave figures:
+
+- osc: the duty cycle at the clock-tree input lies between 49.25% (ff_rc_high) and 50.49%
+  (ss_1v98_cold), and the amplitude within -0.48% (ss_1v62_hot) to +2.64% (ff_1v98_cold) of twice
+  VREF. At ss_rc_low the duty cycle reads 49.59%, against 46.39% before the converter's load
+  resistor was raised (design failures, "Converter output stage at slow transistors and low
+  passives"). That crossing is kept as a duty row, nominal and under mismatch, in
+  ``signoff/pelosc_crossing.toml``, which CI runs.
+- top: the count error lies between -0.42 (ss_rc_low) and +0.77 (ff_1v62_hot) counts against ±1,
+  the frequency at code 16 between 0.930 GHz (ff_rc_high) and 1.061 GHz (ss_rc_low), and the
+  duty cycle in the same runs between 49.26% and 50.52%.
+- startup: the tail is released 7.5 to 12.8 ns after EN (ff_1v98_cold the slowest, a first
+  start), every start passed the imbalance check, and every clock row is met at the four
+  crossings that gave figures: no runt, a longest mid-rail stay of at most 1.025 edge times, no
+  DIV8 edge before CLK_OK and no DIV8 runt.
+- ff_1v98_cold misses loop_settling: the loop settles 103.0 ns after its hand-over at 67.2 ns,
+  against 100 ns (101.2 ns in the runs of commit e8524a7). This miss is on the pending list.
+- ff_rc_high was voided as before: the first start's amplitude windows still differed by 0.413%
+  at the end of its 320 ns, against the 0.3% of the settledness check.
+- ss_1v98_cold was voided as before by the check of the fourth start, which EN ends 26 ns after
+  it rises: four CLK_OK pulses came where three were expected, because the count ends about
+  26.5 ns after that EN rise at this crossing and the gate opens after EN has fallen. The clock
+  rows of the first three starts were not printed by that run. This case is on the pending list.
+
+Results of the design of commit e8524a7
+---------------------------------------
+
+These tables were written by the same script from runs whose records are no longer kept.
+
+.. include:: crossings_runs_e8524a7.rst
+
+The runs of 25 December 2026 at commit ``e8524a7fe2cc``, before the converter's load resistor was raised, ran the startup bench alone at the six
 crossings, six at a time beside three other runs (``python3 crossings/run_crossings.py
 crossings/pelosc_crossings.toml startup --jobs 6``, then ``crossings/write_table.py``), in 139.6
 CPU minutes. Four gave figures and two were voided by the bench's own checks:

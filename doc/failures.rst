@@ -788,3 +788,36 @@ so it was dropped. The osc cut then ran 38 to 47% faster, and the CI run of comm
 412 CPU minutes and 73.1 minutes on eight cores. Merged fingers share one mismatch draw, so the
 varactors' share of a line's mismatch is four times that of separate fingers, and the mismatch
 seeds draw other values than before.
+
+Converter output stage at slow transistors and low passives
+-----------------------------------------------------------
+
+The osc bench at the crossing ss_rc_low (ss, 1.62 V, -40 °C, resistors and capacitors low,
+commit e2cfa6b, extracted core) read a duty cycle of 46.39% at the clock-tree input, against the
+47 to 53% of the duty row, while the locked ss corner read 49.08%. The tank crossed zero at
+50.00%, and the inverter input lay below the replica's threshold for 50.41% of each period, but
+the converter's own output (CONV) read 46.71% and peaked at 1.464 V on the 1.62 V supply. Low MIM
+raises the frequency to 1.06 GHz, and low poly resistance narrows the swing at the inverter input
+to 0.33 to 1.12 V (0.27 to 1.20 V at ss), so the three-unit inverter no longer reached the rail
+in its high phase and its slow rise cut the high time. Scratch decks of the same bench with the
+mixed passives read 47.90% (resistors low, capacitors high) and 48.13% (resistors high,
+capacitors low). The locked ss corner pairs slow transistors with high passives, the lowest
+frequency, and the osc bench had not been run at the crossings since commit 1135c6b.
+
+Scratch runs of the osc deck with a changed converter at tt, ss, ff and ss_rc_low compared four
+levers. A P/N ratio of 2.25 in the inverter and its replica gave 49.23% at ss_rc_low but 51.35%
+at tt, and a fourth inverter unit gave only 47.60% at ss_rc_low. A larger load resistor between
+the pair's output and the mirror node widens the swing itself: 10.9 kΩ gave 48.87% and 14.9 kΩ
+49.59%, with 50.18%, 50.52% and 49.91% at tt, ss and ff, and 21 kΩ gave 50.01% at ss_rc_low but
+pushed the locked corners apart (49.63% to 50.73%). The resistor is now 14.9 kΩ (l=14), which
+gives 0.22 to 1.27 V at the inverter input at ss_rc_low and a CONV peak of 1.608 V. The same
+scratch decks then read 49.25% (ff_rc_high) to 50.49% (ss_1v98_cold) at the other crossings,
+and 50.17% and 49.98% with the mixed passives. The clock-tree buffer's own output, which no row
+judges, moved from 41.8% to 47.8% at ss_rc_low.
+
+At commit 2ec4052 (extracted core), the osc bench read 50.18%, 50.52% and 49.91% at tt, ss and
+ff, with 10 mismatch seeds from 49.73 to 50.90%, 49.82 to 51.13% and 49.44 to 50.67%, and
+`signoff run signoff/pelosc_crossing.toml` read 49.59% at ss_rc_low with seeds from 48.67 to
+50.19%. That configuration keeps the crossing as a duty row, nominal and under mismatch, in
+every CI run. The startup bench at tt, ss and ff met every clock row with the wider swing (no
+runt, a longest mid-rail stay of 1.088 edge times at ss).
