@@ -235,9 +235,9 @@ and the design carries its fix. The last column names the test or run that cover
        phase and CLK_OK falls.
      - clock_runts, clock_mid_rail and div8_false_edges of signoff/pelosc.toml at tt, ss and
        ff (startup bench, first start, restart after 100 ns low and restart after a 20 ns
-       EN-low pulse), with no runt, a longest mid-rail stay of 1.009, 1.062 and 1.030 edge times
-       and no false DIV8 edge at tt, ss and ff, and CLK_OK 37.7, 51.7 and 37.6 ns after EN in
-       the worst start (CI run of commit 0d597d8).
+       EN-low pulse), with no runt, a longest mid-rail stay of 1.008, 1.088 and 1.024 edge times
+       and no false DIV8 edge at tt, ss and ff, and CLK_OK 38.7, 50.6 and 37.6 ns after EN in
+       the worst start (CI run of commit a9fdd4b).
    * - R24
      - The amplitude loop's last approach took about 150 ns at every corner, so every bench
        waited on it. The start-up envelope overshot to 0.65 V and dipped to 0.39 V at tt, and
@@ -326,10 +326,11 @@ and the design carries its fix. The last column names the test or run that cover
      - Both edges pass through one transmission gate of low-threshold devices (4 µm n, 13.2 µm
        p at 0.35 µm), switched only in a low phase, whose rise and fall delays match within a
        few ps at every corner.
-     - gate_skew_ps of the startup bench (-2.85, +2.75, -0.97 ps at tt, ss and ff in the CI run
-       of commit 0d597d8), and duty and duty_mismatch at every corner with the gate in the path
-       (50.59, 49.08, 50.58% at tt, ss and ff, and 50.02 to 51.39, 47.94 to 49.80, 49.94 to
-       51.42% over 10 seeds, in the same run).
+     - gate_skew_ps of the startup bench (-2.61, +1.83, -0.99 ps at tt, ss and ff in the CI run
+       of commit a9fdd4b), and duty and duty_mismatch at every corner with the gate in the path
+       (50.18, 50.52, 49.91% at tt, ss and ff, and 49.73 to 50.90, 49.82 to 51.13, 49.44 to
+       50.67% over 10 seeds, in the same run), with duty_crossing at ss, 1.62 V, -40 °C and
+       low passives (49.59%, and 48.67 to 50.19% over 10 seeds).
    * - R34
      - The plan's TARGET formula for the frequency-locked trim search was 64 times too large,
        so every bit would be kept and the search would land on code 31.
@@ -356,7 +357,7 @@ and the design carries its fix. The last column names the test or run that cover
      - The 20 ns EN-low pulse of the startup bench at tt, ss and ff, whose restart must show no
        runt, no mid-rail stay and no false DIV8 edge (CLK_OK 26.8, 37.2 and 26.8 ns after EN
        rises again at the end of the 20 ns pulse, at tt, ss and ff, in the CI run of commit
-       0d597d8).
+       a9fdd4b).
    * - R37
      - The faster loop alone leaves CI at 230 to 270 CPU minutes, and the trim bench's 2.88 µs
        run takes about 17 minutes.
@@ -387,7 +388,7 @@ and the design carries its fix. The last column names the test or run that cover
        reads -17.48% (osc bench of the patched copy, commit f455010, ss, extracted core). No
        fault was dropped.
      - The faults check of signoff/pelosc.toml, which caught all four planted faults in the CI
-       run of commit 0d597d8: gray_shift with 91 logic bench failures, and replica_ratio
+       run of commit a9fdd4b: gray_shift with 91 logic bench failures, and replica_ratio
        (amplitude +21.4 to +34.8%), replica_tap (-16.0 to -17.5%) and coil_coupling (model
        error 16.9 to 17.1%) outside their rows at tt, ss and ff alike.
    * - R40
@@ -444,9 +445,9 @@ and the design carries its fix. The last column names the test or run that cover
      - One deck for the start-up and the clock qualification, the compact qualification, a
        20 ps step where the figures allow, and each lever's saving measured at tt (README,
        "Run time").
-     - CI's CPU and wall time in the README (412 CPU minutes and 73.1 minutes on eight cores in
-       the CI run of commit 0d597d8, after the core's varactor fingers were merged into one
-       instance a line; ci_cpu_time stays pending), and the time step records in
+     - CI's CPU and wall time in the README (236 CPU minutes and 39.2 minutes on eight cores in
+       the CI run of commit a9fdd4b, with nothing else on the machine, against 412 CPU minutes
+       in that of commit 0d597d8 on a loaded machine; ci_cpu_time stays pending), and the time step records in
        doc/time_step.rst.
    * - R45
      - An amplitude-valid comparator would sit on the loop's null and, under mismatch, might

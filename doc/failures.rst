@@ -89,8 +89,8 @@ Converter mirror's output conductance
 
 The converter's PMOS mirror at L = 0.15 has gm/gds of about 8, so the voltage difference between
 its two drains skewed the duty cycle by up to 1.5% (scratch, sine inputs through 300 Ω). A kit
-poly resistor of 6.9 kΩ from the output to the mirror node now holds both drains near one
-voltage.
+poly resistor from the output to the mirror node now holds both drains near one voltage (6.9 kΩ
+at first, 14.9 kΩ since "Converter output stage at slow transistors and low passives").
 
 Inverter bias at its own threshold
 ----------------------------------
@@ -820,4 +820,5 @@ ff, with 10 mismatch seeds from 49.73 to 50.90%, 49.82 to 51.13% and 49.44 to 50
 `signoff run signoff/pelosc_crossing.toml` read 49.59% at ss_rc_low with seeds from 48.67 to
 50.19%. That configuration keeps the crossing as a duty row, nominal and under mismatch, in
 every CI run. The startup bench at tt, ss and ff met every clock row with the wider swing (no
-runt, a longest mid-rail stay of 1.088 edge times at ss).
+runt, a longest mid-rail stay of 1.088 edge times at ss). The CI run of commit a9fdd4b gave the
+same duty figures to the last printed digit.

@@ -28,9 +28,10 @@ test-mode counter that reports the frequency to the tester over a serial pin.
 
 ## Results
 
-The figures below come from the CI run of commit 0d597d8 (`.ci/run` in a fresh clone with an empty
-HOME, which runs the unit tests and `signoff run` on `signoff/pelosc.toml` and
-`signoff/pelosc_core.toml`), except where a row names another run. The core (pair, tail and
+The figures below come from the CI run of commit a9fdd4b (`.ci/run` in a fresh clone with an empty
+HOME, which runs the unit tests and `signoff run` on `signoff/pelosc.toml`,
+`signoff/pelosc_core.toml` and `signoff/pelosc_crossing.toml`), except where a row names another
+run. The core (pair, tail and
 varactors) is simulated from its drawn layout's capacitance-only extraction in every bench, with
 its parallel fingers merged again (the varactors as one instance a line with m=16), and the
 other blocks from their schematics with estimated wire loads outside the core. The corners are
@@ -40,24 +41,30 @@ low). Mismatch figures span 10 fixed seeds at each corner. The datasheet,
 tester procedure, the area and the main curves.
 
 That run ended SIGNOFF PASS on `signoff/pelosc.toml`: its spec check met all 30 rows at every
-corner where they apply (3324 s), and its faults check caught all four planted faults,
+corner where they apply (1590 s), and its faults check caught all four planted faults,
 gray_shift (91 logic bench failures), replica_ratio (amplitude +21.4 to +34.8%), replica_tap
 (-16.0 to -17.5%) and coil_coupling (model error 16.9 to 17.1%), each at tt, ss and ff alike.
 `signoff/pelosc_core.toml` ended SIGNOFF OPEN on the licon.16 'tool:' row alone, with fine_span
-met on the drawn core at every corner and LVS matched. Single runs of the same decks gave the
-osc, trim and model figures at tt, the tune figures at ss and the startup and agc figures at ff
-to the last printed digit. loop_settling is met at ss by 0.03 ns only (99.97 ns, against 95.8 ns
-in the CI run of commit 63ea00d), so it stays on the pending list with the crossings' miss.
+met on the drawn core at every corner and LVS matched. `signoff/pelosc_crossing.toml`, which
+keeps the duty cycle's worst crossing (ss transistors at 1.62 V and -40 °C with resistors and
+capacitors low) as a row of its own, ended SIGNOFF PASS with 49.59% and 48.67 to 50.19% over 10
+seeds. loop_settling is met at ss by 1.1 ns (98.92 ns), and stays on the pending list with the
+crossings' miss.
 
-The merge of the varactor fingers is exact for the charge, yet the runs take other time points
-and the tank noise other values, so some figures moved against the CI run of commit 63ea00d:
-the agc overshoot by up to 0.74 points, the loop settling by up to 4.2 ns (at ss), the
-restarts' EN-to-CLK_OK time by one clock period and the tank's level before the imbalance.
-The mismatch spreads moved more (amplitude -2.1 to +5.6% at tt in that run, duty 48.19 to
-49.93% at ss). Each merged instance draws its mismatch once where 16 fingers drew it 16 times,
-so every device after the core takes other values from the same distributions, and the ten
-seeds are ten other samples. The varactors' own share of a line's mismatch is now four times
-that of 16 separate fingers, a pessimistic draw.
+The converter's load resistor was raised from 6.9 to 14.9 kΩ since the CI run of commit 0d597d8
+(design failures, "Converter output stage at slow transistors and low passives"). It widens the
+swing at the converter's inverter, so the duty cycle at the clock-tree input moved from 50.59,
+49.08 and 50.58% to 50.18, 50.52 and 49.91% at tt, ss and ff, and from 46.39% to 49.59% at the
+crossing above. Among the other figures, the loop settling and the loop recovery moved by up to
+1.1 ns, the agc overshoot by up to 0.13 points, the gate's rise-minus-fall delay by up to 0.9 ps,
+the first start's EN-to-CLK_OK time by about one clock period at tt and ss, the power at ff from
+5.07 to 4.97 mW, the tank about 10 ns after the imbalance by up to 0.7 mV, and the test-mode
+count error with the whole count that each run reads. The rest agree to a unit in their last
+printed digit.
+
+The merged varactor fingers draw their mismatch once a line where 16 fingers drew it 16 times,
+so the varactors' own share of a line's mismatch is four times that of 16 separate fingers, a
+pessimistic draw.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -67,34 +74,36 @@ that of 16 separate fingers, a pessimistic draw.
 | coarse_step, the largest step, across codes 15 and 16 (%) | ≤ 1 | 0.67 | 0.71 | 0.64 | trim |
 | reach_low, code 31 at 1.5 V (GHz) | ≤ 1 | 0.910 | 0.863 | 0.960 | trim |
 | reach_high, code 0 at 0.3 V (GHz) | ≥ 1 | 1.106 | 1.051 | 1.166 | trim |
-| amplitude (%) | ±10 | +0.61 | -0.70 | +1.79 | osc |
+| amplitude (%) | ±10 | +0.61 | -0.71 | +1.78 | osc |
 | amplitude_mismatch, 10 seeds (%) | ±10 | -2.3 to +2.6 | -3.5 to +1.2 | -1.2 to +3.8 | osc |
-| duty, with the clock gate in the path (%) | 47 to 53 | 50.59 | 49.08 | 50.58 | osc |
-| duty_mismatch, 10 seeds (%) | 47 to 53 | 50.02 to 51.39 | 47.94 to 49.80 | 49.94 to 51.42 | osc |
+| duty, with the clock gate in the path (%) | 47 to 53 | 50.18 | 50.52 | 49.91 | osc |
+| duty_mismatch, 10 seeds (%) | 47 to 53 | 49.73 to 50.90 | 49.82 to 51.13 | 49.44 to 50.67 | osc |
+| duty_crossing, ss transistors at 1.62 V, -40 °C, passives low, crossing configuration (%) | 47 to 53 | | 49.59 | | osc |
+| duty_crossing_mismatch, 10 seeds (%) | 47 to 53 | | 48.67 to 50.19 | | osc |
 | startup, worse of the first start and the restart (ns) | ≤ 500 | 44.5 | 130.4 | 114.6 | startup |
 | first start, restart after EN off for 100 ns (ns) | | 44.5, 27.5 | 130.4, 121.2 | 114.6, 90.4 | startup |
 | tail_release, EN to half the settled tail current, worse of the two starts (ns) | ≤ 20 | 7.97 | 9.63 | 7.61 | startup |
 | first start, restart (ns) | | 7.97, 7.36 | 9.63, 9.10 | 7.61, 6.66 | startup |
-| loop_settling, hand-over to within 0.3%, worse of the two starts (ns) | ≤ 100 | 98.0 | 99.97 | 93.3 | startup |
-| first start, restart (ns) | | 98.0, 73.9 | 99.97, 70.7 | 93.3, 79.7 | startup |
-| tank before and about 10 ns after the 1 mV imbalance, first start (mV) | | 0.083, 93.8 | 0.072, 18.5 | 0.082, 109.8 | startup |
-| the same at the restart (mV) | | 0.040, 865 | 0.046, 515 | 0.049, 858 | startup |
+| loop_settling, hand-over to within 0.3%, worse of the two starts (ns) | ≤ 100 | 97.0 | 98.9 | 94.2 | startup |
+| first start, restart (ns) | | 97.0, 73.9 | 98.9, 69.7 | 94.2, 80.6 | startup |
+| tank before and about 10 ns after the 1 mV imbalance, first start (mV) | | 0.083, 93.5 | 0.073, 18.5 | 0.082, 109.1 | startup |
+| the same at the restart (mV) | | 0.041, 864 | 0.045, 515 | 0.052, 858 | startup |
 | hand-over after EN rises (ns) | | 96.8 | 114.8 | 78.2 | startup |
 | preset level of the OTA output at the hand-over (V) | | 0.946 | 1.002 | 0.879 | startup |
 | idd_off_ua, supply current 70 to 100 ns after EN falls (µA) | | 1.51 | 1.38 | 2.92 | startup |
-| standby_current, supply current after 1.5 µs with EN low (µA) | ≤ 2 | 0.0055 | 0.00025 | 1.24 | standby |
+| standby_current, supply current after 1.5 µs with EN low (µA) | ≤ 2 | 0.0055 | 0.00024 | 1.24 | standby |
 | clock_runts, pulses under 40% of the period at CLK or after the clock-tree buffer, three starts | 0 | 0 | 0 | 0 | startup |
-| clock_mid_rail, longest stay between 10% and 90% of VDD against the steady edge | ≤ 2 | 1.009 | 1.062 | 1.030 | startup |
+| clock_mid_rail, longest stay between 10% and 90% of VDD against the steady edge | ≤ 2 | 1.008 | 1.088 | 1.024 | startup |
 | div8_false_edges, DIV8 edges before CLK_OK, three starts | 0 | 0 | 0 | 0 | startup |
 | div8_runts, DIV8 pulses under 40% of its period from CLK_OK on, three starts | 0 | 0 | 0 | 0 | startup |
-| EN to CLK_OK, first start, restart, restart after a 20 ns EN-low pulse (ns) | | 37.7, 28.8, 26.8 | 51.7, 39.3, 37.2 | 37.6, 28.8, 26.8 | startup |
-| CLK_OK to the first DIV8 edge, soonest start (CLK periods) | | 3.22 | 3.30 | 3.17 | startup |
-| gate rise-minus-fall delay (ps) | | -2.85 | +2.75 | -0.97 | startup |
-| agc_stability (%) | ≤ 20 | 3.33 | 0.77 | 10.54 | agc |
-| loop_recovery, VREF step that leaves the loop 25% off, to within 0.3% (ns) | ≤ 100 | 91.5 | 69.1 | 90.4 | agc |
+| EN to CLK_OK, first start, restart, restart after a 20 ns EN-low pulse (ns) | | 38.7, 28.8, 26.8 | 50.6, 39.3, 37.2 | 37.6, 28.9, 26.8 | startup |
+| CLK_OK to the first DIV8 edge, soonest start (CLK periods) | | 3.22 | 3.31 | 3.17 | startup |
+| gate rise-minus-fall delay (ps) | | -2.61 | +1.83 | -0.99 | startup |
+| agc_stability (%) | ≤ 20 | 3.46 | 0.74 | 10.55 | agc |
+| loop_recovery, VREF step that leaves the loop 25% off, to within 0.3% (ns) | ≤ 100 | 90.5 | 70.1 | 90.5 | agc |
 | main_typical, main (GHz) | 0.9 to 1.1 | 0.9913 | 0.9472 | 1.0362 | top |
-| count (counts) | ±1 | -0.65 | -0.89 | -0.45 | top |
-| power (mW) | ≤ 8 at tt | 3.74 | 3.09 | 5.07 | top |
+| count (counts) | ±1 | +0.35 | +0.11 | -0.45 | top |
+| power (mW) | ≤ 8 at tt | 3.74 | 3.10 | 4.97 | top |
 | model_agreement, model against the transistors at code 10, Vctrl 0.7 V (%) | ≤ 1 | 0.30 | 0.26 | 0.28 | model |
 | phase_noise at 1 MHz, model estimate (dBc/Hz) | ≤ -112 at the worst corner | -124.1 | -125.6 | -122.9 | model |
 | model amplitude error from the offsets of 10 seeds (%) | | -1.41 to +2.22 | -1.33 to +2.27 | -1.42 to +2.19 | model |
@@ -129,11 +138,15 @@ includes the other leaves' schematics itself. Its DRC reports no error in the ki
 and Magic's full rules mark each varactor gate under licon.16, which stays on the pending list as
 a fault of the rule deck. LVS matches, and the planted layout fault is caught by LVS.
 
-The startup bench was also run once at six crossings of the supply, temperature and passive
-ranges, outside CI (`doc/crossings.rst`, commit e8524a7): the tail and the clock were clean at
-all six, but at ff with 1.98 V, -40 °C and low passives the loop settled 101.2 ns after its
-hand-over, 1.2 ns over loop_settling, and at ff with 1.98 V, 85 °C and high passives the first
-start had not settled within the bench's 320 ns. Both are open on the pending list.
+The osc, startup and top benches were also run once at six crossings of the supply,
+temperature and passive ranges, outside CI (design document "Crossing runs", commit 2ec4052).
+The duty cycle at the clock-tree input lay between 49.25% and 50.49%, the amplitude within
+-0.48% to +2.64% of twice VREF and the count error within -0.42 to +0.77 counts, and the tail
+and the clock were clean at every start that gave figures. At ff with 1.98 V, -40 °C and low
+passives the loop settled 103.0 ns after its hand-over, 3.0 ns over loop_settling, at ff with
+1.98 V, 85 °C and high passives the first start had not settled within the bench's 320 ns, and
+at ss with 1.98 V and -40 °C the fourth start, which EN ends 26 ns after it rises, gave a CLK_OK
+pulse after EN had fallen, which voids that run. All three are open on the pending list.
 
 The rows that are not met, and the parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -199,7 +212,8 @@ further 15% of such a run (29.0 s against 24.7 s without it, side by side); it s
 startup bench must show that the noise alone starts no oscillation.
 
 The CPU time of a run below is the user time of a single run of `signoff sim
-signoff/pelosc.toml BENCH --corner C --samples 0` at commit 0d597d8, each beside three to five
+signoff/pelosc.toml BENCH --corner C --samples 0` at commit 0d597d8 (the crossing
+configuration's at commit 2ec4052, in its crossing run), each beside three to five
 other single-threaded runs on the eight cores, except for the top, standby and span benches,
 whose time is the mean wall time of their three runs in the CI run of commit 0d597d8, with every
 core busy. The model time includes its block runs and its 450 ns comparison transient, two at
@@ -216,14 +230,16 @@ a time.
 | standby | 2 µs, EN low | 3 | 0.7 min of wall time |
 | model | block runs and a 450 ns transient, two at a time | 3 + 3 for its fault | 6.9 min at tt |
 | span (core configuration) | 680 ns | 3 | about 6 min of wall time |
+| osc (crossing configuration) | 400 ns | 1 + 10 mismatch | 1.5 min at ss_rc_low |
 | rtl, flow | | 1 each | 4.7 min of wall time for the flow |
 
-The whole CI run of commit 0d597d8 (`time bash .ci/run` in a fresh clone with an empty HOME)
-took 412 CPU minutes (user 410.1 and system 2.2 minutes) and 73.1 minutes of wall time on eight
-cores, with one or two other single-threaded runs (a logic bench and a co-simulation check) on
-the machine for part of it. The CI run of commit 63ea00d had taken 834 CPU minutes and 131.6
-minutes, over the two hours that the project's CI allows. The run is still over the planned 180
-CPU minutes, and ci_cpu_time stays on the pending list with this figure (design failures, "CI
+The whole CI run of commit a9fdd4b (`time bash .ci/run` in a fresh clone with an empty HOME)
+took 236 CPU minutes (user 234.8 and system 1.5 minutes) and 39.2 minutes of wall time on eight
+cores, with nothing else on the machine, the crossing configuration included (166 s of its
+wall time). The CI run of commit 0d597d8 had taken 412 CPU minutes and 73.1 minutes with one or
+two other single-threaded runs on the machine for part of it, and that of commit 63ea00d 834
+CPU minutes and 131.6 minutes. No lever of the run time changed between the runs of commits
+0d597d8 and a9fdd4b, so the difference lies in the machine and its load, not in the design. The run is still over the planned 180 CPU minutes, and ci_cpu_time stays on the pending list with this figure (design failures, "CI
 run time over its budget", "CI run time with the faster loop" and "CI over its time limit").
 
 ## Quick start
@@ -286,7 +302,7 @@ f0 = 8·count·f_TCK/(16·2^GATE_SEL), within one count.
 | benches/ | ngspice decks and their lengths (`lengths.spice`), the trim command bench, their figures (`post.py`, `measure.py`) and the gm/ID sweep |
 | rtl/, tb/ | the test-mode logic, its benches and the d_cosim wrapper |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits and the pending list |
 | crossings/ | the crossing corners outside CI, their runner and the table writer |
 | doc/ | datasheet, design review, design failures, crossing runs, time step records, plots |
 | tests/ | unit tests, cases written here, planted faults |

@@ -37,7 +37,7 @@ The tank is a 10 nH centre-tapped coil with a Q of 12, which is part of the IP's
 
 ## Performance
 
-The figures below come from the CI run of commit 0d597d8 (`signoff run signoff/pelosc.toml`). Every bench starts from the specification's 1 mV tank imbalance, given 14 ns after a first enable edge and 10 ns after a restart, when the pair has gain, with seeded tank noise on top. The core (pair, tail, mirror diode and varactors) is simulated from the capacitance-only extraction of its drawn layout in every bench, and the other blocks from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitors high) and ff (1.98 V, 85 °C, resistors and capacitors low). Mismatch figures span 10 fixed seeds at each corner.
+The figures below come from the CI run of commit a9fdd4b (`signoff run signoff/pelosc.toml`). Every bench starts from the specification's 1 mV tank imbalance, given 14 ns after a first enable edge and 10 ns after a restart, when the pair has gain, with seeded tank noise on top. The core (pair, tail, mirror diode and varactors) is simulated from the capacitance-only extraction of its drawn layout in every bench, and the other blocks from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 °C), ss (1.62 V, -40 °C, resistors and capacitors high) and ff (1.98 V, 85 °C, resistors and capacitors low). Mismatch figures span 10 fixed seeds at each corner.
 
 | Parameter | Condition | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -48,29 +48,31 @@ The figures below come from the CI run of commit 0d597d8 (`signoff run signoff/p
 | coarse step, least significant bit (%) | codes 2k to 2k+1, VCTRL 0.9 V | | 0.42 to 0.59 | 0.46 to 0.64 | 0.38 to 0.51 | trim bench, extracted core |
 | lowest frequency (GHz) | code 31, VCTRL 1.5 V | ≤ 1 | 0.910 | 0.863 | 0.960 | trim bench, extracted core |
 | highest frequency (GHz) | code 0, VCTRL 0.3 V | ≥ 1 | 1.106 | 1.051 | 1.166 | trim bench, extracted core |
-| amplitude error (%) | against 2·VREF, untrimmed | ±10 | +0.61 | -0.70 | +1.79 | osc bench |
+| amplitude error (%) | against 2·VREF, untrimmed | ±10 | +0.61 | -0.71 | +1.78 | osc bench |
 | amplitude error under mismatch (%) | 10 seeds | ±10 | -2.3 to +2.6 | -3.5 to +1.2 | -1.2 to +3.8 | osc bench |
-| duty cycle (%) | at the clock-tree input | 47 to 53 | 50.59 | 49.08 | 50.58 | osc bench |
-| duty cycle under mismatch (%) | 10 seeds | 47 to 53 | 50.02 to 51.39 | 47.94 to 49.80 | 49.94 to 51.42 | osc bench |
+| duty cycle (%) | at the clock-tree input | 47 to 53 | 50.18 | 50.52 | 49.91 | osc bench |
+| duty cycle under mismatch (%) | 10 seeds | 47 to 53 | 49.73 to 50.90 | 49.82 to 51.13 | 49.44 to 50.67 | osc bench |
 | start-up (ns) | from EN with a 1 mV tank imbalance to within 10% of the final amplitude, worse of first start and restart | ≤ 500 | 44 | 130 | 115 | startup bench |
 | tail release (ns) | from EN to half the settled tail current, worse of first start and restart | ≤ 20 | 8.0 | 9.6 | 7.6 | startup bench |
-| loop settling (ns) | from the loop's hand-over to within 0.3% of the final amplitude, worse of first start and restart | ≤ 100 | 98.0 | 99.97 | 93.3 | startup bench |
-| amplitude loop overshoot (%) | VREF steps of ±5% | ≤ 20 | 3.33 | 0.77 | 10.54 | agc bench |
-| loop recovery (ns) | VREF step that leaves the amplitude 25% off, to within 0.3% | ≤ 100 | 91.5 | 69.1 | 90.4 | agc bench |
-| EN to CLK_OK (ns) | worst of a first start, a restart after 100 ns low and one after a 20 ns EN-low pulse | | 37.7 | 51.7 | 37.6 | startup bench |
+| loop settling (ns) | from the loop's hand-over to within 0.3% of the final amplitude, worse of first start and restart | ≤ 100 | 97.0 | 98.9 | 94.2 | startup bench |
+| amplitude loop overshoot (%) | VREF steps of ±5% | ≤ 20 | 3.46 | 0.74 | 10.55 | agc bench |
+| loop recovery (ns) | VREF step that leaves the amplitude 25% off, to within 0.3% | ≤ 100 | 90.5 | 70.1 | 90.5 | agc bench |
+| EN to CLK_OK (ns) | worst of a first start, a restart after 100 ns low and one after a 20 ns EN-low pulse | | 38.7 | 50.6 | 37.6 | startup bench |
 | CLK runts, false DIV8 edges, DIV8 runts | from EN through CLK_OK to EN's fall, three starts | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | startup bench |
-| count error (counts) | 16-cycle gate, against the count implied by the period | ±1 | -0.65 | -0.89 | -0.45 | top bench |
-| power (mW) | regulated, code 16 | ≤ 8 at tt | 3.74 | 3.09 | 5.07 | top bench |
+| count error (counts) | 16-cycle gate, against the count implied by the period | ±1 | +0.35 | +0.11 | -0.45 | top bench |
+| power (mW) | regulated, code 16 | ≤ 8 at tt | 3.74 | 3.10 | 4.97 | top bench |
 | supply current with EN low (µA) | last 30 ns of 100 ns with EN low | | 1.51 | 1.38 | 2.92 | startup bench |
-| standby current (µA) | EN low, last 0.5 µs of 2 µs | ≤ 2 | 0.0055 | 0.00025 | 1.24 | standby bench |
+| standby current (µA) | EN low, last 0.5 µs of 2 µs | ≤ 2 | 0.0055 | 0.00024 | 1.24 | standby bench |
+
+At the crossing where the duty cycle is closest to its limits, ss transistors at 1.62 V and -40 °C with resistors and capacitors low (1.06 GHz at code 16), the duty cycle at the clock-tree input is 49.59%, and 48.67 to 50.19% over 10 seeds (`signoff/pelosc_crossing.toml`, same CI run, extracted core).
 
 The supply current 100 ns after EN falls still holds the recovery of the trim bank's off-state nodes, which settle over about a microsecond. The standby current is the leakage alone, with EN held low for 2 µs.
 
-The startup bench was also run once at six crossings of the supply, temperature and passive ranges (design document "Crossing runs", commit e8524a7, schematic with the extracted core). The tail was released within 12.8 ns of EN at every crossing, and the clock gave no runt at any. At ff with 1.98 V, -40 °C and low passives the loop settled 101.2 ns after its hand-over, over the 100 ns that it meets at the three corners, and at ff with 1.98 V, 85 °C and high passives the amplitude had not settled within 0.3% by 320 ns after EN; both stay open on the pending list. The osc and top benches were last run at five crossings with the design of commit 1135c6b, before the faster amplitude loop and the clock qualification.
+The osc, startup and top benches were also run once at six crossings of the supply, temperature and passive ranges (design document "Crossing runs", commit 2ec4052, schematic with the extracted core). The duty cycle at the clock-tree input lay between 49.25% and 50.49%, the amplitude error between -0.48% and +2.64%, and the count error between -0.42 and +0.77 counts. The tail was released within 12.8 ns of EN at every crossing, and the clock gave no runt at any start that the bench could judge. At ff with 1.98 V, -40 °C and low passives the loop settled 103.0 ns after its hand-over, over the 100 ns that it meets at the three corners, and at ff with 1.98 V, 85 °C and high passives the amplitude had not settled within 0.3% by 320 ns after EN. Both stay open on the pending list, with the case at ss, 1.98 V and -40 °C that is described under "Using the oscillator".
 
 ## Model and phase noise
 
-A Python model (`model/pelosc_model.py`) gives the frequency against VCTRL and trim code, the amplitude and duty errors from offsets, and the phase noise. Its parameters come from block simulations of the same corner: the varactors' large-signal capacitance under the regulated swing, the tank capacitance from an .ac of the top level's tank nets less the varactors' small-signal part, and the offsets from operating points with the kit's mismatch. The coil's 10 nH and Q of 12 are the specification's. The figures below come from the model bench in the CI run of commit 0d597d8.
+A Python model (`model/pelosc_model.py`) gives the frequency against VCTRL and trim code, the amplitude and duty errors from offsets, and the phase noise. Its parameters come from block simulations of the same corner: the varactors' large-signal capacitance under the regulated swing, the tank capacitance from an .ac of the top level's tank nets less the varactors' small-signal part, and the offsets from operating points with the kit's mismatch. The coil's 10 nH and Q of 12 are the specification's. The figures below come from the model bench in the CI run of commit a9fdd4b.
 
 | Parameter | Condition | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -80,7 +82,7 @@ A Python model (`model/pelosc_model.py`) gives the frequency against VCTRL and t
 | phase noise at 1 MHz (dBc/Hz) | code 16, VCTRL 0.9 V | ≤ -112 at the worst corner | -124.1 | -125.6 | -122.9 | model, estimate |
 | noise factor F | .noise at the operating point | | 5.9 | 6.3 | 5.5 | model |
 | amplitude error from offsets (%) | 10 seeds | | -1.41 to +2.22 | -1.33 to +2.27 | -1.42 to +2.19 | model |
-| duty cycle from offsets (%) | 10 seeds | | 49.35 to 50.94 | 49.40 to 50.99 | 49.32 to 50.87 | model |
+| duty cycle from offsets (%) | 10 seeds | | 49.39 to 50.93 | 49.41 to 50.99 | 49.39 to 50.86 | model |
 
 The phase noise is an estimate from Leeson's equation with the noise factor taken from a .noise run at the DC operating point, because ngspice has no periodic noise analysis. It leaves out the FM noise of VCTRL and of the amplitude loop, so it holds for a quiet VCTRL source only; the model's amplitude spread from offsets is also narrower than the transistors' at some corners. Both stay open on the pending list (design review, R26 and R27). The estimate's worst corner is ff at -122.9 dBc/Hz, which meets the -118 dBc/Hz stretch target too.
 
@@ -99,9 +101,9 @@ The MIM plates of the trim bank, the centre-tap decoupling and the loop can be p
 
 ## Using the oscillator
 
-Apply VDD, IBIAS and VREF, set TRIM and VCTRL, and raise EN. A one-shot boost from the EN edge pulls the bias line and precharges the loop's output, so the tail conducts within 10 ns of EN (8.0, 9.6 and 7.6 ns at tt, ss and ff, 12.8 ns at most at the crossings), and draws nothing once it ends. The loop's output is preset from a replica of the V-to-I stage, the oscillation grows under the preset, and the loop takes over 78 to 115 ns after EN rises. The amplitude comes within 10% of its final value 44 to 130 ns after EN rises, and within 0.3% at most 100 ns after the loop takes over (99.97 ns at ss). CLK is held low while EN is low, and a restart after EN has been low for 100 ns takes 27 to 121 ns. These start-up times come from the startup bench in the CI run of commit 0d597d8, from the specification's 1 mV imbalance.
+Apply VDD, IBIAS and VREF, set TRIM and VCTRL, and raise EN. A one-shot boost from the EN edge pulls the bias line and precharges the loop's output, so the tail conducts within 10 ns of EN (8.0, 9.6 and 7.6 ns at tt, ss and ff, 12.8 ns at most at the crossings), and draws nothing once it ends. The loop's output is preset from a replica of the V-to-I stage, the oscillation grows under the preset, and the loop takes over 78 to 115 ns after EN rises. The amplitude comes within 10% of its final value 44 to 130 ns after EN rises, and within 0.3% at most 100 ns after the loop takes over (98.9 ns at ss). CLK is held low while EN is low, and a restart after EN has been low for 100 ns takes 27 to 121 ns. These start-up times come from the startup bench in the CI run of commit a9fdd4b, from the specification's 1 mV imbalance.
 
-CLK stays low after EN rises until the converter has run 13 (tt, ff) to 16 (ss) whole cycles, counted as charge steps on a capacitor from a hysteretic squarer, and it is then passed through a gate that opens in a low phase, so the first CLK pulse has full width. CLK_OK rises with that first edge, 37.7 ns (tt), 51.7 ns (ss) and 37.6 ns (ff) after EN rises in the worst of a first start, a restart after 100 ns low and a restart after a 20 ns EN-low pulse (startup bench, CI run of commit 0d597d8). No pulse shorter than 40% of the period, no false DIV8 edge and no DIV8 pulse shorter than 40% of its period came at any corner, and the clock-tree input never stayed between 10% and 90% of VDD for more than 1.06 times its steady edge. DIV8 stays low until CLK_OK rises, and its first edge follows CLK_OK by about three CLK periods. When EN falls, the gate closes by itself within two converter cycles and CLK_OK falls, so the last CLK pulse has full width as well. A restart after a short EN-low pulse is qualified anew, because EN low clears the cycle count whatever the tank still holds, and EN falling during the count gives no CLK, CLK_OK or DIV8 edge. If EN falls within about a nanosecond of the count's end, the gate can still open after EN has fallen: at ss with 1.98 V and -40 °C it then passed one CLK pulse of full width, and CLK_OK was high for 0.64 ns. You can take CLK_OK as the release of the clock domain that CLK feeds.
+CLK stays low after EN rises until the converter has run 13 (tt, ff) to 16 (ss) whole cycles, counted as charge steps on a capacitor from a hysteretic squarer, and it is then passed through a gate that opens in a low phase, so the first CLK pulse has full width. CLK_OK rises with that first edge, 38.7 ns (tt), 50.6 ns (ss) and 37.6 ns (ff) after EN rises in the worst of a first start, a restart after 100 ns low and a restart after a 20 ns EN-low pulse (startup bench, CI run of commit a9fdd4b). No pulse shorter than 40% of the period, no false DIV8 edge and no DIV8 pulse shorter than 40% of its period came at any corner, and the clock-tree input never stayed between 10% and 90% of VDD for more than 1.09 times its steady edge. DIV8 stays low until CLK_OK rises, and its first edge follows CLK_OK by about three CLK periods. When EN falls, the gate closes by itself within two converter cycles and CLK_OK falls, so the last CLK pulse has full width as well. A restart after a short EN-low pulse is qualified anew, because EN low clears the cycle count whatever the tank still holds, and EN falling during the count gives no CLK, CLK_OK or DIV8 edge. If EN falls within about a nanosecond of the count's end, the gate can still open after EN has fallen: at ss with 1.98 V and -40 °C it then passed one CLK pulse of full width, and CLK_OK was high for 0.64 ns (crossing runs of commits e8524a7 and 2ec4052). This case is open on the pending list. You can take CLK_OK as the release of the clock domain that CLK feeds.
 
 A higher VCTRL lowers the frequency. The trim code adds capacitance in binary steps, code 0 giving the highest frequency. The least significant bit moves f0 by 0.38 to 0.64%, and the largest step, across the major carry between codes 15 and 16, is 0.64 to 0.71%. Because a coarse step is at most half the fine span, every frequency between the lowest and the highest can be reached with VCTRL inside its range.
 
@@ -145,7 +147,7 @@ The whole-circuit bench runs the logic in ngspice through d_cosim with a 16-cycl
 
 ## Plots
 
-`make plots RUN="FOLDERS" RUN_NAME="..."` draws the curves below from the run folders of `signoff run` or of single `signoff sim --out` runs. The curves below come from the CI run of commit 0d597d8 (the tune, trim and startup benches, and the model's curves from its model bench), with the extracted core and the other blocks as schematics.
+`make plots RUN="FOLDERS" RUN_NAME="..."` draws the curves below from the run folders of `signoff run` or of single `signoff sim --out` runs. The curves below come from the CI run of commit a9fdd4b (the tune, trim and startup benches, and the model's curves from its model bench), with the extracted core and the other blocks as schematics.
 
 Frequency against VCTRL at code 31. The points are the tune bench's plateaus, and the lines the model:
 
