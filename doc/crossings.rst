@@ -166,10 +166,11 @@ These tables were written by the same script from runs whose records are no long
 
 .. include:: crossings_runs_e8524a7.rst
 
-The runs of 25 December 2026 at commit ``e8524a7fe2cc``, before the converter's load resistor was raised, ran the startup bench alone at the six
-crossings, six at a time beside three other runs (``python3 crossings/run_crossings.py
-crossings/pelosc_crossings.toml startup --jobs 6``, then ``crossings/write_table.py``), in 139.6
-CPU minutes. Four gave figures and two were voided by the bench's own checks:
+The runs of 25 December 2026 at commit ``e8524a7fe2cc``, before the converter's load resistor was
+raised, ran the startup bench alone at the six crossings, six at a time beside three other runs
+(``python3 crossings/run_crossings.py crossings/pelosc_crossings.toml startup --jobs 6``, then
+``crossings/write_table.py``), in 139.6 CPU minutes. Four gave figures and two were voided by the
+bench's own checks:
 
 - The tail is released 7.5 to 12.8 ns after EN at every crossing (ff_1v98_cold the slowest, a
   first start), against the 20 ns of tail_release, and every start passed the imbalance check,
