@@ -95,7 +95,7 @@ pessimistic draw.
 | clock_runts, pulses under 40% of the period at CLK or after the clock-tree buffer, three starts | 0 | 0 | 0 | 0 | startup |
 | clock_mid_rail, longest stay between 10% and 90% of VDD against the steady edge | ≤ 2 | 1.008 | 1.088 | 1.024 | startup |
 | div8_false_edges, DIV8 edges before CLK_OK, three starts | 0 | 0 | 0 | 0 | startup |
-| div8_runts, DIV8 pulses under 40% of its period from CLK_OK on, three starts | 0 | 0 | 0 | 0 | startup |
+| div8_runts, DIV8 pulses under 40% of its period from CLK_OK to EN's fall, the pulse that EN's fall cuts left out, three starts | 0 | 0 | 0 | 0 | startup |
 | EN to CLK_OK, first start, restart, restart after a 20 ns EN-low pulse (ns) | | 38.7, 28.8, 26.8 | 50.6, 39.3, 37.2 | 37.6, 28.9, 26.8 | startup |
 | CLK_OK to the first DIV8 edge, soonest start (CLK periods) | | 3.22 | 3.31 | 3.17 | startup |
 | gate rise-minus-fall delay (ps) | | -2.61 | +1.83 | -0.99 | startup |
@@ -269,14 +269,14 @@ temperature and passive ranges, outside CI, and renews the tables of `doc/crossi
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply |
-| EN | input | CMOS | low switches every current off and holds CLK and DIV8 low; high starts the oscillator |
+| EN | input | CMOS | high starts the oscillator, and low switches every current off and holds CLK and DIV8 low, though DIV8's last pulse can be short |
 | TRIM[4:0] | input | CMOS, static | coarse trim code, 0 is the highest frequency |
 | VCTRL | input | 0.3 to 1.5 V | fine tuning, on the varactors' symmetry plane |
 | VREF | input | 0.30 V nominal | the differential peak amplitude is 2·VREF |
 | IBIAS | input | 20 µA into the pin | bias current |
-| CLK | output | CMOS | clock at the clock-tree input, low until the oscillation is valid, first pulse of full width |
+| CLK | output | CMOS | clock at the clock-tree input, low until the oscillation is valid and first pulse of full width, for an EN rise with VDD in range |
 | DIV8 | output | CMOS | CLK divided by 8, to the test logic, low until CLK_OK |
-| CLK_OK | output | CMOS | high from the first CLK edge after qualification until EN falls |
+| CLK_OK | output | CMOS | high from the first CLK edge after qualification until EN falls, for an EN rise with VDD in range |
 | TCK | input | CMOS | 50 MHz tester clock |
 | RST_N | input | CMOS | asynchronous reset of the test logic |
 | TEST_EN, START | input | CMOS | test mode, and a rising edge that starts one measurement |

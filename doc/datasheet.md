@@ -14,8 +14,8 @@ The tank is a 10 nH centre-tapped coil with a Q of 12, which is part of the IP's
 | VCTRL | input | 0.3 to 1.5 V | fine tuning, a higher voltage gives a lower frequency |
 | VREF | input | 0.30 V nominal | amplitude reference, the differential peak amplitude is 2·VREF |
 | IBIAS | input | 20 µA into the pin | bias current |
-| CLK | output | CMOS | clock at the clock-tree input (a clkbuf_16 in the benches), low until the oscillation is qualified, first pulse of full width |
-| CLK_OK | output | CMOS | high from the first qualified CLK edge until EN falls |
+| CLK | output | CMOS | clock at the clock-tree input (a clkbuf_16 in the benches), low until the oscillation is qualified and first pulse of full width, for an EN rise with VDD in range |
+| CLK_OK | output | CMOS | high from the first qualified CLK edge until EN falls, for an EN rise with VDD in range |
 | DIV8 | output | CMOS | CLK divided by 8, to the test logic, low until CLK_OK rises |
 | TCK | input | CMOS, 50 MHz | tester clock |
 | RST_N | input | CMOS | asynchronous reset of the test logic, active low |
@@ -31,9 +31,11 @@ The tank is a 10 nH centre-tapped coil with a Q of 12, which is part of the IP's
 | supply | 1.62 to 1.98 V |
 | temperature | -40 to 85 °C |
 | bias current | 20 µA from a source of 10 MΩ or more |
-| VREF | 0.30 V |
+| VREF | 0.30 V through 1 kΩ, as in the benches |
 | VCTRL | 0.3 to 1.5 V |
 | tester clock | 50 MHz |
+
+The VREF pin draws a steady current into the replica's gate divider to VSS, 0.95 µA at tt, 0.89 µA at ss and 1.05 µA at ff. These are the drops across the benches' 1 kΩ over the last 100 ns of the osc bench in the CI run of commit a9fdd4b (schematic detector, extracted core). The amplitude is regulated to twice the pin's voltage, so each 10 kΩ of source impedance, such as a low-power resistive divider, lowers the amplitude by 3.0 to 3.5%.
 
 ## Performance
 
@@ -58,7 +60,7 @@ The figures below come from the CI run of commit a9fdd4b (`signoff run signoff/p
 | amplitude loop overshoot (%) | VREF steps of ±5% | ≤ 20 | 3.46 | 0.74 | 10.55 | agc bench |
 | loop recovery (ns) | VREF step that leaves the amplitude 25% off, to within 0.3% | ≤ 100 | 90.5 | 70.1 | 90.5 | agc bench |
 | EN to CLK_OK (ns) | worst of a first start, a restart after 100 ns low and one after a 20 ns EN-low pulse | | 38.7 | 50.6 | 37.6 | startup bench |
-| CLK runts, false DIV8 edges, DIV8 runts | from EN through CLK_OK to EN's fall, three starts | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | startup bench |
+| CLK runts, false DIV8 edges, DIV8 runts | from EN through CLK_OK to EN's fall, three starts, DIV8 pulses that end before EN falls | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | startup bench |
 | count error (counts) | 16-cycle gate, against the count implied by the period | ±1 | +0.35 | +0.11 | -0.45 | top bench |
 | power (mW) | regulated, code 16 | ≤ 8 at tt | 3.74 | 3.10 | 4.97 | top bench |
 | supply current with EN low (µA) | last 30 ns of 100 ns with EN low | | 1.51 | 1.38 | 2.92 | startup bench |
@@ -84,7 +86,7 @@ A Python model (`model/pelosc_model.py`) gives the frequency against VCTRL and t
 | amplitude error from offsets (%) | 10 seeds | | -1.41 to +2.22 | -1.33 to +2.27 | -1.42 to +2.19 | model |
 | duty cycle from offsets (%) | 10 seeds | | 49.39 to 50.93 | 49.41 to 50.99 | 49.39 to 50.86 | model |
 
-The phase noise is an estimate from Leeson's equation with the noise factor taken from a .noise run at the DC operating point, because ngspice has no periodic noise analysis. It leaves out the FM noise of VCTRL and of the amplitude loop, so it holds for a quiet VCTRL source only; the model's amplitude spread from offsets is also narrower than the transistors' at some corners. Both stay open on the pending list (design review, R26 and R27). The estimate's worst corner is ff at -122.9 dBc/Hz, which meets the -118 dBc/Hz stretch target too.
+The phase noise is an estimate from Leeson's equation with the noise factor taken from a .noise run at the DC operating point, because ngspice has no periodic noise analysis. It leaves out the FM noise of VCTRL and of the amplitude loop, and VREF sets the amplitude inside the loop's bandwidth while the frequency moves with the amplitude, so it holds for quiet VCTRL and VREF sources only. The model's amplitude spread from offsets is also narrower than the transistors' at some corners. Both stay open on the pending list (design review, R26 and R27). The estimate's worst corner is ff at -122.9 dBc/Hz, which meets the -118 dBc/Hz stretch target too.
 
 At a point that the bench does not compare (ss, code 31, VCTRL 1.5 V) the model gives 0.8632 GHz and a whole-circuit transient 0.8640 GHz, an error of -0.10% (`model/bench.py --code 31 --vctrl 1.5` in the run folder of a single ss model bench run, `signoff sim signoff/pelosc.toml model --corner ss`, at commit 969dc7f, before the clock qualification). The trim bench reads 0.863 GHz at the same point.
 
@@ -101,9 +103,9 @@ The MIM plates of the trim bank, the centre-tap decoupling and the loop can be p
 
 ## Using the oscillator
 
-Apply VDD, IBIAS and VREF, set TRIM and VCTRL, and raise EN. A one-shot boost from the EN edge pulls the bias line and precharges the loop's output, so the tail conducts within 10 ns of EN (8.0, 9.6 and 7.6 ns at tt, ss and ff, 12.8 ns at most at the crossings), and draws nothing once it ends. The loop's output is preset from a replica of the V-to-I stage, the oscillation grows under the preset, and the loop takes over 78 to 115 ns after EN rises. The amplitude comes within 10% of its final value 44 to 130 ns after EN rises, and within 0.3% at most 100 ns after the loop takes over (98.9 ns at ss). CLK is held low while EN is low, and a restart after EN has been low for 100 ns takes 27 to 121 ns. These start-up times come from the startup bench in the CI run of commit a9fdd4b, from the specification's 1 mV imbalance.
+Apply VDD, IBIAS and VREF, set TRIM and VCTRL, and raise EN. Raise EN only once VDD is within its range. With EN already high while VDD ramps up, the first CLK pulses can be short. A one-shot boost from the EN edge pulls the bias line and precharges the loop's output, so the tail conducts within 10 ns of EN (8.0, 9.6 and 7.6 ns at tt, ss and ff, 12.8 ns at most at the crossings), and draws nothing once it ends. The loop's output is preset from a replica of the V-to-I stage, the oscillation grows under the preset, and the loop takes over 78 to 115 ns after EN rises. The amplitude comes within 10% of its final value 44 to 130 ns after EN rises, and within 0.3% at most 100 ns after the loop takes over (98.9 ns at ss). CLK is held low while EN is low, and a restart after EN has been low for 100 ns takes 27 to 121 ns. These start-up times come from the startup bench in the CI run of commit a9fdd4b, from the specification's 1 mV imbalance.
 
-CLK stays low after EN rises until the converter has run 13 (tt, ff) to 16 (ss) whole cycles, counted as charge steps on a capacitor from a hysteretic squarer, and it is then passed through a gate that opens in a low phase, so the first CLK pulse has full width. CLK_OK rises with that first edge, 38.7 ns (tt), 50.6 ns (ss) and 37.6 ns (ff) after EN rises in the worst of a first start, a restart after 100 ns low and a restart after a 20 ns EN-low pulse (startup bench, CI run of commit a9fdd4b). No pulse shorter than 40% of the period, no false DIV8 edge and no DIV8 pulse shorter than 40% of its period came at any corner, and the clock-tree input never stayed between 10% and 90% of VDD for more than 1.09 times its steady edge. DIV8 stays low until CLK_OK rises, and its first edge follows CLK_OK by about three CLK periods. When EN falls, the gate closes by itself within two converter cycles and CLK_OK falls, so the last CLK pulse has full width as well. A restart after a short EN-low pulse is qualified anew, because EN low clears the cycle count whatever the tank still holds, and EN falling during the count gives no CLK, CLK_OK or DIV8 edge. If EN falls within about a nanosecond of the count's end, the gate can still open after EN has fallen: at ss with 1.98 V and -40 °C it then passed one CLK pulse of full width, and CLK_OK was high for 0.64 ns (crossing runs of commits e8524a7 and 2ec4052). This case is open on the pending list. You can take CLK_OK as the release of the clock domain that CLK feeds.
+CLK stays low after EN rises until the converter has run 13 (tt, ff) to 16 (ss) whole cycles, counted as charge steps on a capacitor from a hysteretic squarer, and it is then passed through a gate that opens in a low phase, so the first CLK pulse has full width. CLK_OK rises with that first edge, 38.7 ns (tt), 50.6 ns (ss) and 37.6 ns (ff) after EN rises in the worst of a first start, a restart after 100 ns low and a restart after a 20 ns EN-low pulse (startup bench, CI run of commit a9fdd4b). No CLK pulse shorter than 40% of the period, no false DIV8 edge and no DIV8 pulse shorter than 40% of its period came at any corner, counting the DIV8 pulses that end before EN falls, and the clock-tree input never stayed between 10% and 90% of VDD for more than 1.09 times its steady edge. DIV8 stays low until CLK_OK rises, and its first edge follows CLK_OK by about three CLK periods. When EN falls, the gate closes by itself within two converter cycles and CLK_OK falls, so the last CLK pulse has full width as well. DIV8's last pulse can be cut short when EN falls, because the divider's hold acts whatever its phase. A restart after a short EN-low pulse is qualified anew, because EN low clears the cycle count whatever the tank still holds, and EN falling during the count gives no CLK, CLK_OK or DIV8 edge. If EN falls within about a nanosecond of the count's end, the gate can still open after EN has fallen: at ss with 1.98 V and -40 °C it then passed one CLK pulse of full width, and CLK_OK was high for 0.64 ns (crossing runs of commits e8524a7 and 2ec4052). This case is open on the pending list. You can take CLK_OK as the release of the clock domain that CLK feeds.
 
 A higher VCTRL lowers the frequency. The trim code adds capacitance in binary steps, code 0 giving the highest frequency. The least significant bit moves f0 by 0.38 to 0.64%, and the largest step, across the major carry between codes 15 and 16, is 0.64 to 0.71%. Because a coarse step is at most half the fine span, every frequency between the lowest and the highest can be reached with VCTRL inside its range.
 
