@@ -445,8 +445,8 @@ and the design carries its fix. The last column names the test or run that cover
      - One deck for the start-up and the clock qualification, the compact qualification, a
        20 ps step where the figures allow, and each lever's saving measured at tt (README,
        "Run time").
-     - CI's CPU and wall time in the README (236 CPU minutes and 39.2 minutes on eight cores in
-       the CI run of commit a9fdd4b, with nothing else on the machine, against 412 CPU minutes
+     - CI's CPU and wall time in the README (191 CPU minutes and 31.9 minutes on eight cores in
+       the CI run of commit a8d0659, with nothing else on the machine, against 412 CPU minutes
        in that of commit 0d597d8 on a loaded machine; ci_cpu_time stays pending), and the time step records in
        doc/time_step.rst.
    * - R45

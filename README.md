@@ -233,13 +233,14 @@ a time.
 | osc (crossing configuration) | 400 ns | 1 + 10 mismatch | 1.5 min at ss_rc_low |
 | rtl, flow | | 1 each | 4.7 min of wall time for the flow |
 
-The whole CI run of commit a9fdd4b (`time bash .ci/run` in a fresh clone with an empty HOME)
-took 236 CPU minutes (user 234.8 and system 1.5 minutes) and 39.2 minutes of wall time on eight
-cores, with nothing else on the machine, the crossing configuration included (166 s of its
-wall time). The CI run of commit 0d597d8 had taken 412 CPU minutes and 73.1 minutes with one or
+The whole CI run of commit a8d0659 (`time bash .ci/run` in a fresh clone with an empty HOME)
+took 191 CPU minutes (user 189.9 and system 1.4 minutes) and 31.9 minutes of wall time on eight
+cores, with nothing else on the machine, the crossing configuration included (139 s of its
+wall time). That of commit a9fdd4b, with the same circuits and benches, had taken 236 CPU
+minutes and 39.2 minutes, that of commit 0d597d8 412 CPU minutes and 73.1 minutes with one or
 two other single-threaded runs on the machine for part of it, and that of commit 63ea00d 834
 CPU minutes and 131.6 minutes. No lever of the run time changed between the runs of commits
-0d597d8 and a9fdd4b, so the difference lies in the machine and its load, not in the design. The run is still over the planned 180 CPU minutes, and ci_cpu_time stays on the pending list with this figure (design failures, "CI
+0d597d8 and a8d0659, so the difference lies in the machine and its load, not in the design. The run is still over the planned 180 CPU minutes, and ci_cpu_time stays on the pending list with this figure (design failures, "CI
 run time over its budget", "CI run time with the faster loop" and "CI over its time limit").
 
 ## Quick start
